@@ -1,0 +1,37 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+export TMPDIR := /tmp
+
+.PHONY: run test unit sample signoff-sample pending bounds clean
+
+$(BIN)/kurowire: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e .
+	touch $@
+
+run: $(BIN)/kurowire
+	$(BIN)/kurowire run
+
+unit: $(BIN)/kurowire
+	$(BIN)/python -m pytest -q tests
+
+sample: $(BIN)/kurowire
+	$(BIN)/kurowire run
+
+signoff-sample:
+	signoff run signoff/sample_rc.toml
+	signoff run signoff/sample_plain.toml
+
+pending:
+	@echo "=== signoff/pending: what is not met yet"
+	@cat signoff/pending
+
+test: unit sample signoff-sample pending
+
+bounds: $(BIN)/kurowire
+	$(BIN)/kurowire bounds
+
+clean:
+	rm -rf build

@@ -1,0 +1,221 @@
+Design review
+=============
+
+Every figure that kurowire publishes comes from its own ngspice runs, and a
+cell is simulated with one netlist wherever its Liberty is compared. Before any
+design work the plan was worked through concrete failing cases, and the plan
+was changed as the table shows. Rows 1 to 15 are the findings of the design
+review of the architecture. Rows 16 to 18 were found later by reading the plan
+against the specification. Their figures are hand estimates, not simulations,
+and each case holds for the plan as it was written.
+
+A part marked "not built yet" stands on the pending list, which CI prints,
+until it lands with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - r_buf2_m2 at tt_025C_1v80. OpenSTA timed Liberty made from the cell
+       netlists of ``signoff extract``, but the ngspice ring came from Magic
+       extracting the whole ring in place. The two extractions can be 15%
+       apart and the cells make up about 90% of the period, so the 10% path
+       bound would have compared two different circuits.
+     - high
+     - A cell has one netlist in every characterisation, playback, ring and
+       sweep. Magic contributes only the wire-only RC between cell pins.
+     - Partly built. Every characterisation record
+       (``build/lib/VARIANT/CORNER/record.json``) names each netlist file and
+       its SHA-256. The test that the ring deck instantiates the same files
+       comes with the rings stage, which is not built yet.
+   * - 2
+     - r_inv4_m2. The receiver's pin capacitance was fitted into the reduced
+       forms and then added a second time by OpenSTA and by the playback
+       netlist, which made the ring about 7% slow. The reduction also needed a
+       pin capacitance that no earlier stage wrote.
+     - high
+     - Forms are fitted to the wire alone with no load at the sink. C_L is
+       used only in the moment test.
+     - Reduce stage (issue 4), not built yet. It brings the moment test with
+       and without C_L and a playback of one form against the full RC that
+       must show no offset.
+   * - 3
+     - 10 mm of minimum-width met2 driven by buf_8. A single Elmore pi is
+       about 7% fast in delay and 15 to 20% off in slew. The plan both listed
+       this form as a miss and gated it, and the lengths meant for playback
+       did not exist.
+     - high
+     - The bound applies to every form that is written. A form that misses is
+       not written and is listed with its measured error. Runs of 3 and 7 mm
+       are drawn for playback only, and timing uses the 5-pi form.
+     - Reduce stage (issue 4), not built yet. Playback on the 3 and 7 mm runs
+       of met2 and met4, with a pending row for any form that misses.
+   * - 4
+     - Planted fault that divides the boost capacitor's width by ten. Both
+       efficiency methods see the same narrow capacitor (about 0.19 each), so
+       their 0.03 agreement still holds and the fault is not caught.
+     - high
+     - A design floor is added. The probe efficiency must be at least 0.50 at
+       every boost corner, as a spec row, and C_boost must lie within 25% of
+       W × L × Cox from the design table. The fault's build recharacterises
+       the cell.
+     - Boost stage, not built yet. Its ``[[fault]]`` entry must fail on the
+       efficiency floor row.
+   * - 5
+     - Boosted driver at tt_125C_1v00. V_BOOST_N rises about 0.7 V above the
+       n-well of P3 and P4, which sits at VDD, so the well junction clamps the
+       boost while the 1.95 V device rule never trips.
+     - high
+     - The well of P3 and P4 is tied to V_BOOST_N, and N3 and N4 sit in an
+       isolated p-well tied to V_BOOST_P. The working range is measured at
+       each corner (junction forward bias at most 0.3 V, no device above
+       1.95 V, outputs within 10% of the rails).
+     - Boost stage, not built yet. A range table per boost corner in the
+       boost report, with a test on each of its limits.
+   * - 6
+     - The whole boost window run in CI. That is 90 characterisation runs
+       between 0.38 and 0.42 V, about 96 minutes on 2 cores before any
+       refinement.
+     - high
+     - CI runs only the sample configurations. The boost window runs in
+       ``make signoff`` on a release build, and CI gains
+       ``signoff/sample_boost.toml`` (two own cells at one corner) once the
+       boosted driver exists.
+     - CI runs ``signoff/sample_rc.toml`` and ``signoff/sample_plain.toml``,
+       and the CI time is recorded in ``reports/characterisation.md``. The
+       boost sample comes with the boost stage, which is not built yet.
+   * - 7
+     - A CI sample with no bound on its worst case. Fourteen runs at the
+       refinement caps take about 67 minutes on 2 cores, and a 0.40 V point
+       run at the time step of a 1.80 V point costs a hundred times more.
+     - high
+     - The sample is named (buf_2 and inv_4 at tt_025C_1v80 and tt_025C_0v60,
+       plain buf_2 at tt_025C_1v80, nand2_1 once the rings exist). A run has
+       at most 300 transients, and each transient's stop time and step scale
+       with its expected delay.
+     - ``tests/test_spice.py::test_point_over_cap_fails_by_name`` tests the
+       cap, and the cost of one transient at 1.80 and 0.60 V is recorded in
+       ``reports/characterisation.md``.
+   * - 8
+     - Release build of 31 corners at the caps. It would take about 610
+       minutes on 8 cores, and a later session may have only 2 cores and an
+       empty work tree.
+     - high
+     - The ladder is cut to 0.40, 0.50, 0.60, 0.80, 1.20 and 1.80 V, which
+       gives 22 ``rc`` corners. The release must fit 150 minutes on 2 cores at
+       the caps, or the ladder is thinned before it is locked.
+     - The projected release time is recorded in
+       ``reports/characterisation.md``. A timed release build needs every
+       stage and is not built yet.
+   * - 9
+     - r_buf8_m4_10mm at tt_n40C_0v40. Counting periods and passes does not
+       bound simulated time or memory, and eight periods at a 1 ps step come
+       to about 1.7e7 steps and 80 GB of vectors.
+     - high
+     - Stop time and step come from the expected delay or period, time points
+       per transient are capped by count, only measured nodes are saved and
+       each plot is destroyed after it is read. A point that hits a cap is
+       rerun once with a window four times longer and then fails by name.
+     - ``tests/test_spice.py::test_point_over_cap_fails_by_name`` and
+       ``tests/test_spice.py::test_failed_measure_is_error_and_not_cached``.
+       The ring transient itself comes with the rings stage, which is not
+       built yet.
+   * - 10
+     - A 2% change to one ring stage moved buf_8's load index and nand2_1's
+       slew index at every corner, which voided about 186 cached runs. One
+       failed measure also voided a whole grid.
+     - medium
+     - Index bounds are fixed per cell and corner in a generated table that is
+       committed, rounded up on a 1-2-5 series. Results are cached per point.
+     - ``tests/test_bounds.py::test_layout_change_leaves_bounds`` and
+       ``tests/test_spice.py::test_one_failed_point_reruns_alone``.
+   * - 11
+     - r_buf2_m4 drawn as a serpentine at 10 um spacing. Each neighbour adds
+       about 8.5% coupling on met4 and 2.5% on met2, and Magic's side halo of
+       8 um reports none of it.
+     - medium
+     - Parallel runs are at least 40 um apart on met4 and 20 um on met2. Each
+       ring is extracted a second time with a halo wider than the spacing,
+       and coupling must stay below 1% of a run's capacitance.
+     - Wires stage (issue 3) on every ring layout, not built yet.
+   * - 12
+     - tt_025C_0v40 is a corner of both the ladder and the boost window, and
+       both wrote the same Liberty path with different cells in it.
+     - medium
+     - The boost window is a variant of its own, written under
+       ``build/lib/boost/``.
+     - ``tests/test_liberty.py::test_two_variants_write_two_files``.
+   * - 13
+     - buf_2 left out at tt_025C_1v80 after a missed kit median. The ring
+       that uses it cannot be timed, and a check that cannot run fails.
+     - medium
+     - A ring is timed at a corner only when all of its cells and its 5-pi
+       form are written. Otherwise its row carries the ngspice period and the
+       pending row that explains the gap.
+     - Rings stage, not built yet. It brings a test of this rule with one
+       cell missing.
+   * - 14
+     - The li1, met1 and met3 resistors of the via stacks had no temperature
+       coefficient, so a run at 125 C would scale them wrongly or stop.
+     - medium
+     - Coefficients are read for every layer that carries R
+       (``res_generic_l1``, ``_m1`` to ``_m5``, ``mrcl1``, ``mrcvia`` to
+       ``mrcvia4``), each with the card's own ``tref``. A layer with no card
+       fails the run.
+     - Wires stage (issue 3) for the test that a net with an unknown layer
+       fails, and the metal temperature coefficients for the hand value of
+       R(T) of one element per layer. Neither is built yet.
+   * - 15
+     - One sample configuration for both plain and extracted buf_2, although
+       ``signoff`` takes one netlist per cell.
+     - medium
+     - Plain and extracted netlists get separate configurations.
+     - ``signoff/sample_rc.toml`` and ``signoff/sample_plain.toml``, both run
+       by ``make test``.
+   * - 16
+     - The boosted driver is characterised only between 0.38 and 0.42 V and
+       0 to 40 C, although it must be characterised like the other cells from
+       near-threshold up to nominal, with its efficiency at each supply. At
+       tt_025C_0v60 it has no range, efficiency, table or listed miss, and a
+       0.42 V supply can never find the 1.95 V upper limit.
+     - high
+     - The range and efficiency benches of the own cells run at every ladder
+       corner as well. Each corner inside the range is characterised, and the
+       others are listed with the figure that failed.
+     - Boost stage, not built yet (pending row ``boost:all_corners``).
+   * - 17
+     - The two-moment ladder has five elements but only four conditions. For
+       a uniform wire with R = C = 1 (m1 = 1/2, m2 = 5/24) and R1 = R2, the
+       product of R1·C2 and C3 must be 1/12, but two numbers that add to 1/2
+       give at most 1/16. Setting C1 = C3 forces the same split, and matching
+       the next driving-point moment gives C1 = 0. A positive ladder exists
+       only for R1 between 1/4 and 1/3 of R_path.
+     - high
+     - A fifth condition fixes R1 = 0.3 R_path and takes the smaller root for
+       R1·C2. Where vias make the net non-uniform, R1 is searched for a
+       positive solution.
+     - Reduce stage (issue 4), not built yet, with a test on a uniform line
+       (pending row ``reduce:two_moment_fifth_condition``).
+   * - 18
+     - The slew index was sized from the cell's own output slew, not from the
+       slowest transition that reaches its input. In r_buf8_m4_10mm the last
+       10 mm wire (about 1.6 kohm and 0.8 pF) gives the nand2_1 input a slew
+       of 0.6 ns or more even from an ideal driver, while its largest slew index is about 0.2 ns at
+       1.80 V. OpenSTA then extrapolates the table threefold, sign-off tests
+       only points inside the table, and the 10% period bound hides one bad
+       stage.
+     - high
+     - The largest slew is 1.5 times the greater of the cell's own output
+       slew at its largest load and the slowest input transition in any chain
+       or ring at that corner, wire included. A ring whose STA slew or load
+       leaves a table fails.
+     - ``lib/index_bounds.csv`` and its generator ``kurowire/bounds.py``,
+       tested by ``tests/test_bounds.py::test_slew_bound_takes_wire_input``.
+       The ring check comes with the rings stage, not built yet (pending row
+       ``rings:index_range_check``).

@@ -1,0 +1,152 @@
+import csv
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import grid, spice
+from .cells import CELLS, cell_def
+from .characterize import Job, characterise_cell, netlist_for, pin_capacitance, probe
+from .kit import Kit, metal_tc, short_name, wire_rc_per_um
+from .liberty import read_header
+from .structures import LAYERS, edges
+
+BOUND_MARGIN = 1.5       # largest index over the largest load or slew met in any chain or ring
+INDEX_SPAN = 100.0       # largest over smallest index value, before rounding
+STEP_SLEW = 1e-12        # the first probe's input is close to a step
+PROBE_LOAD = 10e-15
+
+
+# DISTRIBUTED LINE
+def _far_end(t):
+    """Far-end step response of an open uniform RC line, t in units of R*C."""
+    n = np.arange(0, 200)
+    terms = ((-1.0) ** n / (2 * n + 1)) * np.exp(-((2 * n + 1) ** 2) * math.pi ** 2 * t / 4.0)
+    return 1.0 - 4.0 / math.pi * terms.sum()
+
+
+def line_slew(resistance, capacitance, lower=0.2, upper=0.8):
+    """lower-to-upper time at the far end of a uniform RC line driven by an ideal step."""
+    t_low = brentq(lambda t: _far_end(t) - lower, 1e-6, 10.0)
+    t_high = brentq(lambda t: _far_end(t) - upper, 1e-6, 10.0)
+    return (t_high - t_low) * resistance * capacitance
+
+
+def wire(kit, layer, length_mm, temp):
+    resistance, capacitance = wire_rc_per_um(kit.tech_lef("nom"), layer, LAYERS[layer])
+    tc = metal_tc(kit, layer)
+    delta = temp - tc["tref"]
+    resistance *= 1 + tc["tc1"] * delta + tc["tc2"] * delta * delta
+    return resistance * length_mm * 1e3, capacitance * length_mm * 1e3
+
+
+# BOUNDS
+def load_bound(driven):
+    """driven: (wire capacitance, receiver pin capacitance) pairs of every wire the cell drives."""
+    largest = max(BOUND_MARGIN * wire_c + pin_c for wire_c, pin_c in driven)
+    return grid.round_up_125(largest)
+
+
+def slew_bound(own_slew_at_load_bound, input_slews):
+    return grid.round_up_125(BOUND_MARGIN * max([own_slew_at_load_bound, *input_slews]))
+
+
+def lower_bound(upper, least_met):
+    """The smaller of the span below the upper bound and the least value met, over the margin."""
+    return grid.round_down_125(min(upper / INDEX_SPAN, least_met / BOUND_MARGIN))
+
+
+def input_slew(driver_slew, wire_slew):
+    return math.hypot(driver_slew, wire_slew)
+
+
+# PROBES AT ONE CORNER
+def _cell_jobs(cell, corner, kit, header, build, cache):
+    netlist = Path(netlist_for(cell, "rc", kit, build)).resolve()
+    folder = (Path(build) / "bounds" / corner.name / short_name(cell)).resolve()
+    return Job(cell, "rc", corner, netlist, kit, header, folder, cache)
+
+
+def _output_slews(job, slew, loads, name):
+    """Worst output slew over every arc and edge, at each load, for one input slew."""
+    worst = {load: 0.0 for load in loads}
+    for arc in cell_def(job.cell).arcs:
+        for out_edge in ("rise", "fall"):
+            context = job.context(arc.related_pin, out_edge, arc.side_inputs)
+            found = probe(job, context, [(slew, load) for load in loads], name=f"{name}_{arc.related_pin}_{out_edge}")
+            for load in loads:
+                worst[load] = max(worst[load], found[(slew, load)]["slew"])
+    return worst
+
+
+def _scale_and_pin(job):
+    scale = _output_slews(job, STEP_SLEW, [PROBE_LOAD], "scale")[PROBE_LOAD]
+    slew = float(f"{scale:.3g}")
+    models = [pin_capacitance(job, name, None, slew=slew, load=PROBE_LOAD) for name in cell_def(job.cell).inputs]
+    return slew, max(max(model.rise_capacitance, model.fall_capacitance) for model in models)
+
+
+def corner_bounds(corner, cells, kit, header, build, cache, pool):
+    jobs = {cell: _cell_jobs(cell, corner, kit, header, build, cache) for cell in CELLS}
+    first = dict(zip(jobs, pool.map(_scale_and_pin, jobs.values())))
+    scale = {cell: value[0] for cell, value in first.items()}
+    pin = {cell: value[1] for cell, value in first.items()}
+
+    structure = edges("rc")
+    wires = {edge: wire(kit, edge.layer, edge.length_mm, corner.temp) for edge in structure}
+    edge_load = {edge: float(f"{wires[edge][1] + pin[edge.receiver]:.4g}") for edge in structure}
+    load_max = {}
+    for cell in cells:
+        driven = [(wires[edge][1], pin[edge.receiver]) for edge in structure if edge.driver == cell]
+        if not driven:
+            raise grid.BoundsError(f"{cell} drives no wire in any chain or ring")
+        load_max[cell] = load_bound(driven)
+
+    def loads_of(cell):
+        loads = {edge_load[edge] for edge in structure if edge.driver == cell}
+        if cell in load_max:
+            loads.add(load_max[cell])
+        return sorted(loads)
+
+    drivers = sorted({edge.driver for edge in structure} | set(cells))
+    slews = dict(zip(drivers, pool.map(lambda cell: _output_slews(jobs[cell], scale[cell], loads_of(cell), "load"),
+                                       drivers)))
+    lower = header.threshold("slew_lower_threshold_pct_rise")
+    upper = header.threshold("slew_upper_threshold_pct_rise")
+    arriving = {}
+    for edge in structure:
+        resistance, capacitance = wires[edge]
+        wire_slew = line_slew(resistance, capacitance, lower, upper) if edge.length_mm > 0 else 0.0
+        arriving.setdefault(edge.receiver, []).append(input_slew(slews[edge.driver][edge_load[edge]], wire_slew))
+
+    rows = []
+    for cell in cells:
+        slew_max = slew_bound(slews[cell][load_max[cell]], arriving.get(cell, []))
+        least_load = min(pin[edge.receiver] for edge in structure if edge.driver == cell)
+        least_slew = min(arriving.get(cell, [slew_max]))
+        rows.append(dict(cell=short_name(cell), corner=corner.name,
+                         slew_min_ns=f"{lower_bound(slew_max, least_slew) * 1e9:.6g}",
+                         slew_max_ns=f"{slew_max * 1e9:.6g}",
+                         load_min_pf=f"{lower_bound(load_max[cell], least_load) * 1e12:.6g}",
+                         load_max_pf=f"{load_max[cell] * 1e12:.6g}"))
+    return rows
+
+
+def generate(corners, path, build="build", jobs=None, cells=None):
+    kit = Kit.open()
+    header = read_header(kit.shipped_liberty("tt_025C_1v80"))
+    cache = spice.Cache(Path(build) / "cache")
+    cells = cells or list(CELLS)
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        results = [corner_bounds(corner, cells, kit, header, build, cache, pool) for corner in corners]
+    rows = [row for rows in results for row in rows]
+    path = Path(path)
+    with open(path, "w", newline="") as handle:
+        handle.write("# generated by kurowire bounds from ngspice probes; edit the generator, not this file\n")
+        writer = csv.DictWriter(handle, fieldnames=grid.FIELDS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    return path

@@ -1,0 +1,111 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import bounds, characterize, corners, grid
+from .cells import CELLS
+from .kit import full_name, short_name
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE_CONFIG = ROOT / "signoff" / "sample_rc.toml"
+SAMPLE = (
+    ("rc", ("buf_2", "inv_4"), corners.SAMPLE),
+    ("plain", ("buf_2",), corners.SAMPLE_PLAIN),
+)
+
+
+def _corners(text, variant):
+    if text == "all":
+        return list(corners.variant_corners(variant))
+    return [corners.parse(name) for name in text.split(",")]
+
+
+def _cells(text):
+    return [full_name(name) for name in text.split(",")]
+
+
+def command_extract(arguments):
+    cells = _cells(arguments.cells) if arguments.cells else list(CELLS)
+    characterize.extract(cells, arguments.config, arguments.build)
+    return 0
+
+
+def command_bounds(arguments):
+    corner_list = _corners(arguments.corners, "rc")
+    path = bounds.generate(corner_list, arguments.out, build=arguments.build, jobs=arguments.jobs)
+    print(f"wrote {path}")
+    return 0
+
+
+def command_characterize(arguments):
+    corner_list = _corners(arguments.corners, arguments.variant)
+    if arguments.variant == "rc":
+        characterize.extract(_cells(arguments.cells), arguments.config, arguments.build)
+    written, records = characterize.characterise(_cells(arguments.cells), arguments.variant, corner_list,
+                                                 build=arguments.build, jobs=arguments.jobs)
+    return _summarise(written, records)
+
+
+def _summarise(written, records):
+    for record in records:
+        status = "left out" if record["failures"] else "written"
+        print(f"{record['variant']:6} {record['corner']:14} {short_name(record['cell']):10} {status:8} "
+              f"{record['transients']:4d} transients  {record['seconds']:7.1f} s")
+        for failure in record["failures"]:
+            print(f"    {failure}")
+    for path in written:
+        print(f"liberty {path}")
+    return 1 if any(record["failures"] for record in records) else 0
+
+
+def command_run(arguments):
+    started = time.time()
+    cells = sorted({full_name(cell) for _, names, _ in SAMPLE for cell in names})
+    characterize.extract(cells, SAMPLE_CONFIG, arguments.build)
+    status = 0
+    for variant, names, corner_list in SAMPLE:
+        written, records = characterize.characterise([full_name(name) for name in names], variant, list(corner_list),
+                                                     build=arguments.build, jobs=arguments.jobs)
+        status |= _summarise(written, records)
+    print(f"sample characterised in {time.time() - started:.0f} s")
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kurowire")
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    extract = sub.add_parser("extract", help="extracted cell netlists from signoff extract")
+    extract.add_argument("--cells", default="")
+    extract.add_argument("--config", default=str(SAMPLE_CONFIG))
+    extract.set_defaults(handler=command_extract)
+
+    bound = sub.add_parser("bounds", help="regenerate lib/index_bounds.csv from probes")
+    bound.add_argument("--corners", default="all")
+    bound.add_argument("--out", default=str(ROOT / "lib" / "index_bounds.csv"))
+    bound.set_defaults(handler=command_bounds)
+
+    char = sub.add_parser("characterize", help="NLDM Liberty per corner")
+    char.add_argument("--variant", choices=("rc", "plain"), default="rc")
+    char.add_argument("--cells", default="buf_2,inv_4")
+    char.add_argument("--corners", default="tt_025C_1v80")
+    char.add_argument("--config", default=str(SAMPLE_CONFIG))
+    char.set_defaults(handler=command_characterize)
+
+    run = sub.add_parser("run", help="characterise the built-in sample")
+    run.set_defaults(handler=command_run)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (characterize.CharacterisationError, grid.BoundsError, corners.CornerError, KeyError) as error:
+        print(f"kurowire: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

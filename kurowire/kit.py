@@ -1,0 +1,170 @@
+import hashlib
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+HEADER_CORNER = "tt_025C_1v80"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    return Path(root)
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+    name: str = KIT
+
+    @classmethod
+    def open(cls, name=None, root=None):
+        name = name or os.environ.get("PDK", KIT)
+        if name != KIT:
+            raise KitError(f"kit {name!r} is not supported; kurowire characterises {KIT} only")
+        root = Path(root) if root else pdk_root()
+        kit = cls(root=root, name=name)
+        for path in (kit.model_lib, kit.cell_spice, kit.shipped_liberty(HEADER_CORNER), kit.cell_lef):
+            if not path.is_file():
+                raise KitError(f"{path} is missing from the kit")
+        return kit
+
+    @property
+    def base(self):
+        return self.root / self.name
+
+    @property
+    def model_lib(self):
+        return self.base / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def cell_spice(self):
+        return self.base / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+
+    @property
+    def cell_lef(self):
+        return self.base / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+
+    def tech_lef(self, which="nom"):
+        return self.base / "libs.ref" / LIBRARY / "techlef" / f"{LIBRARY}__{which}.tlef"
+
+    def shipped_liberty(self, corner_name):
+        return self.base / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{corner_name}.lib"
+
+
+def full_name(cell):
+    return cell if cell.startswith(LIBRARY + "__") or cell.startswith("kurowire__") else f"{LIBRARY}__{cell}"
+
+
+def short_name(cell):
+    return cell.split("__", 1)[1] if "__" in cell else cell
+
+
+# SUBCIRCUIT PORTS
+def subckt_ports(netlist, cell):
+    pattern = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+    with open(netlist) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match and match.group(1) == cell:
+                return [port for port in match.group(2).split() if "=" not in port]
+    raise KitError(f"no .subckt {cell} in {netlist}")
+
+
+# LEF SIZE
+def cell_area(lef_path, cell):
+    inside = False
+    with open(lef_path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"]:
+                try:
+                    if len(words) < 4 or words[2] != "BY":
+                        raise ValueError
+                    return float(words[1]) * float(words[3].rstrip(";"))
+                except ValueError:
+                    raise KitError(f"unparsed SIZE line for {cell} in {lef_path}: {line.strip()}") from None
+            elif inside and words[:2] == ["END", cell]:
+                break
+    raise KitError(f"no SIZE for MACRO {cell} in {lef_path}")
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# TECH LEF
+def lef_layer(path, layer):
+    """RPERSQ, CPERSQDIST and EDGECAPACITANCE of one routing layer, in ohm/sq, pF/um2 and pF/um."""
+    wanted = {"RESISTANCE": None, "CAPACITANCE": None, "EDGECAPACITANCE": None, "WIDTH": None}
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["LAYER", layer]:
+                inside = True
+                continue
+            if inside and words[:2] == ["END", layer]:
+                break
+            if not inside or not words:
+                continue
+            try:
+                if words[0] == "RESISTANCE" and words[1] == "RPERSQ":
+                    wanted["RESISTANCE"] = float(words[2])
+                elif words[0] == "CAPACITANCE" and words[1] == "CPERSQDIST":
+                    wanted["CAPACITANCE"] = float(words[2])
+                elif words[0] == "EDGECAPACITANCE":
+                    wanted["EDGECAPACITANCE"] = float(words[1])
+                elif words[0] == "WIDTH" and wanted["WIDTH"] is None and len(words) >= 2 and words[1] != "0":
+                    wanted["WIDTH"] = float(words[1])
+            except (IndexError, ValueError):
+                raise KitError(f"{path}: unparsed line in LAYER {layer}: {line.strip()}") from None
+    missing = [name for name, value in wanted.items() if value is None]
+    if missing:
+        raise KitError(f"{path}: LAYER {layer} has no {', '.join(missing)}")
+    return wanted
+
+
+def wire_rc_per_um(path, layer, width):
+    values = lef_layer(path, layer)
+    resistance = values["RESISTANCE"] / width
+    capacitance = (values["CAPACITANCE"] * width + 2 * values["EDGECAPACITANCE"]) * 1e-12
+    return resistance, capacitance
+
+
+# METAL TEMPERATURE COEFFICIENTS
+_CARDS = {"met1": "sky130_fd_pr__res_generic_m1", "met2": "sky130_fd_pr__res_generic_m2",
+          "met3": "sky130_fd_pr__res_generic_m3", "met4": "sky130_fd_pr__res_generic_m4",
+          "met5": "sky130_fd_pr__res_generic_m5"}
+
+
+def metal_tc(kit, layer):
+    """tc1, tc2 and tref of the layer's resistor model card."""
+    if layer not in _CARDS:
+        raise KitError(f"layer {layer!r} has no resistor model card in kurowire's table")
+    card = _CARDS[layer]
+    path = kit.base / "libs.tech" / "combined" / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise KitError(f"{path} is missing from the kit")
+    text = path.read_text()
+    coefficients = {}
+    for name in ("tc1", "tc2"):
+        match = re.search(rf"^\.param\s+{name}{card}\s*=\s*(\S+)", text, re.MULTILINE)
+        if not match:
+            raise KitError(f"{path}: no {name} parameter for {card}")
+        coefficients[name] = float(match.group(1))
+    match = re.search(rf"^\.model\s+{card}\s+r\b.*\btref\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise KitError(f"{path}: no tref on the .model card {card}")
+    coefficients["tref"] = float(match.group(1))
+    return coefficients

@@ -1,0 +1,63 @@
+from dataclasses import dataclass
+
+LAYERS = {"met2": 0.14, "met4": 0.30}   # drawn width, um
+FIT_LENGTHS_MM = (0.5, 1.0, 2.0, 5.0, 10.0)
+HELD_OUT_LENGTHS_MM = (3.0, 7.0)
+ENABLE = "sky130_fd_sc_hd__nand2_1"
+
+
+@dataclass(frozen=True)
+class Ring:
+    name: str
+    chain: str
+    layer: str
+    stage_mm: float
+    stages: int
+    variant: str
+
+
+RINGS = (
+    Ring("r_buf2_m2", "sky130_fd_sc_hd__buf_2", "met2", 1.0, 5, "rc"),
+    Ring("r_buf8_m2", "sky130_fd_sc_hd__buf_8", "met2", 1.0, 5, "rc"),
+    Ring("r_clkbuf4_m2", "sky130_fd_sc_hd__clkbuf_4", "met2", 1.0, 5, "rc"),
+    Ring("r_inv4_m2", "sky130_fd_sc_hd__inv_4", "met2", 1.0, 6, "rc"),
+    Ring("r_buf2_m4", "sky130_fd_sc_hd__buf_2", "met4", 1.0, 5, "rc"),
+    Ring("r_buf8_m4", "sky130_fd_sc_hd__buf_8", "met4", 1.0, 5, "rc"),
+    Ring("r_clkbuf4_m4", "sky130_fd_sc_hd__clkbuf_4", "met4", 1.0, 5, "rc"),
+    Ring("r_inv4_m4", "sky130_fd_sc_hd__inv_4", "met4", 1.0, 6, "rc"),
+    Ring("r_buf8_m4_10mm", "sky130_fd_sc_hd__buf_8", "met4", 10.0, 8, "rc"),
+    Ring("r_boost_m4_10mm", "kurowire__boost_drv", "met4", 10.0, 8, "boost"),
+)
+
+
+def wire_cell_driver(length_mm):
+    return "sky130_fd_sc_hd__buf_8" if length_mm >= 5.0 else "sky130_fd_sc_hd__buf_2"
+
+
+@dataclass(frozen=True)
+class Edge:
+    driver: str
+    layer: str
+    length_mm: float
+    receiver: str
+
+
+def edges(variant="rc"):
+    """Every driver, wire and receiver of the wire cells and rings of one variant."""
+    found = []
+    if variant == "rc":
+        for layer in LAYERS:
+            for length in FIT_LENGTHS_MM + HELD_OUT_LENGTHS_MM:
+                driver = wire_cell_driver(length)
+                found.append(Edge(driver, layer, length, driver))
+    for ring in RINGS:
+        if ring.variant != variant:
+            continue
+        found.append(Edge(ring.chain, ring.layer, ring.stage_mm, ring.chain))
+        found.append(Edge(ring.chain, ring.layer, ring.stage_mm, ENABLE))
+        found.append(Edge(ENABLE, ring.layer, 0.0, ring.chain))
+    unique = []
+    for edge in found:
+        if edge not in unique:
+            unique.append(edge)
+    return unique

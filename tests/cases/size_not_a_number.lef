@@ -1,0 +1,6 @@
+VERSION 5.7 ;
+MACRO sky130_fd_sc_hd__buf_2
+  CLASS CORE ;
+  SIZE 1.840 BY two ;
+END sky130_fd_sc_hd__buf_2
+END LIBRARY

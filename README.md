@@ -1,0 +1,61 @@
+# kurowire
+
+kurowire predicts how sky130 long-wire repeater chains and their ring oscillators behave over supply and temperature, so that a shuttle's ring-oscillator test structures can be set against model predictions before any measured data exist. Every figure it publishes comes from its own ngspice 45 runs on the sky130A models. We characterise the drivers into NLDM Liberty, one file per corner and variant, and hold each written library against the kit's tables and against direct transistor-level runs with `signoff`. Later stages draw and extract the wires with Magic, reduce them to Elmore, two-moment and 5-pi forms, and time the rings with OpenSTA.
+
+So far the characterisation is built for sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_4 in variant `rc` at tt_025C_1v80 and tt_025C_0v60, and for buf_2 in variant `plain` at tt_025C_1v80. Every part that is not built yet stands on `signoff/pending`.
+
+## Set-up
+
+Two commands are needed:
+
+```
+make run
+make test
+```
+
+`make run` characterises the built-in sample and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build, the OpenSTA and Yosys reading checks on every file just written, and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+
+No package had to be replaced by another so far.
+
+## Tools
+
+| Tool | Command | Used for |
+|---|---|---|
+| ngspice 45 | `ngspice` | every simulation, in batch mode |
+| Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`) and, later, wire extraction |
+| OpenSTA | `sta` | reading every Liberty file written, and later ring timing |
+| Yosys | `yosys` | reading every Liberty file written, and later mapping |
+| signoff | `signoff` | the project's sign-off of the sample configurations |
+
+Only a `signoff run` whose last line is SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+
+## The kit
+
+We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tech/combined/sky130.lib.spice`, because the set in `libs.tech/ngspice` gives delays up to 15% apart. Plain netlists are the kit's cell SPICE, and extracted ones are written by `signoff extract` from the kit's layouts. Slew and delay thresholds, derate and units are read from the header of the shipped sky130_fd_sc_hd tt_025C_1v80 Liberty.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `kurowire characterize` | characterises cells into Liberty at the corners of a variant |
+| `kurowire bounds` | regenerates `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner |
+| `kurowire run` | runs the main job on the built-in sample |
+
+## Results
+
+Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORNER.lib`, with VARIANT `rc`, `plain` or `boost`. Beside it, `record.json` names every netlist file used and its SHA-256. Simulation results are cached per point under `build/cache/`. The sample libraries are committed under `lib/`, and `signoff` compares them with the ones just built. Run costs and sign-off verdicts are kept in `reports/characterisation.md`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `kurowire/` | the Python package and its command line |
+| `decks/` | SPICE deck templates |
+| `lib/` | committed Liberty samples and the index bounds table |
+| `signoff/` | sign-off configurations and the pending list |
+| `reports/` | short committed reports |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (deliberate test-bug patches) |
+| `.ci/` | the CI entry point |
+
+Folders for Magic templates, OpenSTA scripts and the own cells arrive with the stages that use them.
