@@ -301,7 +301,8 @@ def internal_energy(charge, stop, tswitch, vdd, out_edge, leak_before, leak_afte
 
 
 # ONE CELL AT ONE CORNER
-def characterise_cell(cell, variant, corner, kit, header, bounds_table, build, cache):
+def characterise_cell(cell, variant, corner, kit, header, bounds_table, build, cache, workers):
+    """workers runs every ngspice task; this thread only waits on them."""
     cell = full_name(cell)
     definition = cell_def(cell)
     netlist = Path(netlist_for(cell, variant, kit, build)).resolve()
@@ -313,16 +314,29 @@ def characterise_cell(cell, variant, corner, kit, header, bounds_table, build, c
     started = time.time()
     job = Job(cell, variant, corner, Path(netlist), kit, header, folder, cache)
 
-    leak = leakage(job)
+    leak_job = Job(cell, variant, corner, Path(netlist), kit, header, folder / "leakage", cache)
+    pin_jobs = [Job(cell, variant, corner, Path(netlist), kit, header, folder / f"pin_{pin}", cache)
+                for pin in definition.inputs]
+    leak_task = workers.submit(leakage, leak_job)
+    pin_tasks = [workers.submit(pin_capacitance, pin_job, pin, bounds)
+                 for pin_job, pin in zip(pin_jobs, definition.inputs)]
+    arc_tasks = {}
+    for arc_def in definition.arcs:
+        for out_edge in ("rise", "fall"):
+            arc_job = Job(cell, variant, corner, Path(netlist), kit, header, folder / f"{arc_def.related_pin}_{out_edge}", cache)
+            arc_tasks[(arc_def.related_pin, out_edge)] = (arc_job, workers.submit(
+                characterise_arc, arc_job, arc_def.related_pin, out_edge, bounds))
+    leak = leak_task.result()
     leak_of = {when: watts for when, watts in leak}
-    inputs = [pin_capacitance(job, pin, bounds) for pin in definition.inputs]
+    inputs = [task.result() for task in pin_tasks]
+    job.transients += leak_job.transients + sum(pin_job.transients for pin_job in pin_jobs)
     arcs, record_arcs, failures = [], [], []
     for arc_def in definition.arcs:
         tables, power = {}, {}
         for out_edge in ("rise", "fall"):
-            arc_job = Job(cell, variant, corner, Path(netlist), kit, header, folder / f"{arc_def.related_pin}_{out_edge}", cache)
+            arc_job, task = arc_tasks[(arc_def.related_pin, out_edge)]
             try:
-                result = characterise_arc(arc_job, arc_def.related_pin, out_edge, bounds)
+                result = task.result()
             except (PointFailed, SpiceError) as error:
                 failures.append(f"{arc_def.related_pin} {out_edge}: {error}")
                 continue
@@ -384,10 +398,10 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
     cache = spice.Cache(Path(build) / "cache")
     cells = [full_name(cell) for cell in cells]
     work = [(cell, corner) for corner in corners for cell in cells]
-    workers = jobs or max(1, min(len(work), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(lambda item: characterise_cell(item[0], variant, item[1], kit, header,
-                                                                bounds_table, build, cache), work))
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as workers, \
+            ThreadPoolExecutor(max_workers=len(work)) as waiters:
+        outcomes = list(waiters.map(lambda item: characterise_cell(item[0], variant, item[1], kit, header,
+                                                                   bounds_table, build, cache, workers), work))
     written = []
     for corner in corners:
         models = [model for (cell, c), (model, _) in zip(work, outcomes) if c == corner and model is not None]
