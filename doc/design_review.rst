@@ -217,5 +217,37 @@ until it lands with its test.
        leaves a table fails.
      - ``lib/index_bounds.csv`` and its generator ``kurowire/bounds.py``,
        tested by ``tests/test_bounds.py::test_slew_bound_takes_wire_input``.
+       The bounds run for the sample corners (``kurowire bounds --corners
+       tt_025C_1v80,tt_025C_0v60``, recorded in
+       ``lib/index_bounds_basis.csv``) showed the case. For nand2_1 at tt_025C_1v80 the own output
+       slew at its largest load is 0.13 ns, which gave a 0.2 ns index under
+       the old rule, while the slowest input (buf_8 through 10 mm of met4)
+       arrives at 1.21 ns, so the index now ends at 2 ns.
        The ring check comes with the rings stage, not built yet (pending row
        ``rings:index_range_check``).
+   * - 19
+     - Found while building the sample. At tt_025C_0v60 the tables of buf_2
+       (falling output) and inv_4 (both edges) reach the cap of 300
+       transients with a midpoint still missed by 2.6 to 4.1%, above the
+       2.5% that triggers a split. The slew table's knee, where the output
+       slew turns from load-bound to input-bound, runs diagonally across the
+       grid, so each split costs a whole row and column.
+     - medium
+     - Splits are taken worst first while their grid points and the next
+       pass's midpoints fit the transients left. The 2.5% trigger stays, but
+       a table is written only when every simulated midpoint lies within the
+       specification's bound (5% or 2 ps), and the worst midpoint of each
+       table is recorded. A table outside that bound is left out and listed.
+     - ``tests/test_characterize.py`` (``choose_splits``, ``bound_ratio``);
+       the worst midpoints in ``reports/characterisation.md``; signoff's
+       between-point arcs in ``signoff/sample_rc.toml``.
+   * - 20
+     - Found while building the sample. With the smallest index at the
+       largest over 100, buf_2 at tt_025C_1v80 started at 50 ps, while
+       nand2_1 drives the first stage of a ring directly with an edge of
+       about 20 ps, so OpenSTA would have extrapolated below the table.
+     - medium
+     - The smallest index is the smaller of the largest over 100 and the
+       least slew or load met in any chain or ring over 1.5, rounded down on
+       the 1-2-5 series.
+     - ``tests/test_bounds.py::test_lower_bound``.

@@ -40,7 +40,11 @@ def netlist_for(cell, variant, kit, build):
 
 
 def extract(cells, config, build):
-    """Writes build/extracted/CELL.spice with signoff extract, the netlist signoff simulates for parasitics = "c"."""
+    """Writes build/extracted/CELL.spice with signoff extract, the netlist signoff simulates for parasitics = "c".
+    Every kit cell is extracted each time, because signoff extract keeps only what its last call wrote."""
+    from .cells import CELLS
+
+    cells = sorted(set(CELLS) | set(cells))
     out = Path(build) / "extracted"
     command = ["signoff", "extract", str(config), *cells, "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
@@ -398,7 +402,7 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
     cache = spice.Cache(Path(build) / "cache")
     cells = [full_name(cell) for cell in cells]
     work = [(cell, corner) for corner in corners for cell in cells]
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as workers, \
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as workers, \
             ThreadPoolExecutor(max_workers=len(work)) as waiters:
         outcomes = list(waiters.map(lambda item: characterise_cell(item[0], variant, item[1], kit, header,
                                                                    bounds_table, build, cache, workers), work))

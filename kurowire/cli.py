@@ -73,6 +73,14 @@ def command_run(arguments):
     return status
 
 
+def command_summary(arguments):
+    from .report import commit, summary
+
+    print(f"Run: commit {commit()}, build folder {arguments.build}\n")
+    print(summary(arguments.build), end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kurowire")
     parser.add_argument("--build", default="build", help="build folder (default build)")
@@ -98,6 +106,9 @@ def main(argv=None):
 
     run = sub.add_parser("run", help="characterise the built-in sample")
     run.set_defaults(handler=command_run)
+
+    summarise = sub.add_parser("summary", help="table sizes, transients and sign-off verdicts of a build")
+    summarise.set_defaults(handler=command_summary)
 
     arguments = parser.parse_args(argv)
     try:

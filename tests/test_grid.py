@@ -13,7 +13,7 @@ from kurowire.liberty import Table
     (3e-15, 5e-15), (1.2e-10, 2e-10),
 ])
 def test_round_up_125(value, rounded):
-    assert grid.round_up_125(value) == pytest.approx(rounded, rel=1e-12)
+    assert grid.round_up_125(value) == pytest.approx(rounded, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("value, rounded", [
@@ -23,7 +23,7 @@ def test_round_up_125(value, rounded):
     (3e-15, 2e-15), (1.2e-10, 1e-10),
 ])
 def test_round_down_125(value, rounded):
-    assert grid.round_down_125(value) == pytest.approx(rounded, rel=1e-12)
+    assert grid.round_down_125(value) == pytest.approx(rounded, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("rounding", [grid.round_up_125, grid.round_down_125])
@@ -37,7 +37,7 @@ def test_round_125_refuses_non_positive(rounding, value):
 def test_read_bounds(cases):
     table = grid.read_bounds(cases / "bounds_good.csv")
     assert set(table) == {("buf_2", "tt_025C_1v80"), ("inv_4", "tt_025C_0v60")}
-    assert table[("buf_2", "tt_025C_1v80")] == pytest.approx((5e-12, 1e-9, 5e-16, 2e-13))
+    assert table[("buf_2", "tt_025C_1v80")] == pytest.approx((5e-12, 1e-9, 5e-16, 2e-13), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", [

@@ -126,8 +126,8 @@ def test_library_round_trip(tmp_path, header):
     # 600 ps at the largest slew and load, read back in ns and pF
     pin = output_pin(library)
     rise = liberty.read_table(pin.get_groups("timing")[0].get_group("cell_rise"))
-    assert rise.values[1, 2] == pytest.approx(600e-12)
-    assert rise.index_2[-1] == pytest.approx(20e-15)
+    assert rise.values[1, 2] == pytest.approx(600e-12, rel=1e-9, abs=0)
+    assert rise.index_2[-1] == pytest.approx(20e-15, rel=1e-9, abs=0)
     assert pin["max_capacitance"] == pytest.approx(0.02)
 
 

@@ -1,0 +1,93 @@
+import csv
+import itertools
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from kurowire import bounds, grid
+
+LIB = Path(__file__).resolve().parent.parent / "lib"
+
+
+def read_basis():
+    with open(LIB / "index_bounds_basis.csv", newline="") as handle:
+        return list(csv.DictReader(row for row in handle if not row.startswith("#")))
+
+
+BASIS = read_basis()
+COMMITTED = grid.read_bounds(LIB / "index_bounds.csv")
+
+
+# pytest.approx also allows 1e-12 absolute, which would pass any femtofarad, femtojoule or picowatt
+def near(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+# COMMITTED BOUNDS
+def test_basis_covers_every_row():
+    assert {(row["cell"], row["corner"]) for row in BASIS} == set(COMMITTED)
+
+
+@pytest.mark.parametrize("row", BASIS, ids=lambda row: f"{row['cell']}-{row['corner']}")
+@pytest.mark.parametrize("quantity, column, scale, position", [
+    ("load", "load_met_pf", 1e-12, 3),
+    ("slew", "slew_met_ns", 1e-9, 1),
+])
+def test_layout_change_leaves_bounds(row, quantity, column, scale, position):
+    met = float(row[column]) * scale
+    committed = COMMITTED[(row["cell"], row["corner"])][position]
+    for shift in (1.02, 0.98):
+        assert grid.round_up_125(met * shift) == near(committed, 1e-9), f"{quantity} met {met:.6g} x {shift}"
+
+
+# UPPER BOUNDS
+@pytest.mark.parametrize("own, arriving", [(100e-12, 300e-12), (300e-12, 100e-12)])
+def test_slew_bound_takes_wire_input(own, arriving):
+    assert bounds.slew_bound(own, [arriving]) == near(0.5e-9, 1e-12)
+
+
+def test_slew_bound_without_wire_input():
+    assert bounds.slew_bound(100e-12, []) == near(0.2e-9, 1e-12)
+
+
+@pytest.mark.parametrize("driver, wire", [(3.0, 4.0), (4.0, 3.0)])
+def test_input_slew_is_root_sum_of_squares(driver, wire):
+    assert bounds.input_slew(driver, wire) == near(5.0, 1e-12)
+
+
+# 1.5 * 100 + 300 = 450 fF rounds to 500 fF, while the longest wire's pair gives 200 fF and the margin on
+# wire and pin together gives 1 pF
+@pytest.mark.parametrize("driven", list(itertools.permutations([(130e-15, 2e-15), (100e-15, 300e-15), (20e-15, 10e-15)])))
+def test_load_bound_takes_largest_wire_and_pin(driven):
+    assert bounds.load_bound(list(driven)) == near(500e-15, 1e-12)
+
+
+def test_load_bound_margin_on_wire():
+    assert bounds.load_bound([(140e-15, 5e-15)]) == near(500e-15, 1e-12)
+
+
+# DISTRIBUTED LINE
+def test_line_delay_against_hand_value():
+    half = brentq(lambda t: bounds._far_end(t) - 0.5, 1e-3, 5.0)
+    assert half == near(0.377, 0.01)
+
+
+def test_line_slew_against_hand_value():
+    ten_to_ninety = bounds.line_slew(1.0, 1.0, 0.1, 0.9)
+    assert ten_to_ninety == near(0.9, 0.01)
+
+    base = bounds.line_slew(1e3, 100e-15)
+    assert bounds.line_slew(2e3, 100e-15) == near(2 * base, 1e-9)
+    assert bounds.line_slew(1e3, 300e-15) == near(3 * base, 1e-9)
+
+
+# LOWER BOUNDS
+@pytest.mark.parametrize("upper, least_met, lower", [
+    (5e-9, 60e-12, 20e-12),    # least met over the margin governs
+    (2e-9, 90e-12, 20e-12),    # span below the upper bound governs
+    (1e-12, 10e-15, 5e-15),
+    (1e-12, 3e-15, 2e-15),
+])
+def test_lower_bound(upper, least_met, lower):
+    assert bounds.lower_bound(upper, least_met) == near(lower, 1e-12)

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from kurowire import characterize, grid
+from kurowire.cells import cell_def
+from kurowire.liberty import Table
+
+VDD = 1.8
+SLEWS = [100e-12, 200e-12]
+LOADS = [10e-15, 20e-15]
+
+
+# pytest.approx also allows 1e-12 absolute, which would pass any femtofarad, femtojoule or picowatt
+def near(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+# STATES AROUND AN EDGE
+@pytest.mark.parametrize("cell, related_pin, out_edge, before, after", [
+    ("buf_2", "A", "rise", "!A", "A"),
+    ("buf_2", "A", "fall", "A", "!A"),
+    ("inv_4", "A", "rise", "A", "!A"),
+    ("inv_4", "A", "fall", "!A", "A"),
+    ("nand2_1", "B", "fall", "A&!B", "A&B"),
+    ("nand2_1", "B", "rise", "A&B", "A&!B"),
+    ("nand2_1", "A", "fall", "!A&B", "A&B"),
+])
+def test_states_around(cell, related_pin, out_edge, before, after):
+    definition = cell_def(cell)
+    arc = next(arc for arc in definition.arcs if arc.related_pin == related_pin)
+    assert characterize._states_around(definition, arc, out_edge) == (before, after)
+
+
+# INTERNAL ENERGY
+def uniform(value):
+    return Table(SLEWS, LOADS, [[value] * len(LOADS) for _ in SLEWS])
+
+
+def energy(out_edge, tswitch, leak_before, leak_after):
+    return characterize.internal_energy(uniform(-1e-13), uniform(1e-9), uniform(tswitch), VDD, out_edge,
+                                        leak_before, leak_after)
+
+
+def test_internal_energy_subtracts_load_only_when_rising():
+    rise = energy("rise", 0.5e-9, 0.0, 0.0)
+    fall = energy("fall", 0.5e-9, 0.0, 0.0)
+
+    # 1.8e-13 J supplied, less 10 fF and 20 fF times 3.24 V^2
+    assert rise.values == near(np.array([[1.476e-13, 1.152e-13]] * 2), 1e-9)
+    assert fall.values == near(np.full((2, 2), 1.8e-13), 1e-9)
+
+
+# 3 uW over 0.2 ns and 1 uW over 0.8 ns is 1.4 fJ; swapped, 2.6 fJ
+@pytest.mark.parametrize("leak_before, leak_after, leaked", [(3e-6, 1e-6, 1.4e-15), (1e-6, 3e-6, 2.6e-15)])
+@pytest.mark.parametrize("out_edge, load_share", [("rise", [3.24e-14, 6.48e-14]), ("fall", [0.0, 0.0])])
+def test_internal_energy_leakage_before_and_after_switch(leak_before, leak_after, leaked, out_edge, load_share):
+    result = energy(out_edge, 0.2e-9, leak_before, leak_after)
+    expected = [1.8e-13 - leaked - share for share in load_share]
+    assert result.values == near(np.array([expected] * 2), 1e-9)
+
+
+# REFINEMENT SPLITS
+AXIS = [1.0, 2.0]
+KNOWN = {(1.0, 1.0), (1.0, 2.0), (2.0, 1.0), (2.0, 2.0), (1.5, 1.5)}
+SPLIT = [1.0, 1.5, 2.0]
+
+
+def test_no_split_fits_small_budget():
+    candidates = {("slew", 0): 0.10, ("load", 0): 0.05}
+    assert grid.choose_splits(AXIS, AXIS, candidates, KNOWN, 3) == (AXIS, AXIS)
+
+
+def test_large_budget_takes_every_split():
+    candidates = {("slew", 0): 0.10, ("load", 0): 0.05}
+    assert grid.choose_splits(AXIS, AXIS, candidates, KNOWN, 100) == (SPLIT, SPLIT)
+
+
+# each split costs two grid points and two centres, so a budget of 4 takes one
+@pytest.mark.parametrize("slew_miss, load_miss, chosen", [
+    (0.10, 0.05, (SPLIT, AXIS)),
+    (0.05, 0.10, (AXIS, SPLIT)),
+])
+def test_worse_miss_split_first(slew_miss, load_miss, chosen):
+    candidates = {("slew", 0): slew_miss, ("load", 0): load_miss}
+    assert grid.choose_splits(AXIS, AXIS, candidates, KNOWN, 4) == chosen
+
+
+# BOUND AT A MIDPOINT
+def plane(base):
+    return [[base * (1 + s + c) for c in AXIS] for s in AXIS]
+
+
+@pytest.mark.parametrize("factor, fails", [
+    (1 / 1.051, True), (1 / 0.949, True),
+    (1 / 1.049, False), (1 / 0.951, False),
+])
+def test_bound_ratio_relative(factor, fails):
+    values = plane(50e-12)
+    estimate = 50e-12 * 4.0
+    ratio = grid.bound_ratio(AXIS, AXIS, values, 0, 0, estimate * factor)
+    assert (ratio > 1.0) is fails
+
+
+# 5% of 10 ps is 0.5 ps, so the 2 ps floor sets the bound
+@pytest.mark.parametrize("offset, fails", [
+    (2.1e-12, True), (-2.1e-12, True),
+    (1.9e-12, False), (-1.9e-12, False),
+])
+def test_bound_ratio_floor(offset, fails):
+    values = plane(2.5e-12)
+    estimate = 2.5e-12 * 4.0
+    ratio = grid.bound_ratio(AXIS, AXIS, values, 0, 0, estimate + offset)
+    assert (ratio > 1.0) is fails

@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build, the OpenSTA and Yosys reading checks on every file just written, and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` characterises the built-in sample and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
@@ -23,8 +23,8 @@ No package had to be replaced by another so far.
 |---|---|---|
 | ngspice 45 | `ngspice` | every simulation, in batch mode |
 | Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`) and, later, wire extraction |
-| OpenSTA | `sta` | reading every Liberty file written, and later ring timing |
-| Yosys | `yosys` | reading every Liberty file written, and later mapping |
+| OpenSTA | `sta` | reading every Liberty file (inside `signoff`), and later ring timing |
+| Yosys | `yosys` | reading every Liberty file (inside `signoff`), and later mapping |
 | signoff | `signoff` | the project's sign-off of the sample configurations |
 
 Only a `signoff run` whose last line is SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
@@ -38,7 +38,8 @@ We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tec
 | Command | What it does |
 |---|---|
 | `kurowire characterize` | characterises cells into Liberty at the corners of a variant |
-| `kurowire bounds` | regenerates `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner |
+| `kurowire bounds` | regenerates `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes |
+| `kurowire extract` | writes the extracted cell netlists with `signoff extract` |
 | `kurowire run` | runs the main job on the built-in sample |
 
 ## Results
