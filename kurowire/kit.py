@@ -79,23 +79,30 @@ def subckt_ports(netlist, cell):
     raise KitError(f"no .subckt {cell} in {netlist}")
 
 
-# LEF SIZE
-def cell_area(lef_path, cell):
+# LEF BLOCKS
+def lef_block(path, keyword, name):
+    """The lines of the first LEF block KEYWORD NAME ... END NAME, each with its words."""
     inside = False
-    with open(lef_path) as handle:
+    with open(path) as handle:
         for line in handle:
             words = line.split()
-            if words[:2] == ["MACRO", cell]:
+            if words[:2] == [keyword, name]:
                 inside = True
-            elif inside and words[:1] == ["SIZE"]:
-                try:
-                    if len(words) < 4 or words[2] != "BY":
-                        raise ValueError
-                    return float(words[1]) * float(words[3].rstrip(";"))
-                except ValueError:
-                    raise KitError(f"unparsed SIZE line for {cell} in {lef_path}: {line.strip()}") from None
-            elif inside and words[:2] == ["END", cell]:
-                break
+            elif inside and words[:2] == ["END", name]:
+                return
+            elif inside and words:
+                yield line, words
+
+
+def cell_area(lef_path, cell):
+    for line, words in lef_block(lef_path, "MACRO", cell):
+        if words[0] == "SIZE":
+            try:
+                if len(words) < 4 or words[2] != "BY":
+                    raise ValueError
+                return float(words[1]) * float(words[3].rstrip(";"))
+            except ValueError:
+                raise KitError(f"unparsed SIZE line for {cell} in {lef_path}: {line.strip()}") from None
     raise KitError(f"no SIZE for MACRO {cell} in {lef_path}")
 
 
@@ -107,28 +114,18 @@ def file_digest(path):
 def lef_layer(path, layer):
     """RPERSQ, CPERSQDIST and EDGECAPACITANCE of one routing layer, in ohm/sq, pF/um2 and pF/um."""
     wanted = {"RESISTANCE": None, "CAPACITANCE": None, "EDGECAPACITANCE": None, "WIDTH": None}
-    inside = False
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words[:2] == ["LAYER", layer]:
-                inside = True
-                continue
-            if inside and words[:2] == ["END", layer]:
-                break
-            if not inside or not words:
-                continue
-            try:
-                if words[0] == "RESISTANCE" and words[1] == "RPERSQ":
-                    wanted["RESISTANCE"] = float(words[2])
-                elif words[0] == "CAPACITANCE" and words[1] == "CPERSQDIST":
-                    wanted["CAPACITANCE"] = float(words[2])
-                elif words[0] == "EDGECAPACITANCE":
-                    wanted["EDGECAPACITANCE"] = float(words[1])
-                elif words[0] == "WIDTH" and wanted["WIDTH"] is None and len(words) >= 2 and words[1] != "0":
-                    wanted["WIDTH"] = float(words[1])
-            except (IndexError, ValueError):
-                raise KitError(f"{path}: unparsed line in LAYER {layer}: {line.strip()}") from None
+    for line, words in lef_block(path, "LAYER", layer):
+        try:
+            if words[0] == "RESISTANCE" and words[1] == "RPERSQ":
+                wanted["RESISTANCE"] = float(words[2])
+            elif words[0] == "CAPACITANCE" and words[1] == "CPERSQDIST":
+                wanted["CAPACITANCE"] = float(words[2])
+            elif words[0] == "EDGECAPACITANCE":
+                wanted["EDGECAPACITANCE"] = float(words[1])
+            elif words[0] == "WIDTH" and wanted["WIDTH"] is None and len(words) >= 2 and words[1] != "0":
+                wanted["WIDTH"] = float(words[1])
+        except (IndexError, ValueError):
+            raise KitError(f"{path}: unparsed line in LAYER {layer}: {line.strip()}") from None
     missing = [name for name, value in wanted.items() if value is None]
     if missing:
         raise KitError(f"{path}: LAYER {layer} has no {', '.join(missing)}")
