@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit sample signoff-sample pending bounds clean
+.PHONY: run test unit sample signoff-sample pending bounds wires clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,6 +19,7 @@ unit: $(BIN)/kurowire
 
 sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
+	$(BIN)/kurowire wires --cells w_met2_1mm,w_met4_1mm,w_met2_3mm
 
 signoff-sample:
 	signoff run signoff/sample_rc.toml
@@ -32,6 +33,9 @@ test: unit sample signoff-sample pending
 
 bounds: $(BIN)/kurowire
 	$(BIN)/kurowire bounds
+
+wires: $(BIN)/kurowire
+	$(BIN)/kurowire wires --report
 
 clean:
 	rm -rf build

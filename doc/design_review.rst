@@ -143,7 +143,8 @@ until it lands with its test.
      - Parallel runs are at least 40 um apart on met4 and 20 um on met2. Each
        ring is extracted a second time with a halo wider than the spacing,
        and coupling must stay below 1% of a run's capacitance.
-     - Wires stage (issue 3) on every ring layout, not built yet.
+     - The ring layouts, not drawn yet (pending row ``wires:coupling``). The
+       wires stage draws single runs only, so no run has a neighbour yet.
    * - 12
      - tt_025C_0v40 is a corner of both the ladder and the boost window, and
        both wrote the same Liberty path with different cells in it.
@@ -168,9 +169,12 @@ until it lands with its test.
        (``res_generic_l1``, ``_m1`` to ``_m5``, ``mrcl1``, ``mrcvia`` to
        ``mrcvia4``), each with the card's own ``tref``. A layer with no card
        fails the run.
-     - Wires stage (issue 3) for the test that a net with an unknown layer
-       fails, and the metal temperature coefficients for the hand value of
-       R(T) of one element per layer. Neither is built yet.
+     - The wires stage gives every element of the wire-only RC its layer
+       (mcon and via to via3 told by the tech file's contact resistances
+       along each stack) and fails on an element whose layer cannot be told:
+       ``tests/test_wires.py::test_unknown_layer_fails``. The hand value of
+       R(T) for one element per layer comes with the metal temperature
+       coefficients, not built yet (pending row ``thermal:metal_tc``).
    * - 15
      - One sample configuration for both plain and extracted buf_2, although
        ``signoff`` takes one netlist per cell.

@@ -73,6 +73,22 @@ def command_run(arguments):
     return status
 
 
+def command_wires(arguments):
+    from . import wires
+
+    names = arguments.cells.split(",") if arguments.cells else None
+    rows, found, _ = wires.run(arguments.build, names, jobs=arguments.jobs)
+    for row in rows:
+        print(f"{row['name']:14} {row['segments']:3d} segments  r {row['r_ohm_per_um']:.5f} ohm/um  "
+              f"c {row['c_ff_per_um']:.5f} fF/um  {row['seconds']:5.2f} s")
+    print(f"{len(found)} findings in {arguments.build}/wires/wire_findings.csv")
+    if arguments.report:
+        for name in ("wire_findings.csv", "wire_table.csv"):
+            (ROOT / "reports" / name).write_text((Path(arguments.build) / "wires" / name).read_text())
+            print(f"wrote reports/{name}")
+    return 0
+
+
 def command_summary(arguments):
     from .report import commit, summary
 
@@ -107,13 +123,19 @@ def main(argv=None):
     run = sub.add_parser("run", help="characterise the built-in sample")
     run.set_defaults(handler=command_run)
 
+    wire = sub.add_parser("wires", help="draw and extract the wire cells, and compare r and c with the kit")
+    wire.add_argument("--cells", default="", help="wire cells by name (default: the whole table)")
+    wire.add_argument("--report", action="store_true", help="copy the findings and the table into reports/")
+    wire.set_defaults(handler=command_wires)
+
     summarise = sub.add_parser("summary", help="table sizes, transients and sign-off verdicts of a build")
     summarise.set_defaults(handler=command_summary)
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (characterize.CharacterisationError, grid.BoundsError, corners.CornerError, KeyError) as error:
+    except (characterize.CharacterisationError, grid.BoundsError, corners.CornerError, KeyError,
+            RuntimeError) as error:
         print(f"kurowire: {error}", file=sys.stderr)
         return 2
 
