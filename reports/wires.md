@@ -1,0 +1,47 @@
+# Wire extraction against the kit's tech data
+
+Each wire cell is a repeater, a straight minimum-width run and a second repeater, drawn by `kurowire wires` and extracted by Magic with `extresist`. The figures below come from one run, `kurowire wires --report` on commit 8726519, 8 workers, which also wrote `wire_table.csv` and `wire_findings.csv` beside this note.
+
+## r and c per unit length
+
+r is the run layer's resistance over the drawn run, and c is the net's capacitance over the nominal length, so c includes the via stacks and pads at both ends. The stack resistance is the path's resistance less the run's (27.6 ohm on met2, 41.3 ohm on met4, for both stacks).
+
+| Layer | Length (mm) | Segments | r (ohm/um) | c (fF/um) | Extraction (s) |
+|---|---|---|---|---|---|
+| met2 | 0.5 | 61 | 0.89241 | 0.07853 | 1.5 |
+| met2 | 1 | 61 | 0.89263 | 0.07825 | 1.5 |
+| met2 | 2 | 61 | 0.89275 | 0.07811 | 1.6 |
+| met2 | 3 | 61 | 0.89278 | 0.07806 | 1.4 |
+| met2 | 5 | 61 | 0.89282 | 0.07802 | 1.8 |
+| met2 | 7 | 61 | 0.89284 | 0.07800 | 1.7 |
+| met2 | 10 | 61 | 0.89284 | 0.07799 | 1.8 |
+| met4 | 0.5 | 61 | 0.15659 | 0.07692 | 1.5 |
+| met4 | 1 | 61 | 0.15663 | 0.07640 | 0.9 |
+| met4 | 2 | 61 | 0.15665 | 0.07614 | 1.0 |
+| met4 | 3 | 61 | 0.15665 | 0.07606 | 0.9 |
+| met4 | 5 | 61 | 0.15666 | 0.07598 | 1.1 |
+| met4 | 7 | 61 | 0.15666 | 0.07595 | 1.0 |
+| met4 | 10 | 61 | 0.15667 | 0.07593 | 0.9 |
+
+The extraction time covers Magic's drawing, extraction and `extresist` of one cell, while 8 cells ran at once.
+
+## Sources
+
+| Source | met2 r (ohm/um) | met2 c (fF/um) | met4 r (ohm/um) | met4 c (fF/um) |
+|---|---|---|---|---|
+| tech LEF, nominal | 0.89286 | 0.07789 | 0.15667 | 0.07588 |
+| tech LEF, minimum | 0.75000 | 0.07789 | 0.12667 | 0.07588 |
+| tech LEF, maximum | 1.03571 | 0.07789 | 0.18667 | 0.07588 |
+| resistor card, sheet resistance and width bias | 1.22772 | | 0.16727 | |
+
+The card value is an ngspice operating point of `sky130_fd_pr__res_generic_m2` (and `_m4`) at the drawn width. ngspice applies the card's coefficients from its own TNOM of 27 C and ignores the card's `tref` of 30 C, so the card is read at 27 C, where no coefficient applies.
+
+## Findings
+
+Every difference above 2% of the nominal value is one row of `wire_findings.csv`, 42 rows in all. They fall into three groups.
+
+- The minimum and maximum tech LEFs differ from the extraction by about 16% (met2) and 19% (met4) in r, as their RPERSQ values are meant to. Their capacitances equal the nominal ones.
+- The resistor cards give 37.5% more r than the extraction on met2 and 6.8% more on met4. The cards narrow the drawn width by 0.039 um (met2) and 0.025 um (met4) as their width bias, and use sheet resistances of 0.124 and 0.046 ohm/sq, while the tech LEF and Magic use 0.125 and 0.047 ohm/sq on the drawn width. On a 0.14 um met2 run the bias alone is 28% of the width.
+- No capacitance differs from the nominal LEF by more than 2%. The extracted c lies 0.1 to 0.8% above it on met2 and 0.1 to 1.4% above it on met4, the most on the shortest runs, where the stacks weigh most.
+
+The wires are not rescaled to any of these sources. The timing stages use Magic's values.
