@@ -7,6 +7,7 @@ from pathlib import Path
 
 SHORT_OHMS = 0.01            # label ties inside a tile; merged into one node
 CONTACT_MATCH = 0.02         # a contact's resistance is the tech value within this fraction
+PAD_ELEMENTS = 2             # metal resistors between two contacts of one stack
 STACK_ORDER = {
     "met2": ("li1", "mcon", "met1", "via", "met2"),
     "met4": ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"),
@@ -261,11 +262,13 @@ def _series_path(elements, start, end):
 
 
 def assign_layers(path, run_layer, contacts):
-    """Walks up the via stack from each pin; a contact is the next expected one within CONTACT_MATCH."""
+    """Walks up the via stack from each pin; a contact is the next expected one within CONTACT_MATCH.
+    Between two contacts a stack holds at most PAD_ELEMENTS metal resistors, so a walk that misses a
+    contact fails inside its own stack instead of running on into the other one."""
     order = STACK_ORDER[run_layer]
     layers = [None] * len(path)
     for direction in (1, -1):
-        level = 0
+        level, pads = 0, 0
         indices = range(len(path)) if direction == 1 else range(len(path) - 1, -1, -1)
         for index in indices:
             group = path[index]
@@ -274,12 +277,16 @@ def assign_layers(path, run_layer, contacts):
             if expected in contacts and abs(ohms - contacts[expected]) <= CONTACT_MATCH * contacts[expected]:
                 layer = expected
                 level += 2
+                pads = 0
             else:
                 layer = order[level]
-            if layer == run_layer:
-                break
+                pads += 1
             if layers[index] not in (None, layer):
                 raise ExtractionError(f"element {index} reads as {layers[index]} going up and {layer} going down")
+            if layer == run_layer:
+                break
+            if pads > PAD_ELEMENTS:
+                break
             layers[index] = layer
         if level != len(order) - 1:
             raise ExtractionError(f"the stack {'at the driver' if direction == 1 else 'at the receiver'} "
