@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit sample signoff-sample pending bounds wires clean
+.PHONY: run test unit sample signoff-sample playback-test pending bounds wires clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,14 +19,21 @@ unit: $(BIN)/kurowire
 
 sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
-	$(BIN)/kurowire wires --cells w_met2_1mm,w_met4_1mm,w_met2_3mm
+	$(BIN)/kurowire wires
+	$(BIN)/kurowire reduce
 
 signoff-sample:
 	signoff run signoff/sample_rc.toml
 	signoff run signoff/sample_plain.toml
 
+playback-test: $(BIN)/kurowire
+	$(BIN)/python -m pytest -q tests/test_playback.py
+
 pending:
-	@echo "=== signoff/pending: what is not met yet"
+	@echo "=== signoff/playback-test: $(BIN)/kurowire
+	$(BIN)/python -m pytest -q tests/test_playback.py
+
+pending: what is not met yet"
 	@cat signoff/pending
 
 test: unit sample signoff-sample pending

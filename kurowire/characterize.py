@@ -220,19 +220,24 @@ def characterise_arc(job, related_pin, out_edge, bounds):
             for quantity in ("delay", "slew"):
                 values = [[results[(a, b)][quantity] for b in loads] for a in slews]
                 miss = grid.centre_miss(slews, loads, values, i, j, results[(s, c)][quantity])
+                ratio = grid.bound_ratio(slews, loads, values, i, j, results[(s, c)][quantity])
                 worst = max(worst, miss)
-                worst_bound = max(worst_bound, grid.bound_ratio(slews, loads, values, i, j, results[(s, c)][quantity]))
+                worst_bound = max(worst_bound, ratio)
                 if miss > grid.MISS_FRACTION:
+                    # splits are ranked by the miss over the specification's bound, which near a delay of
+                    # zero is the 2 ps floor rather than a percentage
                     for axis in grid.split_axes(slews, loads, values, i, j):
                         key = (axis, i if axis == "slew" else j)
-                        candidates[key] = max(candidates.get(key, 0.0), miss)
+                        candidates[key] = max(candidates.get(key, 0.0), ratio)
         if not candidates:
             converged = True
             break
         if refinement == grid.MAX_PASSES:
             break
+        # each pass spends at most half of what is left, so later passes can still reach the worst cells
+        left = grid.MAX_TRANSIENTS - job.transients
         new_slews, new_loads = grid.choose_splits(slews, loads, candidates, results,
-                                                  grid.MAX_TRANSIENTS - job.transients)
+                                                  left // 2 if refinement < grid.MAX_PASSES - 1 else left)
         if (new_slews, new_loads) == (slews, loads):
             job.notes.append(f"{related_pin}->{definition.output} {out_edge}: no split fits the transient "
                              f"and axis caps after pass {refinement}")

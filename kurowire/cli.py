@@ -7,12 +7,13 @@ from pathlib import Path
 from . import bounds, characterize, corners, grid
 from .cells import CELLS
 from .kit import full_name, short_name
+from .pending import pending_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_CONFIG = ROOT / "signoff" / "sample_rc.toml"
 SAMPLE = (
-    ("rc", ("buf_2", "inv_4"), corners.SAMPLE),
-    ("plain", ("buf_2",), corners.SAMPLE_PLAIN),
+    ("rc", ("buf_2", "inv_4", "buf_8"), corners.SAMPLE, "sample_rc"),
+    ("plain", ("buf_2",), corners.SAMPLE_PLAIN, "sample_plain"),
 )
 
 
@@ -45,10 +46,12 @@ def command_characterize(arguments):
         characterize.extract(_cells(arguments.cells), arguments.config, arguments.build)
     written, records = characterize.characterise(_cells(arguments.cells), arguments.variant, corner_list,
                                                  build=arguments.build, jobs=arguments.jobs)
-    return _summarise(written, records)
+    _summarise(written, records)
+    return 1 if any(record["failures"] for record in records) else 0
 
 
 def _summarise(written, records):
+    """Prints a line a cell and corner, and the libraries written."""
     for record in records:
         status = "left out" if record["failures"] else "written"
         print(f"{record['variant']:6} {record['corner']:14} {short_name(record['cell']):10} {status:8} "
@@ -57,18 +60,34 @@ def _summarise(written, records):
             print(f"    {failure}")
     for path in written:
         print(f"liberty {path}")
-    return 1 if any(record["failures"] for record in records) else 0
+
+
+def check_left_out(config, records, rows):
+    """A cell left out at a corner stands on the list under signoff's key, and a written one does not."""
+    problems = []
+    for record in records:
+        key = f"{config}:liberty:{record['cell']}/{record['corner']}/present"
+        if record["failures"] and key not in rows:
+            problems.append(f"{key} is left out ({'; '.join(record['failures'])}) and not on signoff/pending")
+        if not record["failures"] and key in rows:
+            problems.append(f"{key} is written but still stands on signoff/pending")
+    return problems
 
 
 def command_run(arguments):
     started = time.time()
-    cells = sorted({full_name(cell) for _, names, _ in SAMPLE for cell in names})
+    cells = sorted({full_name(cell) for _, names, _, _ in SAMPLE for cell in names})
     characterize.extract(cells, SAMPLE_CONFIG, arguments.build)
-    status = 0
-    for variant, names, corner_list in SAMPLE:
+    rows = pending_rows()
+    problems = []
+    for variant, names, corner_list, config in SAMPLE:
         written, records = characterize.characterise([full_name(name) for name in names], variant, list(corner_list),
                                                      build=arguments.build, jobs=arguments.jobs)
-        status |= _summarise(written, records)
+        _summarise(written, records)
+        problems += check_left_out(config, records, rows)
+    for problem in problems:
+        print(f"kurowire: {problem}", file=sys.stderr)
+    status = 1 if problems else 0
     print(f"sample characterised in {time.time() - started:.0f} s")
     return status
 
@@ -87,6 +106,22 @@ def command_wires(arguments):
             (ROOT / "reports" / name).write_text((Path(arguments.build) / "wires" / name).read_text())
             print(f"wrote reports/{name}")
     return 0
+
+
+def command_reduce(arguments):
+    from . import reduce
+
+    outcome = reduce.run(arguments.build, jobs=arguments.jobs)
+    for (form, layer), passed in sorted(outcome["verdicts"].items()):
+        entry = outcome["worst"].get((form, layer))
+        detail = f"worst {entry['error_pct']:+.2f}% ({entry['ratio']:.2f} of the bound) at {reduce._where(entry)}" if entry else "no point"
+        print(f"{form:10} {layer}  {'written' if passed else 'not written'}  {detail}")
+    for refused in outcome["refused"]:
+        print(f"refused {refused['wire']} {refused['form']}: {refused['reason']}")
+    print(f"{len(outcome['written'])} SPEF files written and read by OpenSTA")
+    for problem in outcome["problems"]:
+        print(f"kurowire: {problem}", file=sys.stderr)
+    return 1 if outcome["problems"] else 0
 
 
 def command_summary(arguments):
@@ -127,6 +162,9 @@ def main(argv=None):
     wire.add_argument("--cells", default="", help="wire cells by name (default: the whole table)")
     wire.add_argument("--report", action="store_true", help="copy the findings and the table into reports/")
     wire.set_defaults(handler=command_wires)
+
+    reduction = sub.add_parser("reduce", help="reduced forms, SPEF and playback against the full RC")
+    reduction.set_defaults(handler=command_reduce)
 
     summarise = sub.add_parser("summary", help="table sizes, transients and sign-off verdicts of a build")
     summarise.set_defaults(handler=command_summary)

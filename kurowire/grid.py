@@ -76,6 +76,7 @@ MISS_FRACTION = 0.025   # bilinear miss at a cell midpoint that splits the cell
 MISS_FLOOR = 1e-12      # misses below this many seconds are not counted
 BOUND_FRACTION = 0.05   # the specification's bound on points the fit never saw
 BOUND_FLOOR = 2e-12
+BOTH_AXES = 0.5         # a cell splits both axes only when the lesser predicted miss is this share of the greater
 MAX_PASSES = 4
 MAX_AXIS_POINTS = 16
 MAX_TRANSIENTS = 300
@@ -118,11 +119,12 @@ def _curvature_error(axis, samples, k):
 
 
 def split_axes(index_1, index_2, values, i, j):
-    """Which axes a missed cell splits: the one whose predicted miss is larger, both when both exceed the bound."""
+    """Which axes a missed cell splits: the one whose predicted miss is larger, both when both exceed the
+    allowed miss and lie within a factor of two of each other."""
     values = np.asarray(values)
     along_slew = max(_curvature_error(index_1, values[:, column], i) for column in (j, j + 1))
     along_load = max(_curvature_error(index_2, values[row, :], j) for row in (i, i + 1))
-    if along_slew > 1.0 and along_load > 1.0:
+    if min(along_slew, along_load) > max(1.0, BOTH_AXES * max(along_slew, along_load)):
         return ("slew", "load")
     return ("slew",) if along_slew >= along_load else ("load",)
 
