@@ -25,7 +25,7 @@ def test_rc_and_plain_samples_are_separate_configurations():
 
 def test_sample_configurations_name_the_sample():
     expected = {variant: ({f"sky130_fd_sc_hd__{cell}" for cell in cells}, {corner.name for corner in corner_list})
-                for variant, cells, corner_list in SAMPLE}
+                for variant, cells, corner_list, _ in SAMPLE}
     for variant, name in (("rc", "sample_rc.toml"), ("plain", "sample_plain.toml")):
         config = _config(name)
         assert set(config["library"]["cells"]) == expected[variant][0]
