@@ -258,10 +258,12 @@ def histogram(found, folder):
 
     for layer in sorted({entry["layer"] for entry in found}):
         figure, axes = plt.subplots(figsize=(6, 4))
+        everything = [entry["error_pct"] for entry in found if entry["layer"] == layer]
+        bins = np.linspace(min(everything), max(everything), 40) if max(everything) > min(everything) else 10
         for form in FORMS:
             values = [entry["error_pct"] for entry in found if entry["layer"] == layer and entry["form"] == form]
             if values:
-                axes.hist(values, bins=24, alpha=0.6, label=form)
+                axes.hist(values, bins=bins, alpha=0.6, label=form)
         axes.set_xlabel("error against the full RC (%)")
         axes.set_ylabel("points")
         axes.set_title(f"Reduced forms on {layer}, playback points")
