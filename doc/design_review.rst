@@ -42,9 +42,11 @@ until it lands with its test.
      - high
      - Forms are fitted to the wire alone with no load at the sink. C_L is
        used only in the moment test.
-     - Reduce stage (issue 4), not built yet. It brings the moment test with
-       and without C_L and a playback of one form against the full RC that
-       must show no offset.
+     - ``tests/test_reduce.py``: the uniform-line moments with and without
+       C_L, and every form's total capacitance equal to the wire's. The
+       5-pi playback against the full RC (``kurowire reduce``,
+       ``reports/reduce.md``) has a median error of 0.003% on met2 and
+       0.005% on met4.
    * - 3
      - 10 mm of minimum-width met2 driven by buf_8. A single Elmore pi is
        about 7% fast in delay and 15 to 20% off in slew. The plan both listed
@@ -54,8 +56,12 @@ until it lands with its test.
      - The bound applies to every form that is written. A form that misses is
        not written and is listed with its measured error. Runs of 3 and 7 mm
        are drawn for playback only, and timing uses the 5-pi form.
-     - Reduce stage (issue 4), not built yet. Playback on the 3 and 7 mm runs
-       of met2 and met4, with a pending row for any form that misses.
+     - ``kurowire reduce`` plays every form back on the 3 and 7 mm runs of
+       both layers at tt_025C_1v80 and tt_025C_0v60. The Elmore pi misses by
+       19.1% on met2 and 8.0% on met4, both on the receiver's input slew,
+       is written into no SPEF and stands on the pending list
+       (``reports/reduce.md``). The stage fails when a missed form is not
+       listed or a passing one is.
    * - 4
      - Planted fault that divides the boost capacitor's width by ten. Both
        efficiency methods see the same narrow capacitor (about 0.19 each), so
@@ -204,8 +210,9 @@ until it lands with its test.
      - A fifth condition fixes R1 = 0.3 R_path and takes the smaller root for
        R1·C2. Where vias make the net non-uniform, R1 is searched for a
        positive solution.
-     - Reduce stage (issue 4), not built yet, with a test on a uniform line
-       (pending row ``reduce:two_moment_fifth_condition``).
+     - ``kurowire/rcnet.py`` (``two_moment_ladder``) and
+       ``tests/test_reduce.py`` on a uniform line. On the extracted nets the
+       ladder met the bound at R1 = 0.3 R_path (``reports/reduce.md``).
    * - 18
      - The slew index was sized from the cell's own output slew, not from the
        slowest transition that reaches its input. In r_buf8_m4_10mm the last

@@ -2,7 +2,7 @@
 
 kurowire predicts how sky130 long-wire repeater chains and their ring oscillators behave over supply and temperature, so that a shuttle's ring-oscillator test structures can be set against model predictions before any measured data exist. Every figure it publishes comes from its own ngspice 45 runs on the sky130A models. We characterise the drivers into NLDM Liberty, one file per corner and variant, and hold each written library against the kit's tables and against direct transistor-level runs with `signoff`. We draw and extract the wires with Magic, and later stages reduce them to Elmore, two-moment and 5-pi forms and time the rings with OpenSTA.
 
-So far the characterisation is built for sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_4 in variant `rc` at tt_025C_1v80 and tt_025C_0v60, and for buf_2 in variant `plain` at tt_025C_1v80. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). Every part that is not built yet stands on `signoff/pending`.
+So far the characterisation is built for sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_4 in variant `rc` at tt_025C_1v80 and tt_025C_0v60, and for buf_2 in variant `plain` at tt_025C_1v80. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). Every part that is not built yet stands on `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, and the 1 mm met2 and met4 and 3 mm met2 wire cells) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` characterises the built-in sample and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, and the reduced forms with their playback and SPEF reading) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
@@ -23,7 +23,7 @@ No package had to be replaced by another so far.
 |---|---|---|
 | ngspice 45 | `ngspice` | every simulation, in batch mode |
 | Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`) and the wire cells |
-| OpenSTA | `sta` | reading every Liberty file (inside `signoff`), and later ring timing |
+| OpenSTA | `sta` | reading every Liberty file (inside `signoff`) and every SPEF written, and later ring timing |
 | Yosys | `yosys` | reading every Liberty file (inside `signoff`), and later mapping |
 | signoff | `signoff` | the project's sign-off of the sample configurations |
 
@@ -41,6 +41,7 @@ We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tec
 | `kurowire bounds` | regenerates `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes |
 | `kurowire extract` | writes the extracted cell netlists with `signoff extract` |
 | `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`) |
+| `kurowire reduce` | reduces every built wire, plays the forms back, writes SPEF and has OpenSTA read it |
 | `kurowire summary` | prints table sizes, transients and sign-off verdicts of a build |
 | `kurowire run` | runs the main job on the built-in sample |
 
@@ -55,6 +56,7 @@ Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORN
 | `kurowire/` | the Python package and its command line |
 | `decks/` | SPICE deck templates |
 | `magic/` | the Magic Tcl template and the wire-cell table |
+| `sta/` | the OpenSTA reading script |
 | `lib/` | committed Liberty samples and the index bounds table |
 | `signoff/` | sign-off configurations and the pending list |
 | `reports/` | short committed reports |
@@ -62,4 +64,4 @@ Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORN
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (deliberate test-bug patches) |
 | `.ci/` | the CI entry point |
 
-Folders for OpenSTA scripts and the own cells arrive with the stages that use them.
+The folder for the own cells arrives with the boost stage.
