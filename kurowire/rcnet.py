@@ -87,6 +87,7 @@ def path_resistance(network):
 # FORMS
 FORMS = ("elmore", "two_moment", "npi5")
 TWO_MOMENT_SPLIT = 0.3        # R1 over R_path, the fifth condition of the two-section ladder
+SMALLEST = 1e-6               # a fitted capacitance below this share of the total counts as none
 SPLIT_SEARCH = np.round(np.arange(0.20, 0.345, 0.005), 3)
 
 
@@ -102,7 +103,7 @@ def elmore_pi(network):
     m1, = moments(network, 1)
     far = m1 / resistance
     near = total - far
-    if not (resistance > 0 and far > 0 and near > 0):
+    if not (resistance > 0 and far > SMALLEST * total and near > SMALLEST * total):
         raise ReductionError(f"{network.name}: form elmore needs C_near {near:.4g} F, C_far {far:.4g} F and "
                              f"R {resistance:.4g} ohm all positive")
     return _ladder(network.name, network.driver, network.sink, [resistance], [near, far])
@@ -128,7 +129,7 @@ def two_moment_ladder(network, split=None):
         c2 = x / r1
         c3 = (m1 - x) / resistance
         c1 = total - c2 - c3
-        if min(r1, r2, c1, c2, c3) > 0:
+        if min(r1, r2) > 0 and min(c1, c2, c3) > SMALLEST * total:
             return _ladder(network.name, network.driver, network.sink, [r1, r2], [c1, c2, c3])
     raise ReductionError(f"{network.name}: form two_moment has no positive ladder for R1 between "
                          f"{min(splits):.2f} and {max(splits):.2f} of R_path")
