@@ -328,21 +328,6 @@ def build_net(name, run_layer, res_ext, ext, net, driver_pin, receiver_pin, cont
 
 
 # OUTPUT
-def write_spice(net, path, title):
-    names = {net.driver_pin: "drv", net.receiver_pin: "rcv"}
-    for node in sorted({e.node_1 for e in net.elements} | {e.node_2 for e in net.elements}):
-        names.setdefault(node, f"n{len(names) - 1}")
-    lines = [f"* {title}", f".subckt {net.name} drv rcv"]
-    for index, element in enumerate(net.elements):
-        lines.append(f"R{element.layer}_{index} {names[element.node_1]} {names[element.node_2]} {element.ohms:.6g}")
-    for index, (node, farads) in enumerate(sorted(net.capacitance.items())):
-        if farads > 0:
-            lines.append(f"C{index} {names[node]} 0 {farads:.6g}")
-    lines.append(f".ends {net.name}")
-    Path(path).write_text("\n".join(lines) + "\n")
-    return path
-
-
 def write_json(net, path):
     Path(path).write_text(json.dumps(net.to_json(), indent=1) + "\n")
     return path

@@ -10,6 +10,8 @@ from . import extract, layout, spice
 from .cells import cell_def
 from .kit import Kit, lef_layer
 from .layout import LAYER_WIDTH, read_wire_cells
+from .rcnet import Network
+from .spef import write_spice
 from .spice import Point
 
 FINDING_PCT = 2.0            # a difference above this share of the nominal value is a finding
@@ -30,8 +32,7 @@ def build_wire(kit, wire, folder, contacts):
     net = extract.build_net(wire.name, wire.layer, Path(folder) / f"{wire.name}.res.ext",
                             Path(folder) / f"{wire.name}.ext", "run_0", f"drv/{cell_def(wire.repeater).output}",
                             "rcv/A", contacts, context["drv_pin"], context["rcv_pin"])
-    extract.write_spice(net, Path(folder) / f"{wire.name}.rc.sp",
-                        f"wire-only RC of {wire.name} from Magic extresist, written by kurowire wires")
+    write_spice(Path(folder) / f"{wire.name}.rc.sp", Network.from_wire(net), wire.name)
     extract.write_json(net, Path(folder) / f"{wire.name}.rc.json")
     run_um = wire.length_um + abs(context["drv_pin"][1] - context["rcv_pin"][1])
     return dict(name=wire.name, layer=wire.layer, length_mm=wire.length_mm, use=wire.use, repeater=wire.repeater,
