@@ -45,7 +45,7 @@ def extract(cells, config, build):
     from .cells import CELLS
 
     cells = sorted(set(CELLS) | set(cells))
-    out = Path(build) / "extracted"
+    out = Path(build).resolve() / "extracted"
     command = ["signoff", "extract", str(config), *cells, "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
     if result.returncode != 0:

@@ -3,6 +3,7 @@ import json
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -155,10 +156,28 @@ def run_ngspice(deck_path, log_path):
     return result.returncode, result.stdout + "\n" + result.stderr
 
 
+_busy = set()
+_busy_lock = threading.Lock()
+
+
 def simulate(template, context, points, folder, cache, name="deck"):
     """Runs the points that are not cached, in one batch, and fills point.values or point.error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    deck_path = (folder / f"{name}.sp").resolve()
+    with _busy_lock:
+        if deck_path in _busy:
+            raise SpiceError(f"{deck_path} is being run by another worker; each worker needs a folder of its own")
+        _busy.add(deck_path)
+    try:
+        return _simulate(template, context, points, deck_path, cache)
+    finally:
+        with _busy_lock:
+            _busy.discard(deck_path)
+
+
+def _simulate(template, context, points, deck_path, cache):
+    folder, name = deck_path.parent, deck_path.stem
     includes = _includes(context)
     keys = {}
     pending = []
@@ -174,7 +193,6 @@ def simulate(template, context, points, folder, cache, name="deck"):
     if not pending:
         return points, 0
 
-    deck_path = folder / f"{name}.sp"
     deck_path.write_text(render(template, context, pending))
     code, text = run_ngspice(deck_path, folder / f"{name}.log")
     fatal = [line for line in text.splitlines() if re.search(r"\b(fatal|Could not find|no such file|unknown subckt)", line, re.I)]
