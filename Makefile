@@ -30,10 +30,7 @@ playback-test: $(BIN)/kurowire
 	$(BIN)/python -m pytest -q tests/test_playback.py
 
 pending:
-	@echo "=== signoff/playback-test: $(BIN)/kurowire
-	$(BIN)/python -m pytest -q tests/test_playback.py
-
-pending: what is not met yet"
+	@echo "=== signoff/pending, what is not met yet"
 	@cat signoff/pending
 
 test: unit sample signoff-sample pending
