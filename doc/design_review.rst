@@ -238,20 +238,24 @@ until it lands with its test.
        ``rings:index_range_check``).
    * - 19
      - Found while building the sample. At tt_025C_0v60 the tables of buf_2
-       (falling output) and inv_4 (both edges) reach the cap of 300
-       transients with a midpoint still missed by 2.6 to 4.1%, above the
-       2.5% that triggers a split. The slew table's knee, where the output
-       slew turns from load-bound to input-bound, runs diagonally across the
-       grid, so each split costs a whole row and column.
+       (falling output) and inv_4 (both edges), and buf_8's rising table at
+       tt_025C_1v80, reached the cap of 300 transients with a midpoint still
+       missed by more than the 2.5% that triggers a split. The knee of the
+       slew table runs diagonally across the grid, and buf_8's delay crosses
+       zero at the largest slews, where only the 2 ps floor applies, so each
+       split costs a whole row and column.
      - medium
-     - Splits are taken worst first while their grid points and the next
-       pass's midpoints fit the transients left. The 2.5% trigger stays, but
-       a table is written only when every simulated midpoint lies within the
-       specification's bound (5% or 2 ps), and the worst midpoint of each
-       table is recorded. A table outside that bound is left out and listed.
-     - ``tests/test_characterize.py`` (``choose_splits``, ``bound_ratio``);
-       the worst midpoints in ``reports/characterisation.md``; signoff's
-       between-point arcs in ``signoff/sample_rc.toml``.
+     - The 2.5% trigger stays. Splits are ranked by the miss over the
+       specification's bound, a pass spends at most half of the transients
+       left, and a cell splits both axes only when their predicted misses lie
+       within a factor of two. A table is written only when every simulated
+       midpoint lies within the specification's bound (5% or 2 ps), and the
+       worst midpoint of each table is recorded. buf_8 at tt_025C_1v80 still
+       misses by 2.08 times the bound, is left out and is listed.
+     - ``tests/test_characterize.py`` (``choose_splits``, ``bound_ratio``),
+       ``tests/test_grid.py`` (axis choice); the worst midpoints in
+       ``reports/characterisation.md``; signoff's between-point arcs in
+       ``signoff/sample_rc.toml``.
    * - 20
      - Found while building the sample. With the smallest index at the
        largest over 100, buf_2 at tt_025C_1v80 started at 50 ps, while
