@@ -1,6 +1,6 @@
 # Reduced wires against the full RC
 
-Every wire cell's wire-only RC is reduced to the three forms of the architecture, each fitted with no load at the sink. Each form is played back in ngspice between the cells' own `rc` netlists (the files the Liberty was characterised from) and compared with the full RC between the same netlists. The figures below come from `kurowire reduce` on commit 4fbebc0 in the work tree, after `kurowire run` and `kurowire wires`.
+Every wire cell's wire-only RC is reduced to the three forms of the architecture, each fitted with no load at the sink. Each form is played back in ngspice between the cells' own `rc` netlists (the files the Liberty was characterised from) and compared with the full RC between the same netlists. The figures below come from `kurowire reduce` on commit 4fbebc0 in the work tree, after `kurowire run` and `kurowire wires`. `.ci/run` on a fresh clone of commit 00bc1df gave the same figures.
 
 ## Playback points
 

@@ -1,6 +1,6 @@
 # Wire extraction against the kit's tech data
 
-Each wire cell is a repeater, a straight minimum-width run and a second repeater, drawn by `kurowire wires` and extracted by Magic with `extresist`. The figures below come from one run, `kurowire wires --report` on commit 8726519, 8 workers, which also wrote `wire_table.csv` and `wire_findings.csv` beside this note.
+Each wire cell is a repeater, a straight minimum-width run and a second repeater, drawn by `kurowire wires` and extracted by Magic with `extresist`. The figures below come from one run, `kurowire wires --report` on commit 8726519, 8 workers, which also wrote `wire_table.csv` and `wire_findings.csv` beside this note. `.ci/run` on a fresh clone of commit 00bc1df gave the same r, c and segment counts.
 
 ## r and c per unit length
 
