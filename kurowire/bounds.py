@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from . import grid, spice
 from .cells import CELLS, cell_def
-from .characterize import Job, characterise_cell, netlist_for, pin_capacitance, probe
+from .characterize import Job, netlist_for, pin_capacitance, probe
 from .kit import Kit, metal_tc, short_name, wire_rc_per_um
 from .liberty import read_header
 from .structures import LAYERS, edges

@@ -1,6 +1,5 @@
 import csv
 import os
-import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,6 @@ from pathlib import Path
 import jinja2
 
 from .cells import cell_def
-from .kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGIC = ROOT / "magic"
