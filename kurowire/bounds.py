@@ -124,19 +124,20 @@ def corner_bounds(corner, cells, kit, header, build, cache, pool):
 
     rows = []
     for cell in cells:
-        slew_max = slew_bound(slews[cell][load_max[cell]], arriving.get(cell, []))
+        own = slews[cell][load_max[cell]]
+        met = arriving.get(cell, [])
+        slew_max = slew_bound(own, met)
         driven = [(wires[edge][1], pin[edge.receiver]) for edge in structure if edge.driver == cell]
-        least_load = min(pin[edge.receiver] for edge in structure if edge.driver == cell)
-        least_slew = min(arriving.get(cell, [slew_max]))
+        least_load = min(pin_c for _, pin_c in driven)
         rows.append(dict(cell=short_name(cell), corner=corner.name,
-                         slew_min_ns=f"{lower_bound(slew_max, least_slew) * 1e9:.6g}",
+                         slew_min_ns=f"{lower_bound(slew_max, min(met or [slew_max])) * 1e9:.6g}",
                          slew_max_ns=f"{slew_max * 1e9:.6g}",
                          load_min_pf=f"{lower_bound(load_max[cell], least_load) * 1e12:.6g}",
                          load_max_pf=f"{load_max[cell] * 1e12:.6g}",
                          load_met_pf=f"{max(BOUND_MARGIN * w + p for w, p in driven) * 1e12:.6g}",
-                         slew_met_ns=f"{BOUND_MARGIN * max([slews[cell][load_max[cell]], *arriving.get(cell, [])]) * 1e9:.6g}",
-                         own_slew_ns=f"{slews[cell][load_max[cell]] * 1e9:.6g}",
-                         arriving_slew_ns=f"{max(arriving.get(cell, [0.0])) * 1e9:.6g}"))
+                         slew_met_ns=f"{BOUND_MARGIN * max([own, *met]) * 1e9:.6g}",
+                         own_slew_ns=f"{own * 1e9:.6g}",
+                         arriving_slew_ns=f"{max(met or [0.0]) * 1e9:.6g}"))
     return rows
 
 

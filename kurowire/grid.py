@@ -95,11 +95,16 @@ def centre_miss(index_1, index_2, values, i, j, simulated):
     return difference / max(abs(simulated), MISS_FLOOR)
 
 
+def allowed(reference):
+    """The specification's bound at a point: 5% of the reference or 2 ps, whichever is larger."""
+    return max(BOUND_FRACTION * abs(reference), BOUND_FLOOR)
+
+
 def bound_ratio(index_1, index_2, values, i, j, simulated):
     """Bilinear miss at a cell midpoint over the specification's bound there; above 1 fails."""
     estimate = bilinear(np.asarray(index_1), np.asarray(index_2), np.asarray(values),
                         midpoint(index_1[i], index_1[i + 1]), midpoint(index_2[j], index_2[j + 1]))
-    return abs(estimate - simulated) / max(BOUND_FRACTION * abs(simulated), BOUND_FLOOR)
+    return abs(estimate - simulated) / allowed(simulated)
 
 
 def _curvature_error(axis, samples, k):

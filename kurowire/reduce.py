@@ -24,8 +24,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEWS_PER_CELL = 4
 SEED = 1481
 INDEX_CLEARANCE = 0.01        # a drawn slew lies at least this fraction away from every index value
-BOUND_FRACTION = 0.05         # the specification's bound on points the fit never saw
-BOUND_FLOOR = 2e-12
 QUANTITIES = ("delayrise", "slewrise", "delayfall", "slewfall")
 SPEF_NOTE = ("R is at the extraction's temperature: the metal temperature coefficients are not applied yet.")
 
@@ -118,7 +116,7 @@ def errors(rows):
         reference = full[(row["wire"], row["corner"], row["slew"])]
         for quantity in QUANTITIES:
             error = row[quantity] - reference[quantity]
-            bound = max(BOUND_FRACTION * abs(reference[quantity]), BOUND_FLOOR)
+            bound = grid.allowed(reference[quantity])
             found.append(dict(wire=row["wire"], layer=row["layer"], corner=row["corner"], form=row["form"],
                               slew=row["slew"], quantity=quantity, full=reference[quantity], value=row[quantity],
                               error_pct=100.0 * error / reference[quantity], ratio=abs(error) / bound))
@@ -169,6 +167,8 @@ def run(build="build", corner_list=corners.SAMPLE, jobs=None, kit=None, pending=
                 refused.append(dict(wire=wire.name, form=form, reason=str(error)))
 
     bounds_table = grid.read_bounds(ROOT / "lib" / "index_bounds.csv")
+    indices = {(corner.name, repeater): liberty_index(library_path(build, "rc", corner), repeater)
+               for corner in corner_list for repeater in {wire.repeater for wire in wires}}
     held_out = [wire for wire in wires if wire.use == "playback"]
     tasks = []
     for wire_index, wire in enumerate(held_out):
@@ -177,8 +177,7 @@ def run(build="build", corner_list=corners.SAMPLE, jobs=None, kit=None, pending=
             if key not in bounds_table:
                 raise PlaybackError(f"lib/index_bounds.csv has no row for {key[0]} at {key[1]}")
             bounds = bounds_table[key]
-            index = liberty_index(library_path(build, "rc", corner), wire.repeater)
-            slews = draw_slews(bounds, [SEED, wire_index, corner_index], index)
+            slews = draw_slews(bounds, [SEED, wire_index, corner_index], indices[(corner.name, wire.repeater)])
             for form in ("full",) + FORMS:
                 network = networks[wire.name] if form == "full" else reduced.get((wire.name, form))
                 if network is not None:
@@ -202,7 +201,7 @@ def run(build="build", corner_list=corners.SAMPLE, jobs=None, kit=None, pending=
     written = []
     for wire in wires:
         libraries = [library_path(build, "rc", corner) for corner in corner_list
-                     if liberty_index(library_path(build, "rc", corner), wire.repeater)]
+                     if indices[(corner.name, wire.repeater)]]
         if not libraries:
             raise PlaybackError(f"no written library holds {wire.repeater}, so {wire.name} cannot be read")
         liberty = libraries[0]

@@ -2,8 +2,8 @@ import hashlib
 import json
 import os
 import re
+import fcntl
 import subprocess
-import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -156,24 +156,19 @@ def run_ngspice(deck_path, log_path):
     return result.returncode, result.stdout + "\n" + result.stderr
 
 
-_busy = set()
-_busy_lock = threading.Lock()
-
-
 def simulate(template, context, points, folder, cache, name="deck"):
     """Runs the points that are not cached, in one batch, and fills point.values or point.error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = (folder / f"{name}.sp").resolve()
-    with _busy_lock:
-        if deck_path in _busy:
-            raise SpiceError(f"{deck_path} is being run by another worker; each worker needs a folder of its own")
-        _busy.add(deck_path)
-    try:
+    # An exclusive lock beside the deck refuses a second worker on the same deck, in this process or
+    # another, because each would read the other's log and cache its values under its own keys.
+    with open(deck_path.with_suffix(".lock"), "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise SpiceError(f"{deck_path} is being run by another worker; each worker needs a folder of its own") from None
         return _simulate(template, context, points, deck_path, cache)
-    finally:
-        with _busy_lock:
-            _busy.discard(deck_path)
 
 
 def _simulate(template, context, points, deck_path, cache):

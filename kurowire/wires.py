@@ -1,14 +1,13 @@
 import csv
 import json
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import os
-
 from . import extract, layout, spice
 from .cells import cell_def
-from .kit import Kit, lef_layer
+from .kit import Kit, wire_rc_per_um
 from .layout import LAYER_WIDTH, read_wire_cells
 from .rcnet import Network
 from .spef import write_spice
@@ -44,14 +43,12 @@ def build_wire(kit, wire, folder, contacts):
 # SOURCES
 def lef_values(kit, layer):
     values = {}
-    width = LAYER_WIDTH[layer]
     for which in LEFS:
         path = kit.tech_lef(which)
         if not path.is_file():
             raise WireError(f"tech LEF {path} is missing")
-        data = lef_layer(path, layer)
-        values[f"lef_{which}"] = dict(r_ohm_per_um=data["RESISTANCE"] / width,
-                                      c_ff_per_um=(data["CAPACITANCE"] * width + 2 * data["EDGECAPACITANCE"]) * 1e3)
+        resistance, capacitance = wire_rc_per_um(path, layer, LAYER_WIDTH[layer])
+        values[f"lef_{which}"] = dict(r_ohm_per_um=resistance, c_ff_per_um=capacitance * 1e15)
     return values
 
 
@@ -74,10 +71,15 @@ def card_value(kit, layer, folder, cache):
 
 
 # FINDINGS
+def per_unit_length(row):
+    """r over the drawn run, and c of the whole net over the nominal length, so c keeps the stacks."""
+    return dict(r_ohm_per_um=row["run_ohms"] / row["run_um"], c_ff_per_um=row["farads"] * 1e15 / (row["length_mm"] * 1e3))
+
+
 def findings(rows, sources):
     found = []
     for row in rows:
-        extracted = dict(r_ohm_per_um=row["run_ohms"] / row["run_um"], c_ff_per_um=row["farads"] * 1e15 / (row["length_mm"] * 1e3))
+        extracted = per_unit_length(row)
         nominal = sources[row["layer"]]["lef_nom"]
         for source, values in sources[row["layer"]].items():
             for quantity, value in values.items():
@@ -121,8 +123,7 @@ def run(build="build", names=None, jobs=None, kit=None):
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         rows = list(pool.map(lambda wire: build_wire(kit, wire, (folder / wire.name).resolve(), contacts), wires))
     for row in rows:
-        row["r_ohm_per_um"] = row["run_ohms"] / row["run_um"]
-        row["c_ff_per_um"] = row["farads"] * 1e15 / (row["length_mm"] * 1e3)
+        row.update(per_unit_length(row))
     found = findings(rows, sources)
     write_csv(folder / "wire_table.csv", [{k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()
                                            if k in TABLE_FIELDS} for row in rows], TABLE_FIELDS)

@@ -188,3 +188,14 @@ def test_ngspice_measures_real_deck(kit, tmp_path):
     assert measured.error == ""
     assert 50e-12 < measured.values["delay"] < 400e-12
     assert 20e-12 < measured.values["slew"] < 300e-12
+
+
+# ONE WORKER A DECK
+def test_second_worker_on_one_deck_is_refused(tmp_path):
+    import fcntl
+
+    with open(tmp_path / "deck.lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(spice.SpiceError, match="another worker"):
+            spice.simulate("arc.sp.j2", {}, [], tmp_path, Cache(tmp_path / "cache"))
+    assert spice.simulate("arc.sp.j2", {}, [], tmp_path, Cache(tmp_path / "cache")) == ([], 0)
