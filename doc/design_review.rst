@@ -6,7 +6,7 @@ cell is simulated with one netlist wherever its Liberty is compared. Before any
 design work the plan was worked through concrete failing cases, and the plan
 was changed as the table shows. Rows 1 to 15 are the findings of the design
 review of the architecture. Rows 16 to 18 were found later by reading the plan
-against the specification. Their figures are hand estimates, not simulations,
+against the specification. Row 21 follows the locked corner table. Their figures are hand estimates, not simulations,
 and each case holds for the plan as it was written.
 
 A part marked "not built yet" stands on the pending list, which CI prints,
@@ -113,9 +113,10 @@ until it lands with its test.
        minutes on 8 cores, and a later session may have only 2 cores and an
        empty work tree.
      - high
-     - The ladder is cut to 0.40, 0.50, 0.60, 0.80, 1.20 and 1.80 V, which
-       gives 22 ``rc`` corners. The release must fit 150 minutes on 2 cores at
-       the caps, or the ladder is thinned before it is locked.
+     - The ladder is cut to 0.40, 0.50, 0.60, 0.80, 1.20 and 1.80 V. The
+       release must fit 150 minutes on 2 cores at the caps. The locked table
+       (row 21) has 33 ``rc`` corners, so the runner keeps one ngspice session
+       per cell, process and temperature to afford them.
      - The projected release time is recorded in
        ``reports/characterisation.md``. A timed release build needs every
        stage and is not built yet.
@@ -266,3 +267,24 @@ until it lands with its test.
        least slew or load met in any chain or ring over 1.5, rounded down on
        the 1-2-5 series.
      - ``tests/test_bounds.py::test_lower_bound``.
+   * - 21
+     - The corner table held 4 of the 16 corners for which the kit ships
+       sky130_fd_sc_hd Liberty, although the kit median applies at the
+       shipped corners, and it was spelled out in the corner module, so a
+       ladder supply changed from 0.80 to 1.6 V passed every test. At
+       tt_n40C_0v40 no kit cell settles within 10% of its rails (buf_2's
+       high output stops at 60% of VDD), so that corner would hold an empty
+       library.
+     - high
+     - The corner table is locked in ``signoff/chains.limits.toml`` (33
+       ``rc`` corners, the -40 C ladder from 0.50 V) and
+       ``signoff/chains_plain.limits.toml`` (the 16 shipped corners), copied
+       unchanged from the lock. ``kurowire/corners.py`` reads both and spells
+       out only the sample and the boost window. A file that is missing, a
+       corner with no name or a garbled one, and a name that disagrees with
+       its own process, supply or temperature fail with the path and the
+       corner.
+     - ``tests/test_corners.py::test_variant_corners_are_the_locked_table``,
+       ``test_sample_corners_are_locked_corners`` and
+       ``test_bad_locked_table_fails_with_path_and_corner``; ``signoff lock``
+       prints LOCK PASS.

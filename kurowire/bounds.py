@@ -59,6 +59,11 @@ def lower_bound(upper, least_met):
     return grid.round_down_125(min(upper / INDEX_SPAN, least_met / BOUND_MARGIN))
 
 
+def least_pin_load(driven):
+    """The smallest receiver pin capacitance over the (wire capacitance, pin capacitance) pairs a cell drives."""
+    return min(pin_c for _, pin_c in driven)
+
+
 def input_slew(driver_slew, wire_slew):
     return math.hypot(driver_slew, wire_slew)
 
@@ -128,7 +133,7 @@ def corner_bounds(corner, cells, kit, header, build, cache, pool):
         met = arriving.get(cell, [])
         slew_max = slew_bound(own, met)
         driven = [(wires[edge][1], pin[edge.receiver]) for edge in structure if edge.driver == cell]
-        least_load = min(pin_c for _, pin_c in driven)
+        least_load = least_pin_load(driven)
         rows.append(dict(cell=short_name(cell), corner=corner.name,
                          slew_min_ns=f"{lower_bound(slew_max, min(met or [slew_max])) * 1e9:.6g}",
                          slew_max_ns=f"{slew_max * 1e9:.6g}",

@@ -294,6 +294,18 @@ def assign_layers(path, run_layer, contacts):
     return [layer if layer is not None else run_layer for layer in layers]
 
 
+def spread_capacitance(name, total, elements, lengths):
+    """The net's capacitance shared over the elements by length, half of each share to either end."""
+    if sum(lengths) <= 0:
+        raise ExtractionError(f"{name}: the run has no length to spread its capacitance over")
+    capacitance = defaultdict(float)
+    for element, length in zip(elements, lengths):
+        share = total * length / sum(lengths) / 2
+        capacitance[element.node_1] += share
+        capacitance[element.node_2] += share
+    return dict(capacitance)
+
+
 def build_net(name, run_layer, res_ext, ext, net, driver_pin, receiver_pin, contacts, driver_at, receiver_at):
     """Wire-only RC between the li1 feet of the two via stacks, with the layer of every element."""
     positions, resistors = read_res_ext(res_ext)
@@ -315,15 +327,9 @@ def build_net(name, run_layer, res_ext, ext, net, driver_pin, receiver_pin, cont
 
     total = read_net_capacitance(ext, net)
     lengths = [math.dist(where[e.node_1], where[e.node_2]) if e.layer == run_layer else 0.0 for e in kept]
-    if sum(lengths) <= 0:
-        raise ExtractionError(f"{name}: the run has no length to spread its capacitance over")
-    capacitance = defaultdict(float)
-    for element, length in zip(kept, lengths):
-        share = total * length / sum(lengths) / 2
-        capacitance[element.node_1] += share
-        capacitance[element.node_2] += share
+    capacitance = spread_capacitance(name, total, kept, lengths)
     nodes = {e.node_1 for e in kept} | {e.node_2 for e in kept}
-    return WireNet(name, run_layer, start, end, kept, dict(capacitance),
+    return WireNet(name, run_layer, start, end, kept, capacitance,
                    {node: where[node] for node in nodes if node in where})
 
 

@@ -76,16 +76,23 @@ def window(bounds, slew, resistance, capacitance, ramp_fraction):
 
 
 # PLAYBACK
+def playback_levels(header, vdd):
+    """Input and slew thresholds in volts, and the share of the ramp between the two slew thresholds."""
+    mid = header.threshold("input_threshold_pct_rise") * vdd
+    low = header.threshold("slew_lower_threshold_pct_rise") * vdd
+    high = header.threshold("slew_upper_threshold_pct_rise") * vdd
+    ramp_fraction = (header.threshold("slew_upper_threshold_pct_rise")
+                     - header.threshold("slew_lower_threshold_pct_rise"))
+    return mid, low, high, ramp_fraction
+
+
 def playback_run(kit, header, corner, wire, form, network, bounds, slews, folder, cache, build, variant="rc"):
     driver = receiver = wire.repeater
     netlist = Path(netlist_for(driver, variant, kit, build)).resolve()
     subckt = f"{wire.name}_{form}"
     wire_file = write_spice(Path(folder) / f"{subckt}.sp", network, subckt)
     vdd = corner.vdd
-    low = header.threshold("slew_lower_threshold_pct_rise") * vdd
-    high = header.threshold("slew_upper_threshold_pct_rise") * vdd
-    ramp_fraction = (header.threshold("slew_upper_threshold_pct_rise")
-                     - header.threshold("slew_lower_threshold_pct_rise"))
+    mid, low, high, ramp_fraction = playback_levels(header, vdd)
     nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     output = cell_def(driver).output
     driver_ports = [dict(nodes, A="in", **{output: "drv_out"})[port] for port in subckt_ports(netlist, driver)]
@@ -100,7 +107,7 @@ def playback_run(kit, header, corner, wire, form, network, bounds, slews, folder
     context = dict(wire=wire.name, form=form, corner=corner, model_lib=str(kit.model_lib),
                    includes=[str(netlist), str(Path(wire_file).resolve())], vdd=vdd, ramp_fraction=ramp_fraction,
                    driver=driver, receiver=receiver, driver_ports=driver_ports, receiver_ports=receiver_ports,
-                   subckt=subckt, mid=header.threshold("input_threshold_pct_rise") * vdd, low=low, high=high)
+                   subckt=subckt, mid=mid, low=low, high=high)
     points, _ = spice.simulate_with_retry("playback.sp.j2", context, points, folder, cache, name="playback")
     return [dict(wire=wire.name, layer=wire.layer, corner=corner.name, form=form, slew=point.params["tslew"],
                  netlist=str(netlist), **{name: point.values[name] for name in QUANTITIES}) for point in points]
@@ -131,6 +138,12 @@ def worst(found):
         if key not in result or entry["ratio"] > result[key]["ratio"]:
             result[key] = entry
     return result
+
+
+def form_verdict(form, layer, worst_entry, refused, wires):
+    """A form is written on a layer when its worst point meets the bound and no wire on that layer refused it."""
+    refused_here = [r for r in refused if r["form"] == form and any(w.name == r["wire"] and w.layer == layer for w in wires)]
+    return worst_entry is not None and worst_entry["ratio"] <= 1.0 and not refused_here
 
 
 # PENDING LIST
@@ -193,9 +206,7 @@ def run(build="build", corner_list=corners.SAMPLE, jobs=None, kit=None, pending=
     verdicts = {}
     for form in FORMS:
         for layer in layers:
-            entry = worst_of.get((form, layer))
-            refused_here = [r for r in refused if r["form"] == form and any(w.name == r["wire"] and w.layer == layer for w in wires)]
-            verdicts[(form, layer)] = entry is not None and entry["ratio"] <= 1.0 and not refused_here
+            verdicts[(form, layer)] = form_verdict(form, layer, worst_of.get((form, layer)), refused, wires)
 
     # SPEF AND READING
     written = []

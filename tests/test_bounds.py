@@ -1,5 +1,6 @@
 import csv
 import itertools
+import math
 from pathlib import Path
 
 import pytest
@@ -68,6 +69,18 @@ def test_load_bound_margin_on_wire():
 
 
 # DISTRIBUTED LINE
+def image_far_end(t, terms=20):
+    """Far-end step response of the open line by the method of images, t in units of R*C."""
+    return 2 * sum((-1) ** k * math.erfc((2 * k + 1) / (2 * math.sqrt(t))) for k in range(terms))
+
+
+# early on many series terms count, so a wrong term shows; at the half point, where the delay test
+# looks, the first term alone lies within 0.1%
+@pytest.mark.parametrize("t", [0.05, 0.1, 0.2])
+def test_far_end_against_images(t):
+    assert bounds._far_end(t) == near(image_far_end(t), 1e-6)
+
+
 def test_line_delay_against_hand_value():
     half = brentq(lambda t: bounds._far_end(t) - 0.5, 1e-3, 5.0)
     assert half == near(0.377, 0.01)
@@ -91,3 +104,9 @@ def test_line_slew_against_hand_value():
 ])
 def test_lower_bound(upper, least_met, lower):
     assert bounds.lower_bound(upper, least_met) == near(lower, 1e-12)
+
+
+# the smallest wire, 3 fF, lies below the smallest pin, 7 fF, and must not be taken for it
+@pytest.mark.parametrize("driven", list(itertools.permutations([(130e-15, 7e-15), (100e-15, 300e-15), (3e-15, 10e-15)])))
+def test_least_pin_load_takes_smallest_pin(driven):
+    assert bounds.least_pin_load(list(driven)) == near(7e-15, 1e-12)

@@ -1,7 +1,13 @@
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from kurowire import corners
 from kurowire.corners import Corner, CornerError
+
+SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 
 
 @pytest.mark.parametrize("name, process, vdd, temp", [
@@ -40,11 +46,53 @@ def test_extrapolated_flag_from_temperature_not_name():
     assert corner.extrapolated
 
 
-def test_rc_variant_has_22_distinct_corners():
-    found = corners.variant_corners("rc")
-    assert len(found) == 22
-    assert len(set(found)) == 22
-    assert len({corner.name for corner in found}) == 22
+# LOCKED CORNER TABLE
+def _locked_names(name):
+    return [entry["name"] for entry in tomllib.loads((SIGNOFF / name).read_text())["corner"]]
+
+
+@pytest.mark.parametrize("variant, name, count", [("rc", "chains.limits.toml", 33),
+                                                  ("plain", "chains_plain.limits.toml", 16)])
+def test_variant_corners_are_the_locked_table(variant, name, count):
+    found = corners.variant_corners(variant)
+    assert [corner.name for corner in found] == _locked_names(name)
+    assert len(set(found)) == count
+
+
+def test_sample_corners_are_locked_corners():
+    assert set(corners.SAMPLE) <= set(corners.variant_corners("rc"))
+    assert set(corners.SAMPLE_PLAIN) <= set(corners.variant_corners("plain"))
+
+
+def test_every_shipped_corner_is_in_both_variants():
+    plain = set(corners.variant_corners("plain"))
+    assert plain <= set(corners.variant_corners("rc"))
+    assert all(corner.process in ("ss", "ff") or corner.vdd == 1.8 for corner in plain)
+
+
+def test_locked_table_reads_its_corners(cases):
+    assert corners.read_locked(cases / "locked_good.toml") == (Corner("tt", 0.5, -40.0), Corner("ss", 1.6, 100.0))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("locked_no_name.toml", "corner 2 has no name"),
+    ("locked_garbled_name.toml", "corner 1: corner name 'tt_25C_1v80'"),
+    ("locked_vdd_disagrees.toml", "tt_025C_0v80 has vdd = 1.6"),
+    ("locked_temp_disagrees.toml", "tt_n40C_0v80 has temp = 40"),
+    ("locked_process_disagrees.toml", "ss_100C_1v60 has process = 'ff'"),
+    ("locked_twice.toml", "tt_025C_1v80 is listed twice"),
+    ("locked_garbled.toml", "locked_garbled.toml"),
+    ("locked_missing.toml", "locked corner table is missing"),
+])
+def test_bad_locked_table_fails_with_path_and_corner(cases, case, message):
+    with pytest.raises(CornerError, match=re.escape(message)) as failure:
+        corners.read_locked(cases / case)
+    assert case in str(failure.value)
+
+
+def test_missing_locked_file_fails_the_variant(tmp_path):
+    with pytest.raises(CornerError, match="missing"):
+        corners.variant_corners("rc", locked={"rc": tmp_path / "chains.limits.toml"})
 
 
 def test_unknown_variant_fails():

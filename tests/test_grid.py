@@ -29,7 +29,7 @@ def test_round_down_125(value, rounded):
 @pytest.mark.parametrize("rounding", [grid.round_up_125, grid.round_down_125])
 @pytest.mark.parametrize("value", [0.0, -0.2])
 def test_round_125_refuses_non_positive(rounding, value):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="on a 1-2-5 series"):
         rounding(value)
 
 

@@ -44,6 +44,22 @@ def test_shipped_header_thresholds_and_units(kit):
     assert header.capacitive_load_unit == (1.0, "pf")
 
 
+# percents as written in tests/cases/header.lib
+@pytest.mark.parametrize("name, percent", [
+    ("input_threshold_pct_rise", 50.0), ("input_threshold_pct_fall", 50.0),
+    ("output_threshold_pct_rise", 50.0), ("output_threshold_pct_fall", 50.0),
+    ("slew_lower_threshold_pct_rise", 20.0), ("slew_lower_threshold_pct_fall", 20.0),
+    ("slew_upper_threshold_pct_rise", 80.0), ("slew_upper_threshold_pct_fall", 80.0),
+])
+def test_threshold_is_the_written_percent_over_100(header, name, percent):
+    assert header.threshold(name) == pytest.approx(percent / 100, rel=1e-12, abs=0)
+
+
+def test_threshold_not_in_the_header_fails(header):
+    with pytest.raises(KeyError):
+        header.threshold("slew_lower_threshold_pct")
+
+
 def test_garbled_header_fails(cases):
     with pytest.raises(LibertyError, match="slew_lower_threshold_pct_rise"):
         liberty.read_header(cases / "header_garbled.lib")

@@ -6,6 +6,7 @@ import pytest
 
 from kurowire import extract, grid, reduce, spef, spice, sta, wires
 from kurowire.layout import read_wire_cells
+from kurowire.liberty import read_header
 from kurowire.pending import pending_rows
 from kurowire.rcnet import (FORMS, TWO_MOMENT_SPLIT, Network, ReductionError, elmore_pi, moments, path_resistance,
                             two_moment_ladder)
@@ -279,6 +280,23 @@ def test_worst_pick_both_orders():
                           ("npi5", "met2"): "npi5_met2_high"}
 
 
+# VERDICT PER FORM AND LAYER
+REFUSED = [dict(wire="w_met2_0p5mm", form="two_moment", reason="w_met2_0p5mm: form two_moment has no positive ladder")]
+
+
+@pytest.mark.parametrize("form, layer, ratio, written", [
+    ("npi5", "met2", 0.6, True),
+    ("npi5", "met2", 1.0, True),
+    ("npi5", "met2", 1.01, False),
+    ("two_moment", "met2", 0.6, False),     # refused on a met2 wire
+    ("two_moment", "met4", 0.6, True),      # the refusal is on met2 only
+    ("npi5", "met4", None, False),          # no playback point
+])
+def test_form_verdict(form, layer, ratio, written):
+    entry = None if ratio is None else dict(form=form, layer=layer, ratio=ratio)
+    assert reduce.form_verdict(form, layer, entry, REFUSED, read_wire_cells()) is written
+
+
 # PENDING LIST
 VERDICTS = {("elmore", "met2"): False, ("npi5", "met2"): True}
 
@@ -310,6 +328,15 @@ def test_pending_row_without_reason_fails(cases):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         pending_rows(tmp_path / "pending")
+
+
+# PLAYBACK LEVELS
+# 50% input, 20% and 80% slew thresholds in tests/cases/header.lib
+@pytest.mark.parametrize("vdd", [1.8, 1.6, 0.6])
+def test_playback_levels(cases, vdd):
+    mid, low, high, ramp_fraction = reduce.playback_levels(read_header(cases / "header.lib"), vdd)
+    assert (mid, low, high) == (near(0.5 * vdd, 1e-12), near(0.2 * vdd, 1e-12), near(0.8 * vdd, 1e-12))
+    assert ramp_fraction == near(0.6, 1e-12)
 
 
 # PLAYBACK SLEWS

@@ -256,6 +256,23 @@ def test_series_path_fails_on_a_branch():
         extract._series_path(branched, "a", "e")
 
 
+# CAPACITANCE ALONG THE RUN
+SPREAD_CHAIN = [Element("a", "b", 9.3, "mcon"), Element("b", "c", 2.0, "met2"), Element("c", "d", 1.4, "met2"),
+                Element("d", "e", 9.3, "mcon")]
+
+
+# a run of 0.5 um, under one unit, still spreads; the mcons have no length and take no share
+def test_capacitance_spread_by_length():
+    capacitance = extract.spread_capacitance("w_short", 10e-15, SPREAD_CHAIN, [0.0, 0.3, 0.2, 0.0])
+    assert capacitance == {"a": 0.0, "b": near(3e-15, 1e-12), "c": near(5e-15, 1e-12), "d": near(2e-15, 1e-12),
+                           "e": 0.0}
+
+
+def test_run_without_length_fails():
+    with pytest.raises(ExtractionError, match="w_short: the run has no length"):
+        extract.spread_capacitance("w_short", 10e-15, SPREAD_CHAIN, [0.0] * 4)
+
+
 # RESISTOR CARD
 def card_parameter(path, pattern):
     match = re.search(pattern, path.read_text(), re.MULTILINE)

@@ -1,0 +1,3 @@
+kind = "models"
+[[corner]
+name = "tt_025C_1v80"
