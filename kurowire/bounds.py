@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from . import grid, spice
 from .cells import CELLS, cell_def
-from .characterize import Job, netlist_for, pin_capacitance, probe
+from .characterize import Job, netlist_for, open_session, pin_capacitance, probe, session_folder
 from .kit import Kit, metal_tc, short_name, wire_rc_per_um
 from .liberty import read_header
 from .structures import LAYERS, edges
@@ -69,33 +69,29 @@ def input_slew(driver_slew, wire_slew):
 
 
 # PROBES AT ONE CORNER
-def _cell_jobs(cell, corner, kit, header, build, cache):
-    netlist = Path(netlist_for(cell, "rc", kit, build)).resolve()
-    folder = (Path(build) / "bounds" / corner.name / short_name(cell)).resolve()
-    return Job(cell, "rc", corner, netlist, kit, header, folder, cache)
-
-
-def _output_slews(job, slew, loads, name):
+def _output_slews(job, slew, loads):
     """Worst output slew over every arc and edge, at each load, for one input slew."""
     worst = {load: 0.0 for load in loads}
     for arc in cell_def(job.cell).arcs:
         for out_edge in ("rise", "fall"):
             context = job.context(arc.related_pin, out_edge, arc.side_inputs)
-            found = probe(job, context, [(slew, load) for load in loads], name=f"{name}_{arc.related_pin}_{out_edge}")
+            found = probe(job, context, [(slew, load) for load in loads])
             for load in loads:
                 worst[load] = max(worst[load], found[(slew, load)]["slew"])
     return worst
 
 
 def _scale_and_pin(job):
-    scale = _output_slews(job, STEP_SLEW, [PROBE_LOAD], "scale")[PROBE_LOAD]
+    scale = _output_slews(job, STEP_SLEW, [PROBE_LOAD])[PROBE_LOAD]
     slew = float(f"{scale:.3g}")
     models = [pin_capacitance(job, name, None, slew=slew, load=PROBE_LOAD) for name in cell_def(job.cell).inputs]
     return slew, max(max(model.rise_capacitance, model.fall_capacitance) for model in models)
 
 
-def corner_bounds(corner, cells, kit, header, build, cache, pool):
-    jobs = {cell: _cell_jobs(cell, corner, kit, header, build, cache) for cell in CELLS}
+def corner_bounds(corner, cells, jobs, pool):
+    """jobs: a Job of every kit cell at this corner, each in a session of its own."""
+    kit = next(iter(jobs.values())).kit
+    header = next(iter(jobs.values())).header
     first = dict(zip(jobs, pool.map(_scale_and_pin, jobs.values())))
     scale = {cell: value[0] for cell, value in first.items()}
     pin = {cell: value[1] for cell, value in first.items()}
@@ -117,8 +113,7 @@ def corner_bounds(corner, cells, kit, header, build, cache, pool):
         return sorted(loads)
 
     drivers = sorted({edge.driver for edge in structure} | set(cells))
-    slews = dict(zip(drivers, pool.map(lambda cell: _output_slews(jobs[cell], scale[cell], loads_of(cell), "load"),
-                                       drivers)))
+    slews = dict(zip(drivers, pool.map(lambda cell: _output_slews(jobs[cell], scale[cell], loads_of(cell)), drivers)))
     lower = header.threshold("slew_lower_threshold_pct_rise")
     upper = header.threshold("slew_upper_threshold_pct_rise")
     arriving = {}
@@ -151,8 +146,26 @@ def generate(corners, path, build="build", jobs=None, cells=None):
     header = read_header(kit.shipped_liberty("tt_025C_1v80"))
     cache = spice.Cache(Path(build) / "cache")
     cells = cells or list(CELLS)
+    groups = {}
+    for corner in corners:
+        groups.setdefault((corner.process, corner.temp), []).append(corner)
+    results = {}
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-        results = [corner_bounds(corner, cells, kit, header, build, cache, pool) for corner in corners]
+        # one session a kit cell at each process and temperature, closed before the next group opens
+        for (process, temp), group in groups.items():
+            sessions = {cell: open_session(cell, "rc", Path(netlist_for(cell, "rc", kit, build)).resolve(), kit,
+                                           process, temp, session_folder(Path(build) / "bounds", "rc", cell, process, temp),
+                                           cache) for cell in CELLS}
+            list(pool.map(lambda session: session.open(), sessions.values()))
+            try:
+                for corner in group:
+                    corner_jobs = {cell: Job(cell, "rc", corner, Path(netlist_for(cell, "rc", kit, build)).resolve(),
+                                             kit, header, sessions[cell]) for cell in CELLS}
+                    results[corner] = corner_bounds(corner, cells, corner_jobs, pool)
+            finally:
+                for session in sessions.values():
+                    session.close()
+    results = [results[corner] for corner in corners]
     rows = [row for rows in results for row in rows]
     path = Path(path)
     with open(path, "w", newline="") as handle:

@@ -10,13 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from . import grid, spice
+from .corners import Corner
 from .cells import cell_def
 from .kit import Kit, cell_area, file_digest, full_name, short_name, subckt_ports
 from .liberty import Arc, CellModel, InputPin, Table, bilinear, read_header, write_library
 from .spice import Point, PointFailed, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBE_WINDOWS = 8          # probe windows grow by 4 from PROBE_START
+PROBE_WINDOWS = 16         # probe windows grow by 4 from PROBE_START, to 1 s: at -40 C and 0.50 V buf_2 takes over 17 ms into 0.5 pF
 PROBE_START = 1e-9
 STEPS_PER_WINDOW = 400
 WINDOW_MARGIN = 3.0
@@ -56,55 +57,87 @@ def extract(cells, config, build):
     return out
 
 
-# DECK CONTEXT
+# BENCH
+def input_node(pin):
+    return f"in_{pin.lower()}"
+
+
+def input_source(pin):
+    return f"vin_{pin.lower()}"
+
+
+def bench_context(cell, variant, netlist, kit, process, temp):
+    """One cell on a load with every input driven by its own PWL source, so that one circuit serves every
+    arc, edge, supply, pin capacitance and leakage state at this process and temperature."""
+    definition = cell_def(cell)
+    ports = subckt_ports(netlist, cell)
+    nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", definition.output: "out"}
+    nodes.update({pin: input_node(pin) for pin in definition.inputs})
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise CharacterisationError(f"{cell}: ports {missing} of {netlist} have no connection")
+    inputs = [(input_source(pin), input_node(pin)) for pin in definition.inputs]
+    saved = [f"v({node})" for _, node in inputs] + ["v(out)", "vpwr#branch"] + [f"{source}#branch" for source, _ in inputs]
+    return dict(cell=cell, variant=variant, process=process, temp=temp, model_lib=str(kit.model_lib),
+                includes=[str(netlist)], ports=[nodes[port] for port in ports], inputs=inputs, saved=saved,
+                points_cap=spice.POINTS_CAP, control="")
+
+
+def open_session(cell, variant, netlist, kit, process, temp, folder, cache):
+    context = bench_context(cell, variant, netlist, kit, process, temp)
+    return spice.Session(spice.render("bench.sp.j2", context, []), folder, cache, kit.model_lib,
+                         includes=spice.includes_outside_kit(context), saved=context["saved"],
+                         label=f"{short_name(cell)} {variant} {process} {temp:g} C")
+
+
+def session_folder(build, variant, cell, process, temp):
+    group = Corner(process, 0.0, temp).name.rsplit("_", 1)[0]
+    return (Path(build) / "run" / variant / group / short_name(cell)).resolve()
+
+
 @dataclass
 class Job:
+    """One cell at one corner, run in the session of its process and temperature."""
     cell: str
     variant: str
     corner: object
     netlist: Path
     kit: Kit
     header: object
-    folder: Path
-    cache: spice.Cache
+    session: spice.Session
     transients: int = 0
     notes: list = field(default_factory=list)
 
-    def context(self, related_pin=None, out_edge=None, side=()):
+    def levels(self, held=()):
+        """Supply and held inputs; every point sets them, so none relies on the point before."""
+        return dict(vdd=self.corner.vdd, held=[(input_source(pin), level) for pin, level in held])
+
+    def context(self, related_pin, out_edge, side=()):
         definition = cell_def(self.cell)
         vdd = self.corner.vdd
-        ports = subckt_ports(self.netlist, self.cell)
-        nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", definition.output: "out"}
-        side_nodes = {}
-        for pin in definition.inputs:
-            if pin == related_pin:
-                nodes[pin] = "in"
-            else:
-                nodes[pin] = f"side_{pin.lower()}"
-                side_nodes[nodes[pin]] = vdd if dict(side).get(pin, 0) else 0.0
-        missing = [port for port in ports if port not in nodes]
-        if missing:
-            raise CharacterisationError(f"{self.cell}: ports {missing} of {self.netlist} have no connection")
+        side = dict(side)
+        held = [(pin, vdd if side.get(pin, 0) else 0.0) for pin in definition.inputs if pin != related_pin]
         header = self.header
-        context = dict(cell=self.cell, corner=self.corner, vdd=vdd, model_lib=str(self.kit.model_lib),
-                       includes=[str(self.netlist)], ports=[nodes[port] for port in ports], output=definition.output,
-                       side_inputs=side_nodes, related_pin=related_pin or "")
-        if out_edge:
-            rising_in = out_edge == "rise" if self.sense(related_pin) == "positive_unate" else out_edge == "fall"
-            in_edge = "rise" if rising_in else "fall"
-            lower = header.threshold(f"slew_lower_threshold_pct_{out_edge}")
-            upper = header.threshold(f"slew_upper_threshold_pct_{out_edge}")
-            in_lower = header.threshold(f"slew_lower_threshold_pct_{in_edge}")
-            in_upper = header.threshold(f"slew_upper_threshold_pct_{in_edge}")
-            context.update(
-                out_edge=out_edge, in_edge=in_edge,
-                in_from=0.0 if rising_in else vdd, in_to=vdd if rising_in else 0.0,
-                ramp_fraction=in_upper - in_lower,
-                in_mid=header.threshold(f"input_threshold_pct_{in_edge}") * vdd,
-                out_mid=header.threshold(f"output_threshold_pct_{out_edge}") * vdd,
-                slew_from=(lower if out_edge == "rise" else upper) * vdd,
-                slew_to=(upper if out_edge == "rise" else lower) * vdd)
-        return context
+        rising_in = out_edge == "rise" if self.sense(related_pin) == "positive_unate" else out_edge == "fall"
+        in_edge = "rise" if rising_in else "fall"
+        lower = header.threshold(f"slew_lower_threshold_pct_{out_edge}")
+        upper = header.threshold(f"slew_upper_threshold_pct_{out_edge}")
+        in_lower = header.threshold(f"slew_lower_threshold_pct_{in_edge}")
+        in_upper = header.threshold(f"slew_upper_threshold_pct_{in_edge}")
+        return dict(self.levels(held),
+                    related_pin=related_pin, output=definition.output, driven=input_source(related_pin),
+                    in_node=input_node(related_pin), out_edge=out_edge, in_edge=in_edge,
+                    in_from=0.0 if rising_in else vdd, in_to=vdd if rising_in else 0.0,
+                    ramp_fraction=in_upper - in_lower,
+                    in_mid=header.threshold(f"input_threshold_pct_{in_edge}") * vdd,
+                    out_mid=header.threshold(f"output_threshold_pct_{out_edge}") * vdd,
+                    slew_from=(lower if out_edge == "rise" else upper) * vdd,
+                    slew_to=(upper if out_edge == "rise" else lower) * vdd)
+
+    def where(self, context=None):
+        if not context:
+            return self.corner.name
+        return f"{self.corner.name} {context['related_pin']}->{context['output']} {context['out_edge']}"
 
     def sense(self, related_pin):
         for arc in cell_def(self.cell).arcs:
@@ -122,24 +155,21 @@ def _point(tag, slew, load, stop, tmax):
 
 
 # PROBE
-def probe(job, context, pairs, name="probe"):
-    """Delay and slew at each (slew, load), with windows that grow by four until the measures succeed."""
-    points = []
+def probe(job, context, pairs):
+    """Delay and slew at each (slew, load), in windows that grow by four until the measures succeed."""
+    found = {}
     for slew, load in pairs:
         for k in range(PROBE_WINDOWS):
             window = slew / context["ramp_fraction"] + PROBE_START * 4 ** k
-            points.append(_point(_tag(f"w{k}", slew, load), slew, load, window, window / STEPS_PER_WINDOW))
-    spice.simulate("arc.sp.j2", context, points, job.folder, job.cache, name=name)
-    job.transients += len(points)
-    found = {}
-    for point in points:
-        pair = (point.params["tslew"], point.params["cload"])
-        if pair not in found and not point.error:
-            found[pair] = point.values
-    missing = [pair for pair in pairs if pair not in found]
-    if missing:
-        raise PointFailed(f"{job.cell} {context['related_pin']} {context['out_edge']}: probe found no output edge "
-                          f"at slew, load {missing} within {PROBE_START * 4 ** (PROBE_WINDOWS - 1):.3g} s")
+            point = _point(_tag(f"w{k}", slew, load), slew, load, window, window / STEPS_PER_WINDOW)
+            job.session.run("arc.cmd.j2", context, [point], job.where(context))
+            job.transients += 1
+            if not point.error:
+                found[(slew, load)] = point.values
+                break
+        else:
+            raise PointFailed(f"{short_name(job.cell)} {job.where(context)}: probe found no output edge at slew "
+                              f"{slew:.4g} s and load {load:.4g} F within {PROBE_START * 4 ** (PROBE_WINDOWS - 1):.3g} s")
     return found
 
 
@@ -151,7 +181,7 @@ def corner_probe(job, context, slews, loads):
         for load in (loads[0], loads[-1]):
             window = slew / context["ramp_fraction"] + 4 * slews[-1]
             points.append(_point(_tag("q", slew, load), slew, load, window, window / STEPS_PER_WINDOW))
-    points, _ = spice.simulate_with_retry("arc.sp.j2", context, points, job.folder, job.cache, name="probe")
+    points, _ = job.session.run_with_retry("arc.cmd.j2", context, points, job.where(context))
     job.transients += len(points)
     return {(point.params["tslew"], point.params["cload"]): point.values for point in points}
 
@@ -186,20 +216,20 @@ def characterise_arc(job, related_pin, out_edge, bounds):
     def s_ramp(point):
         return point.params["tslew"] / context["ramp_fraction"]
 
-    def run(pairs, name):
+    def run(pairs):
         wanted = [(s, c) for s, c in pairs if (s, c) not in results]
         if not wanted:
             return
         if job.transients + len(wanted) > grid.MAX_TRANSIENTS:
             raise RefinementCap(len(wanted))
         points = [_point(_tag("p", s, c), s, c, *estimator.window(s, c, context["ramp_fraction"])) for s, c in wanted]
-        points, _ = spice.simulate_with_retry("arc.sp.j2", context, points, job.folder, job.cache, name=name)
+        points, _ = job.session.run_with_retry("arc.cmd.j2", context, points, job.where(context))
         job.transients += len(wanted)
         for point in points:
             results[(point.params["tslew"], point.params["cload"])] = dict(
                 point.values, stop=point.stop, tswitch=point.params["tstart"] + 0.5 * s_ramp(point))
 
-    run([(s, c) for s in slews for c in loads], "grid")
+    run([(s, c) for s in slews for c in loads])
     worst = 0.0
     worst_bound = float("inf")
     converged = False
@@ -207,7 +237,7 @@ def characterise_arc(job, related_pin, out_edge, bounds):
         centres = {(i, j): (grid.midpoint(slews[i], slews[i + 1]), grid.midpoint(loads[j], loads[j + 1]))
                    for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
         try:
-            run(list(centres.values()), f"centres{refinement}")
+            run(list(centres.values()))
         except RefinementCap:
             worst_bound = float("inf")
             job.notes.append(f"{related_pin}->{definition.output} {out_edge}: transient cap reached before the "
@@ -242,7 +272,7 @@ def characterise_arc(job, related_pin, out_edge, bounds):
             job.notes.append(f"{related_pin}->{definition.output} {out_edge}: no split fits the transient "
                              f"and axis caps after pass {refinement}")
             break
-        run([(s, c) for s in new_slews for c in new_loads], f"grid{refinement + 1}")
+        run([(s, c) for s in new_slews for c in new_loads])
         slews, loads = new_slews, new_loads
 
     def table(quantity, transform=lambda value, s, c: value):
@@ -273,12 +303,10 @@ def pin_capacitance(job, pin, bounds, slew=None, load=None):
         sense = job.sense(pin)
         out_edge = in_edge if sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
         context = job.context(pin, out_edge, side)
-        context["in_edge"] = in_edge
         stop = 20 * slew / context["ramp_fraction"] + 20 * slew
-        point = Point(_tag("c", slew, load), dict(tslew=slew, cload=load, tstart=stop / 100), stop, stop / 400,
-                      ("charge", "npts"))
-        points, _ = spice.simulate_with_retry("pincap.sp.j2", context, [point], job.folder, job.cache,
-                                              name=f"pincap_{pin}_{in_edge}")
+        point = Point(_tag(f"c{in_edge[0]}", slew, load), dict(tslew=slew, cload=load, tstart=stop / 100), stop,
+                      stop / 400, ("charge", "npts"))
+        points, _ = job.session.run_with_retry("pincap.cmd.j2", context, [point], f"{job.where()} pin {pin} {in_edge}")
         job.transients += 1
         values[in_edge] = abs(points[0].values["charge"]) / job.corner.vdd
     return InputPin(pin, values["rise"], values["fall"])
@@ -286,17 +314,16 @@ def pin_capacitance(job, pin, bounds, slew=None, load=None):
 
 def leakage(job):
     definition = cell_def(job.cell)
-    context = job.context()
-    states = list(definition.states())
-    context["inputs"] = [pin for pin in definition.inputs]
-    points = [Point(f"s{n}", {pin: level * job.corner.vdd for pin, level in state.items()}, 0, 0, ("power",))
-              for n, state in enumerate(states)]
-    points, _ = spice.simulate("leakage.sp.j2", context, points, job.folder, job.cache, name="leakage")
-    failed = [point for point in points if point.error]
-    if failed:
-        raise PointFailed(f"{job.cell} leakage: {failed[0].tag} {failed[0].error}")
-    job.transients += len(points)
-    return [(definition.when(state), point.values["power"]) for state, point in zip(states, points)]
+    found = []
+    for n, state in enumerate(definition.states()):
+        context = job.levels([(pin, level * job.corner.vdd) for pin, level in state.items()])
+        point = Point(f"s{n}", dict(state), 0, 0, ("power",))
+        job.session.run("leakage.cmd.j2", context, [point], f"{job.where()} leakage")
+        job.transients += 1
+        if point.error:
+            raise PointFailed(f"{short_name(job.cell)} {job.where()} leakage in state {definition.when(state)}: {point.error}")
+        found.append((definition.when(state), point.values["power"]))
+    return found
 
 
 # ENERGY
@@ -310,43 +337,27 @@ def internal_energy(charge, stop, tswitch, vdd, out_edge, leak_before, leak_afte
 
 
 # ONE CELL AT ONE CORNER
-def characterise_cell(cell, variant, corner, kit, header, bounds_table, build, cache, workers):
-    """workers runs every ngspice task; this thread only waits on them."""
-    cell = full_name(cell)
+def characterise_cell(job, bounds):
+    """Leakage, pin capacitance and every arc of one cell at one corner, in the session of its group."""
+    cell, corner = job.cell, job.corner
     definition = cell_def(cell)
-    netlist = Path(netlist_for(cell, variant, kit, build)).resolve()
-    key = (short_name(cell), corner.name)
-    if key not in bounds_table:
-        raise CharacterisationError(f"lib/index_bounds.csv has no row for {key[0]} at {key[1]}; run kurowire bounds")
-    bounds = bounds_table[key]
-    folder = (Path(build) / "run" / variant / corner.name / short_name(cell)).resolve()
     started = time.time()
-    job = Job(cell, variant, corner, Path(netlist), kit, header, folder, cache)
+    failures = []
+    try:
+        leak = leakage(job)
+        inputs = [pin_capacitance(job, pin, bounds) for pin in definition.inputs]
+    except PointFailed as error:
+        leak, inputs = [], []
+        failures.append(f"leakage or pin capacitance: {error}")
 
-    leak_job = Job(cell, variant, corner, Path(netlist), kit, header, folder / "leakage", cache)
-    pin_jobs = [Job(cell, variant, corner, Path(netlist), kit, header, folder / f"pin_{pin}", cache)
-                for pin in definition.inputs]
-    leak_task = workers.submit(leakage, leak_job)
-    pin_tasks = [workers.submit(pin_capacitance, pin_job, pin, bounds)
-                 for pin_job, pin in zip(pin_jobs, definition.inputs)]
-    arc_tasks = {}
-    for arc_def in definition.arcs:
-        for out_edge in ("rise", "fall"):
-            arc_job = Job(cell, variant, corner, Path(netlist), kit, header, folder / f"{arc_def.related_pin}_{out_edge}", cache)
-            arc_tasks[(arc_def.related_pin, out_edge)] = (arc_job, workers.submit(
-                characterise_arc, arc_job, arc_def.related_pin, out_edge, bounds))
-    leak = leak_task.result()
-    leak_of = {when: watts for when, watts in leak}
-    inputs = [task.result() for task in pin_tasks]
-    job.transients += leak_job.transients + sum(pin_job.transients for pin_job in pin_jobs)
-    arcs, record_arcs, failures = [], [], []
+    arcs, record_arcs = [], []
     for arc_def in definition.arcs:
         tables, power = {}, {}
         for out_edge in ("rise", "fall"):
-            arc_job, task = arc_tasks[(arc_def.related_pin, out_edge)]
+            arc_job = Job(cell, job.variant, corner, job.netlist, job.kit, job.header, job.session)
             try:
-                result = task.result()
-            except (PointFailed, SpiceError) as error:
+                result = characterise_arc(arc_job, arc_def.related_pin, out_edge, bounds)
+            except PointFailed as error:
                 failures.append(f"{arc_def.related_pin} {out_edge}: {error}")
                 continue
             finally:
@@ -361,6 +372,9 @@ def characterise_cell(cell, variant, corner, kit, header, bounds_table, build, c
                                 f"{result['worst_bound_ratio']:.2f} times after refinement "
                                 f"(worst midpoint {100 * result['worst_midpoint']:.2f}%)")
                 continue
+            if not leak:
+                continue
+            leak_of = dict(leak)
             tables[f"cell_{out_edge}"] = result["delay"]
             tables[f"{out_edge}_transition"] = result["transition"]
             before, after = _states_around(definition, arc_def, out_edge)
@@ -369,14 +383,46 @@ def characterise_cell(cell, variant, corner, kit, header, bounds_table, build, c
         if len(tables) == 4:
             arcs.append(Arc(arc_def.related_pin, arc_def.timing_sense, tables, power))
 
-    record = dict(cell=cell, variant=variant, corner=corner.name, netlist=str(netlist), netlist_sha256=file_digest(netlist),
-                  transients=job.transients, seconds=round(time.time() - started, 1), arcs=record_arcs,
-                  failures=failures, notes=job.notes)
+    record = dict(cell=cell, variant=job.variant, corner=corner.name, netlist=str(job.netlist),
+                  netlist_sha256=file_digest(job.netlist), transients=job.transients,
+                  seconds=round(time.time() - started, 1), arcs=record_arcs, failures=failures, notes=job.notes)
     if failures or len(arcs) != len(definition.arcs):
         return None, record
-    model = CellModel(cell, cell_area(kit.cell_lef, cell), definition.output, _liberty_function(definition.function),
+    model = CellModel(cell, cell_area(job.kit.cell_lef, cell), definition.output, _liberty_function(definition.function),
                       inputs, arcs, leak, max_capacitance=bounds[3], max_transition=bounds[1])
     return model, record
+
+
+def characterise_group(cell, variant, corner_list, kit, header, bounds_table, build, cache):
+    """Every corner of one cell at one process and temperature, in one ngspice session."""
+    cell = full_name(cell)
+    netlist = Path(netlist_for(cell, variant, kit, build)).resolve()
+    process, temp = corner_list[0].process, corner_list[0].temp
+    if any((corner.process, corner.temp) != (process, temp) for corner in corner_list):
+        raise CharacterisationError(f"{cell}: one session serves one process and temperature, not {corner_list}")
+    for corner in corner_list:
+        if (short_name(cell), corner.name) not in bounds_table:
+            raise CharacterisationError(f"lib/index_bounds.csv has no row for {short_name(cell)} at {corner.name}; "
+                                        f"run kurowire bounds")
+    outcomes = []
+    session = open_session(cell, variant, netlist, kit, process, temp,
+                           session_folder(build, variant, cell, process, temp), cache)
+    with session:
+        for corner in corner_list:
+            job = Job(cell, variant, corner, netlist, kit, header, session)
+            sent, point_cpu = session.simulated, session.point_cpu
+            try:
+                model, record = characterise_cell(job, bounds_table[(short_name(cell), corner.name)])
+            except SpiceError as error:
+                model, record = None, dict(cell=cell, variant=variant, corner=corner.name, netlist=str(netlist),
+                                           netlist_sha256=file_digest(netlist), transients=job.transients,
+                                           seconds=0.0, arcs=[], failures=[f"session: {error}"], notes=job.notes)
+            record.update(simulated=session.simulated - sent, point_cpu_s=round(session.point_cpu - point_cpu, 3),
+                          session_load_cpu_s=0.0)
+            outcomes.append((corner, model, record))
+    # the model load is counted once, on the group's first corner
+    outcomes[0][2]["session_load_cpu_s"] = round(session.load_cpu, 3)
+    return outcomes
 
 
 def _liberty_function(function):
@@ -400,23 +446,46 @@ def library_path(build, variant, corner):
     return Path(build) / "lib" / variant / corner.name / f"kurowire_{variant}__{corner.name}.lib"
 
 
-def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=None, kit=None):
+def session_groups(cells, corner_list):
+    """(cell, corners) for each cell, process and temperature, the largest first so the pool drains evenly."""
+    groups = {}
+    for corner in corner_list:
+        for cell in cells:
+            groups.setdefault((cell, corner.process, corner.temp), []).append(corner)
+    weight = {cell: len(cell_def(cell).arcs) for cell in cells}
+    return sorted(((cell, tuple(found)) for (cell, _, _), found in groups.items()),
+                  key=lambda item: -weight[item[0]] * len(item[1]))
+
+
+def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=None, kit=None, listed=None):
+    """listed: {(cell, corner name): reason} of cells that stand on the pending list and stay out of the library
+    even where the characteriser's own bound holds."""
+    listed = listed or {}
     kit = kit or Kit.open()
     header = read_header(kit.shipped_liberty("tt_025C_1v80"))
     bounds_table = grid.read_bounds(bounds_path or ROOT / "lib" / "index_bounds.csv")
     cache = spice.Cache(Path(build) / "cache")
     cells = [full_name(cell) for cell in cells]
+    groups = session_groups(cells, corners)
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as workers:
+        done = list(workers.map(lambda group: characterise_group(group[0], variant, list(group[1]), kit, header,
+                                                                 bounds_table, build, cache), groups))
+    outcome = {(record["cell"], corner): (model, record) for found in done for corner, model, record in found}
     work = [(cell, corner) for corner in corners for cell in cells]
-    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as workers, \
-            ThreadPoolExecutor(max_workers=len(work)) as waiters:
-        outcomes = list(waiters.map(lambda item: characterise_cell(item[0], variant, item[1], kit, header,
-                                                                   bounds_table, build, cache, workers), work))
     written = []
     for corner in corners:
-        models = [model for (cell, c), (model, _) in zip(work, outcomes) if c == corner and model is not None]
-        records = [record for (cell, c), (_, record) in zip(work, outcomes) if c == corner]
+        for cell in cells:
+            model, record = outcome[(cell, corner)]
+            reason = listed.get((cell, corner.name))
+            record["listed"] = reason or ""
+            if reason and model is not None:
+                outcome[(cell, corner)] = (None, record)
+        models = [outcome[(cell, corner)][0] for cell in cells if outcome[(cell, corner)][0] is not None]
+        records = [outcome[(cell, corner)][1] for cell in cells]
         path = library_path(build, variant, corner)
         left_out = [f"{short_name(r['cell'])}: {'; '.join(r['failures'])}" for r in records if r["failures"]]
+        left_out += [f"{short_name(r['cell'])}: listed on signoff/pending ({r['listed']})"
+                     for r in records if r["listed"] and not r["failures"]]
         if models:
             write_library(path, header, corner, variant, models,
                           comments=[f"left out {entry}" for entry in left_out])
@@ -425,4 +494,4 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
         (path.parent / "record.json").write_text(json.dumps(
             dict(variant=variant, corner=corner.name, kit_models=str(kit.model_lib), ngspice=spice.ngspice_version(),
                  header=header.source, library=str(path) if models else None, cells=records), indent=2) + "\n")
-    return written, [record for _, record in outcomes]
+    return written, [outcome[item][1] for item in work]

@@ -1,4 +1,7 @@
 import argparse
+import json
+import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -11,9 +14,10 @@ from .pending import pending_rows
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_CONFIG = ROOT / "signoff" / "sample_rc.toml"
 SAMPLE = (
-    ("rc", ("buf_2", "inv_4", "buf_8"), corners.SAMPLE, "sample_rc"),
+    ("rc", ("buf_2", "inv_4", "buf_8", "clkbuf_4", "nand2_1"), corners.SAMPLE, "sample_rc"),
     ("plain", ("buf_2",), corners.SAMPLE_PLAIN, "sample_plain"),
 )
+RELEASE = (("rc", "chains"), ("plain", "chains_plain"))
 
 
 def _corners(text, variant):
@@ -23,6 +27,8 @@ def _corners(text, variant):
 
 
 def _cells(text):
+    if text == "all":
+        return list(CELLS)
     return [full_name(name) for name in text.split(",")]
 
 
@@ -61,16 +67,37 @@ def _summarise(written, records):
         print(f"liberty {path}")
 
 
+def listed_cells(config, rows):
+    """Cells that stand on the list under signoff's key, {(cell, corner): reason}."""
+    listed = {}
+    prefix = f"{config}:liberty:"
+    for key, reason in rows.items():
+        if key.startswith(prefix) and key.endswith("/present") and key.count("/") == 2:
+            cell, corner = key[len(prefix):-len("/present")].split("/")
+            listed[(cell, corner)] = reason
+    return listed
+
+
+def listed_corners(config, rows):
+    prefix = f"{config}:liberty:"
+    return {key[len(prefix):-len("/present")]: reason for key, reason in rows.items()
+            if key.startswith(prefix) and key.endswith("/present") and key.count("/") == 1}
+
+
 def check_left_out(config, records, rows):
-    """A cell left out at a corner stands on the list under signoff's key, and a written one does not."""
+    """A cell left out at a corner stands on the list under signoff's key."""
     problems = []
     for record in records:
         key = f"{config}:liberty:{record['cell']}/{record['corner']}/present"
         if record["failures"] and key not in rows:
             problems.append(f"{key} is left out ({'; '.join(record['failures'])}) and not on signoff/pending")
-        if not record["failures"] and key in rows:
-            problems.append(f"{key} is written but still stands on signoff/pending")
     return problems
+
+
+def _cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def command_run(arguments):
@@ -81,7 +108,8 @@ def command_run(arguments):
     problems = []
     for variant, names, corner_list, config in SAMPLE:
         written, records = characterize.characterise([full_name(name) for name in names], variant, list(corner_list),
-                                                     build=arguments.build, jobs=arguments.jobs)
+                                                     build=arguments.build, jobs=arguments.jobs,
+                                                     listed=listed_cells(config, rows))
         _summarise(written, records)
         problems += check_left_out(config, records, rows)
     for problem in problems:
@@ -89,6 +117,60 @@ def command_run(arguments):
     status = 1 if problems else 0
     print(f"sample characterised in {time.time() - started:.0f} s")
     return status
+
+
+def command_library(arguments):
+    """Every kit cell at every locked corner of both variants: the release build."""
+    started, cpu = time.time(), _cpu()
+    cells = list(CELLS)
+    characterize.extract(cells, SAMPLE_CONFIG, arguments.build)
+    rows = pending_rows()
+    problems, summary = [], []
+    for variant, config in RELEASE:
+        corner_list = list(corners.variant_corners(variant))
+        variant_started, variant_cpu = time.time(), _cpu()
+        written, records = characterize.characterise(cells, variant, corner_list, build=arguments.build,
+                                                     jobs=arguments.jobs, listed=listed_cells(config, rows))
+        _summarise(written, records)
+        problems += check_left_out(config, records, rows)
+        summary.append(dict(variant=variant, config=config, corners=len(corner_list), libraries=len(written),
+                            seconds=round(time.time() - variant_started, 1), cpu_s=round(_cpu() - variant_cpu, 1),
+                            transients=sum(r["transients"] for r in records),
+                            simulated=sum(r.get("simulated", 0) for r in records),
+                            sessions=len({(r["cell"], r["corner"].rsplit("_", 1)[0]) for r in records}),
+                            point_cpu_s=round(sum(r.get("point_cpu_s", 0.0) for r in records), 1),
+                            load_cpu_s=round(sum(r.get("session_load_cpu_s", 0.0) for r in records), 1),
+                            left_out=[f"{short_name(r['cell'])}/{r['corner']}" for r in records
+                                      if r["failures"] or r.get("listed")]))
+    outcome = dict(command="kurowire library", commit=_commit(), cores=arguments.jobs or len(os.sched_getaffinity(0)),
+                   seconds=round(time.time() - started, 1), cpu_s=round(_cpu() - cpu, 1), variants=summary)
+    path = Path(arguments.build) / "lib" / "release.json"
+    path.write_text(json.dumps(outcome, indent=2) + "\n")
+    for problem in problems:
+        print(f"kurowire: {problem}", file=sys.stderr)
+    print(f"release build in {outcome['seconds']:.0f} s on {outcome['cores']} cores, {outcome['cpu_s']:.0f} s of CPU; "
+          f"record in {path}")
+    return 1 if problems else 0
+
+
+def _commit():
+    from .report import commit
+
+    return commit()
+
+
+def command_configs(arguments):
+    from .configs import write_release_configs
+
+    for path in write_release_configs(pending_rows()):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_bench(arguments):
+    from .bench import bench
+
+    return bench(arguments.build, arguments.cell)
 
 
 def command_wires(arguments):
@@ -149,13 +231,23 @@ def main(argv=None):
 
     char = sub.add_parser("characterize", help="NLDM Liberty per corner")
     char.add_argument("--variant", choices=("rc", "plain"), default="rc")
-    char.add_argument("--cells", default="buf_2,inv_4")
+    char.add_argument("--cells", default="buf_2,inv_4", help="cells by name, or all")
     char.add_argument("--corners", default="tt_025C_1v80")
     char.add_argument("--config", default=str(SAMPLE_CONFIG))
     char.set_defaults(handler=command_characterize)
 
     run = sub.add_parser("run", help="characterise the built-in sample")
     run.set_defaults(handler=command_run)
+
+    library = sub.add_parser("library", help="every kit cell at every locked corner of both variants")
+    library.set_defaults(handler=command_library)
+
+    configs = sub.add_parser("configs", help="write signoff/chains.toml and signoff/chains_plain.toml")
+    configs.set_defaults(handler=command_configs)
+
+    benchmark = sub.add_parser("bench", help="CPU time of a characterisation over that of its transients alone")
+    benchmark.add_argument("--cell", default="buf_2")
+    benchmark.set_defaults(handler=command_bench)
 
     wire = sub.add_parser("wires", help="draw and extract the wire cells, and compare r and c with the kit")
     wire.add_argument("--cells", default="", help="wire cells by name (default: the whole table)")

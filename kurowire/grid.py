@@ -78,8 +78,8 @@ BOUND_FRACTION = 0.05   # the specification's bound on points the fit never saw
 BOUND_FLOOR = 2e-12
 BOTH_AXES = 0.5         # a cell splits both axes only when the lesser predicted miss is this share of the greater
 MAX_PASSES = 4
-MAX_AXIS_POINTS = 16
-MAX_TRANSIENTS = 300
+MAX_AXIS_POINTS = 24
+MAX_TRANSIENTS = 1200   # a table whose delay crosses zero needs about 800 (buf_8 rising at tt_025C_1v80)
 
 
 def midpoint(low, high):

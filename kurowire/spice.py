@@ -1,8 +1,8 @@
+import fcntl
 import hashlib
 import json
 import os
 import re
-import fcntl
 import subprocess
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -13,8 +13,10 @@ import jinja2
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 POINTS_CAP = 5000       # accepted time points in one transient
 RETRY_WINDOW = 4.0      # a failed point is rerun once with this much longer window
+SESSION_RESTARTS = 1
+JOURNAL_END = "* end of point"
 
-_VALUE = re.compile(r"^\s*(kw_\w+?)__(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+_VALUE = re.compile(r"^\s*(kw_\w+?)__(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 _FAILED = re.compile(r"(kw_\w+?)__(\w+)\b.*\bfailed", re.IGNORECASE)
 _MEASURE_ERROR = re.compile(r"Error:\s*measure\s+(kw_\w+?)__(\w+)\b")
 
@@ -42,6 +44,9 @@ class Point:
         return Point(self.tag, dict(self.params), self.stop * RETRY_WINDOW, self.tmax * RETRY_WINDOW,
                      self.expects, self.window_scale * RETRY_WINDOW)
 
+    def describe(self):
+        return f"{self.tag} ({', '.join(f'{k}={v:.4g}' for k, v in self.params.items())})"
+
 
 @lru_cache(maxsize=None)
 def ngspice_version():
@@ -64,6 +69,7 @@ def environment():
         _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)),
                                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
         _environment.filters["si"] = lambda value: f"{value:.6g}"
+        _environment.filters["exact"] = lambda value: f"{value:.10g}"
     return _environment
 
 
@@ -76,9 +82,10 @@ class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
 
-    def key(self, deck_text, includes, model_path):
+    def key(self, deck_text, includes, model_path, commands=""):
         digest = hashlib.sha256()
         digest.update(deck_text.encode())
+        digest.update(commands.encode())
         digest.update(str(model_path).encode())
         digest.update(ngspice_version().encode())
         for path in sorted(str(path) for path in includes):
@@ -107,6 +114,19 @@ class Cache:
 
 
 # LOG PARSING
+def classify(point, values, failed):
+    if failed:
+        point.values, point.error = {}, f"measure {', '.join(sorted(set(failed)))} failed"
+    elif any(name not in values for name in point.expects):
+        missing = [name for name in point.expects if name not in values]
+        point.values, point.error = {}, f"no value for {', '.join(missing)}"
+    elif values.get("npts", 0) > POINTS_CAP:
+        point.values, point.error = {}, f"{int(values['npts'])} time points, over the cap of {POINTS_CAP}"
+    else:
+        point.values, point.error = values, ""
+    return point
+
+
 def parse_log(text, points):
     found = {point.tag: {} for point in points}
     failed = {point.tag: [] for point in points}
@@ -123,21 +143,12 @@ def parse_log(text, points):
                 failed[match.group(2)].append(match.group(1)[3:])
                 break
     for point in points:
-        values = found[point.tag]
-        if failed[point.tag]:
-            point.error = f"measure {', '.join(sorted(set(failed[point.tag])))} failed"
-        elif any(name not in values for name in point.expects):
-            missing = [name for name in point.expects if name not in values]
-            point.error = f"no value for {', '.join(missing)}"
-        elif values.get("npts", 0) > POINTS_CAP:
-            point.error = f"{int(values['npts'])} time points, over the cap of {POINTS_CAP}"
-        else:
-            point.values = values
+        classify(point, found[point.tag], failed[point.tag])
     return points
 
 
 # RUNNER
-def _includes(context):
+def includes_outside_kit(context):
     """Included files outside the kit, whose contents key the cache; the kit is keyed by its model path."""
     root = os.environ.get("PDK_ROOT")
     kit = Path(root).resolve() if root else None
@@ -173,7 +184,7 @@ def simulate(template, context, points, folder, cache, name="deck"):
 
 def _simulate(template, context, points, deck_path, cache):
     folder, name = deck_path.parent, deck_path.stem
-    includes = _includes(context)
+    includes = includes_outside_kit(context)
     keys = {}
     pending = []
     for point in points:
@@ -213,7 +224,240 @@ def simulate_with_retry(template, context, points, folder, cache, name="deck"):
     by_tag = {point.tag: point for point in retried}
     still = [point for point in retried if point.error]
     if still:
-        detail = "; ".join(f"{point.tag} ({', '.join(f'{k}={v:.4g}' for k, v in point.params.items())}): {point.error}"
-                           for point in still)
+        detail = "; ".join(f"{point.describe()}: {point.error}" for point in still)
         raise PointFailed(f"{name}: after one rerun with a {RETRY_WINDOW:g} times longer window, {detail}")
     return [by_tag.get(point.tag, point) for point in points], count + more
+
+
+# SESSIONS
+class SessionError(SpiceError):
+    pass
+
+
+_PROMPT = re.compile(r"^ngspice \d+ -> ")
+_INTERRUPTED = re.compile(r"simulation interrupted")
+_TRAN_FAILED = re.compile(r"timestep too small|simulation\(s\) aborted|tran simulation failed", re.IGNORECASE)
+_ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|unknown subckt|no such file", re.IGNORECASE)
+
+
+def cpu_seconds(pid):
+    """User and system time of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Session:
+    """One ngspice process in pipe mode that sources a bench deck once and takes each point as commands.
+
+    Every point sets each value it depends on, so no point relies on one before it and no reset is sent."""
+
+    command = ("stdbuf", "-oL", "-eL", "ngspice", "-p")
+
+    def __init__(self, deck_text, folder, cache, model_path, includes=(), saved=(), label="session"):
+        self.deck_text = deck_text
+        self.folder = Path(folder).resolve()
+        self.cache = cache
+        self.model_path = str(model_path)
+        self.includes = list(includes)
+        self.saved = list(saved)
+        self.label = label
+        self.process = None
+        self.restarts = 0
+        self.sequence = 0
+        self.simulated = 0
+        self.load_cpu = 0.0
+        self.point_cpu = 0.0
+        self._lock = None
+        self._log = None
+
+    # OPEN AND CLOSE
+    def __enter__(self):
+        self.open()
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def open(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        # An exclusive lock on the folder refuses a second worker in any process, because each would read
+        # the other's output and cache its values under its own keys.
+        self._lock = open(self.folder / "session.lock", "w")
+        try:
+            fcntl.flock(self._lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            self._lock.close()
+            self._lock = None
+            raise SpiceError(f"{self.folder} is being run by another worker; each worker needs a folder of its own") from None
+        (self.folder / "bench.sp").write_text(self.deck_text)
+        self._log = open(self.folder / "session.log", "a")
+        self._start()
+
+    def _start(self):
+        try:
+            self.process = subprocess.Popen(self.command, cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError as error:
+            raise SpiceError(f"{self.label}: cannot start {' '.join(self.command)}: {error}") from None
+        setup = ["set num_threads=1", "source bench.sp"]
+        if self.saved:
+            setup.append("save " + " ".join(self.saved))
+        # the cap on time points is a breakpoint that ngspice keeps until a reset, which is never sent
+        setup.append(f"stop after {POINTS_CAP}")
+        try:
+            lines = self._exchange(setup)
+        except SessionError as error:
+            raise SessionError(f"{self.label}: the bench did not load: {error}") from None
+        errors = [line for line in lines if _ERROR.search(line)]
+        if errors:
+            self._stop()
+            raise SessionError(f"{self.label}: the bench did not load: {errors[0].strip()}")
+        self.load_cpu += self._cpu()
+
+    def _stop(self):
+        if self.process is None:
+            return
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.process = None
+
+    def close(self):
+        self._stop()
+        if self._log:
+            self._log.close()
+            self._log = None
+        if self._lock:
+            self._lock.close()
+            self._lock = None
+
+    def _cpu(self):
+        try:
+            return cpu_seconds(self.process.pid)
+        except (OSError, IndexError, ValueError):
+            return 0.0
+
+    # EXCHANGE
+    def _exchange(self, commands):
+        """Sends commands and a marker, and returns the lines printed up to the marker."""
+        self.sequence += 1
+        marker = f"kw_end_{self.sequence}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SessionError("ngspice is not running") from None
+        lines = []
+        for line in self.process.stdout:
+            line = line.rstrip("\n")
+            self._log.write(line + "\n")
+            if line == marker:
+                return [line for line in lines if not _PROMPT.match(line)]
+            lines.append(line)
+        code = self.process.wait()
+        raise SessionError(f"ngspice ended with exit code {code} before the marker")
+
+    def _journal(self, commands):
+        with open(self.folder / "points.cmd", "a") as handle:
+            handle.write(commands.rstrip("\n") + f"\n{JOURNAL_END}\n")
+
+    def send(self, commands):
+        """Sends one point's commands outside the cache and returns its output and ngspice's CPU time."""
+        before = self._cpu()
+        lines = self._exchange(commands)
+        return lines, self._cpu() - before
+
+    def _restart(self, reason):
+        self._stop()
+        if self.restarts >= SESSION_RESTARTS:
+            raise SpiceError(f"{self.label}: the ngspice session failed again after {self.restarts} restart: {reason}")
+        self.restarts += 1
+        self._start()
+
+    # POINTS
+    def key(self, commands):
+        return self.cache.key(self.deck_text, self.includes, self.model_path, commands)
+
+    def run(self, template, context, points, where=""):
+        """Fills point.values or point.error for each point; cached points are never sent."""
+        sent = 0
+        for point in points:
+            commands = render(template, context, [point])
+            key = self.key(commands)
+            stored = self.cache.get(key)
+            if stored is not None:
+                point.values, point.error = stored, ""
+                continue
+            before = self._cpu()
+            self._journal(commands)
+            try:
+                lines = self._exchange(commands.splitlines())
+            except SessionError as error:
+                self._restart(str(error))
+                raise PointFailed(f"{self.label} {where}: point {point.describe()}: {error}; the session was restarted") from None
+            self.point_cpu += self._cpu() - before
+            sent += 1
+            self.simulated += 1
+            error = parse_point(lines, point)
+            if error:
+                self._restart(error)
+                raise PointFailed(f"{self.label} {where}: point {point.describe()}: {error}; the session was restarted")
+            if not point.error:
+                self.cache.put(key, point.values)
+        return points, sent
+
+    def run_with_retry(self, template, context, points, where=""):
+        """A failed point is rerun once with a four times longer window, then fails by name."""
+        points, count = self.run(template, context, points, where)
+        failed = [point for point in points if point.error]
+        if not failed:
+            return points, count
+        retried, more = self.run(template, context, [point.widened() for point in failed], where)
+        still = [point for point in retried if point.error]
+        if still:
+            detail = "; ".join(f"{point.describe()}: {point.error}" for point in still)
+            raise PointFailed(f"{self.label} {where}: after one rerun with a {RETRY_WINDOW:g} times longer window, {detail}")
+        by_tag = {point.tag: point for point in retried}
+        return [by_tag.get(point.tag, point) for point in points], count + more
+
+
+def parse_point(lines, point):
+    """Reads one point's output into the point. Returns the text of a session fault, or "" when the output
+    is the point's own: values, failed measures, a failed or capped transient."""
+    values, failed = {}, []
+    own_failure = ""
+    unexplained = ""
+    for line in lines:
+        match = _VALUE.match(line)
+        if match:
+            if match.group(2) != point.tag:
+                return f"a value for another point in the output: {line.strip()!r}"
+            values[match.group(1)[3:]] = float(match.group(3))
+            continue
+        match = _FAILED.search(line) or _MEASURE_ERROR.search(line)
+        if match and match.group(2) == point.tag:
+            failed.append(match.group(1)[3:])
+            continue
+        if line.lstrip().startswith("kw_"):
+            return f"unparsed line {line.strip()!r}"
+        if _INTERRUPTED.search(line):
+            own_failure = f"transient stopped at the cap of {POINTS_CAP} time points"
+        elif _TRAN_FAILED.search(line):
+            own_failure = f"transient failed: {line.strip()}"
+        elif _ERROR.search(line) and not unexplained:
+            unexplained = line.strip()
+    classify(point, values, failed)
+    if own_failure:
+        point.values, point.error = {}, own_failure
+    elif unexplained and not point.error:
+        return f"ngspice printed {unexplained!r}"
+    return ""

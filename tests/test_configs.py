@@ -53,3 +53,62 @@ def test_rc_netlist_is_the_signoff_extraction(tmp_path, kit):
     assert netlist_for("sky130_fd_sc_hd__buf_2", "plain", kit, tmp_path) == kit.cell_spice
     with pytest.raises(CharacterisationError):
         netlist_for("sky130_fd_sc_hd__buf_2", "boost", kit, tmp_path)
+
+
+# RELEASE CONFIGURATIONS
+@pytest.mark.parametrize("name, variant", [("chains", "rc"), ("chains_plain", "plain")])
+def test_release_configuration_is_generated_from_lock_and_list(name, variant):
+    from kurowire.configs import release_config
+    from kurowire.pending import pending_rows
+
+    assert (ROOT / "signoff" / f"{name}.toml").read_text() == release_config(name, pending_rows())
+    config = _config(f"{name}.toml")
+    assert config["include"] == f"signoff/{name}.limits.toml"
+    assert {corner["name"] for corner in config["corner"]} <= {corner.name for corner in corners.variant_corners(variant)}
+
+
+def test_listed_corner_loses_its_lib():
+    from kurowire.configs import release_config
+
+    text = release_config("chains_plain", {"chains_plain:liberty:ss_100C_1v40/present": "median 12%",
+                                           "chains_plain:liberty:sky130_fd_sc_hd__buf_2/ss_100C_1v60/present": "x",
+                                           "chains:liberty:ff_100C_1v65/present": "another configuration"})
+    assert 'name = "ss_100C_1v40"' not in text
+    assert 'name = "ss_100C_1v60"' in text
+    assert 'name = "ff_100C_1v65"' in text
+    assert text.count("[[corner]]") == 15
+
+
+def test_listed_cells_and_corners_are_read_by_key():
+    from kurowire.cli import listed_cells, listed_corners
+
+    rows = {"chains:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present": "misses by 2.1",
+            "chains:liberty:ss_100C_1v40/present": "median 10.8%",
+            "chains_plain:liberty:sky130_fd_sc_hd__buf_2/ss_100C_1v40/present": "another configuration",
+            "chains:arcs:something": "not a left-out part"}
+    assert listed_cells("chains", rows) == {("sky130_fd_sc_hd__buf_8", "tt_025C_1v80"): "misses by 2.1"}
+    assert listed_corners("chains", rows) == {"ss_100C_1v40": "median 10.8%"}
+
+
+def test_left_out_cell_must_be_listed():
+    from kurowire.cli import check_left_out
+
+    records = [dict(cell="sky130_fd_sc_hd__buf_8", corner="tt_025C_1v80", failures=["A rise: misses"]),
+               dict(cell="sky130_fd_sc_hd__buf_2", corner="tt_025C_1v80", failures=[])]
+    assert check_left_out("chains", records, {}) == [
+        "chains:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present is left out (A rise: misses) and not on signoff/pending"]
+    assert check_left_out("chains", records,
+                          {"chains:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present": "misses"}) == []
+
+
+# SESSION GROUPS
+def test_one_session_group_a_cell_process_and_temperature():
+    from kurowire.characterize import session_groups
+
+    corner_list = [corners.parse(name) for name in ("tt_025C_0v60", "tt_025C_1v80", "tt_125C_1v80", "ss_100C_1v60")]
+    groups = session_groups(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand2_1"], corner_list)
+    assert len(groups) == 6
+    assert groups[0] == ("sky130_fd_sc_hd__nand2_1", (corner_list[0], corner_list[1]))
+    assert {len(found) for _, found in groups} == {1, 2}
+    for _, found in groups:
+        assert len({(corner.process, corner.temp) for corner in found}) == 1

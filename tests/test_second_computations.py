@@ -2,7 +2,7 @@ import pytest
 
 from kurowire import characterize, corners, liberty, spice
 from kurowire.cells import cell_def
-from kurowire.characterize import Job
+from kurowire.characterize import Job, bench_context, open_session
 from kurowire.liberty import Table
 from kurowire.spice import Point
 
@@ -24,11 +24,21 @@ def near(expected, rel):
     return pytest.approx(expected, rel=rel, abs=0)
 
 
-@pytest.fixture
-def job(kit, tmp_path):
+@pytest.fixture(scope="module")
+def job(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second")
     header = liberty.read_header(kit.shipped_liberty("tt_025C_1v80"))
-    return Job(CELL, "plain", corners.parse("tt_025C_1v80"), kit.cell_spice, kit, header, tmp_path / "run",
-               spice.Cache(tmp_path / "cache"))
+    corner = corners.parse("tt_025C_1v80")
+    session = open_session(CELL, "plain", kit.cell_spice, kit, corner.process, corner.temp, folder / "session",
+                           spice.Cache(folder / "cache"))
+    with session:
+        yield Job(CELL, "plain", corner, kit.cell_spice, kit, header, session)
+
+
+def batch_context(job, driven, held=None):
+    """The bench's names for a batch deck of its own: a second circuit, so a second model load."""
+    context = bench_context(CELL, "plain", job.netlist, job.kit, job.corner.process, job.corner.temp)
+    return dict(context, corner=job.corner, vdd=job.corner.vdd, driven=driven, held=held or {})
 
 
 # PIN CAPACITANCE
@@ -38,8 +48,9 @@ def test_pin_capacitance_against_ac_admittance(job):
     transient = 0.5 * (pin.rise_capacitance + pin.fall_capacitance)
 
     point = Point("p0", dict(bias=job.corner.vdd / 2, cload=AC_LOAD, frequency=AC_FREQUENCY), 0, 0, ("cac",))
-    (measured,), _ = spice.simulate("ac_pincap.sp.j2", job.context("A"), [point], job.folder, job.cache,
-                                    name="ac_pincap")
+    folder = job.session.folder.parent / "ac_pincap"
+    (measured,), _ = spice.simulate("ac_pincap.sp.j2", batch_context(job, "vin_a"), [point], folder,
+                                    job.session.cache, name="ac_pincap")
     assert measured.error == ""
 
     ratio = measured.values["cac"] / transient
@@ -56,10 +67,11 @@ def test_leakage_against_dc_supply_current(job):
     assert by_op["!A"] > 1.1 * by_op["A"]
 
     states = list(definition.states())
-    context = dict(job.context(), inputs=list(definition.inputs))
-    points = [Point(f"h{n}", {pin: level * vdd for pin, level in state.items()}, HOLD, HOLD / 200,
+    context = batch_context(job, None)
+    points = [Point(f"h{n}", {f"vin_{pin.lower()}": level * vdd for pin, level in state.items()}, HOLD, HOLD / 200,
                     ("current", "npts")) for n, state in enumerate(states)]
-    points, _ = spice.simulate("leakage_hold.sp.j2", context, points, job.folder, job.cache, name="leakage_hold")
+    points, _ = spice.simulate("leakage_hold.sp.j2", context, points, job.session.folder.parent / "hold",
+                               job.session.cache, name="leakage_hold")
 
     for state, point in zip(states, points):
         assert point.error == ""
@@ -79,7 +91,7 @@ def test_internal_energy_against_second_load(job):
         context = job.context("A", edge, ())
         points = [Point(f"e{i}{j}", dict(tslew=slew, cload=load, tstart=ARC_TSTART), ARC_STOP, ARC_TMAX, ARC_EXPECTS)
                   for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)]
-        points, _ = spice.simulate("arc.sp.j2", context, points, job.folder, job.cache, name=f"energy_{edge}")
+        points, _ = job.session.run("arc.cmd.j2", context, points, f"energy {edge}")
         assert [point.error for point in points] == [""] * len(points)
         found = {(point.params["tslew"], point.params["cload"]): point for point in points}
 

@@ -1,7 +1,6 @@
 import pytest
 
-from kurowire import corners, liberty, spice
-from kurowire.characterize import Job
+from kurowire import spice
 from kurowire.spice import Cache, Point, PointFailed
 
 EXPECTS = ("delay", "slew", "charge", "npts")
@@ -93,7 +92,7 @@ def test_failed_measure_is_error_and_not_cached(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run_ngspice", lambda deck_path, log_path: (0, log))
     cache = Cache(tmp_path / "cache")
 
-    points, count = spice.simulate("arc.sp.j2", CONTEXT, [point("p1"), point("p2")], tmp_path / "run", cache)
+    points, count = spice.simulate("playback.sp.j2", CONTEXT, [point("p1"), point("p2")], tmp_path / "run", cache)
 
     assert count == 2
     assert points[0].error == ""
@@ -113,7 +112,7 @@ def test_point_over_cap_fails_by_name(tmp_path, monkeypatch):
     runner = FakeNgspice(over_cap=True)
     monkeypatch.setattr(spice, "run_ngspice", runner)
     with pytest.raises(PointFailed, match="rerun with a 4 times longer window") as failure:
-        spice.simulate_with_retry("arc.sp.j2", CONTEXT, [point("p1", stop=3e-9)], tmp_path / "run", Cache(tmp_path / "cache"))
+        spice.simulate_with_retry("playback.sp.j2", CONTEXT, [point("p1", stop=3e-9)], tmp_path / "run", Cache(tmp_path / "cache"))
     assert "p1" in str(failure.value)
     assert [deck["p1"] for deck in runner.decks] == pytest.approx([3e-9, 12e-9])
 
@@ -124,10 +123,10 @@ def test_one_failed_point_reruns_alone(tmp_path, monkeypatch):
     cache = Cache(tmp_path / "cache")
     points = [point("p1"), point("p2"), point("p3")]
 
-    spice.simulate("arc.sp.j2", CONTEXT, points, tmp_path / "run", cache)
+    spice.simulate("playback.sp.j2", CONTEXT, points, tmp_path / "run", cache)
     assert [bool(p.error) for p in points] == [False, True, False]
 
-    _, count = spice.simulate("arc.sp.j2", CONTEXT, points, tmp_path / "run", cache)
+    _, count = spice.simulate("playback.sp.j2", CONTEXT, points, tmp_path / "run", cache)
     assert [list(deck) for deck in runner.decks] == [["p1", "p2", "p3"], ["p2"]]
     assert count == 1
     assert points[0].values["delay"] == points[2].values["delay"] == 1.228302e-10
@@ -138,8 +137,8 @@ def test_rerun_point_clears_old_error(tmp_path, monkeypatch):
     cache = Cache(tmp_path / "cache")
     points = [point("p1"), point("p2")]
 
-    spice.simulate("arc.sp.j2", CONTEXT, points, tmp_path / "run", cache)
-    spice.simulate("arc.sp.j2", CONTEXT, points, tmp_path / "run", cache)
+    spice.simulate("playback.sp.j2", CONTEXT, points, tmp_path / "run", cache)
+    spice.simulate("playback.sp.j2", CONTEXT, points, tmp_path / "run", cache)
     assert points[1].error == ""
     assert cache.get(cache_key(cache, "p2")) is not None
 
@@ -160,34 +159,19 @@ def test_kit_files_are_left_out_of_key(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     inside = tmp_path / "pdk" / "cell.spice"
     outside = tmp_path / "extracted" / "cell.spice"
-    assert spice._includes({"includes": [str(inside), str(outside)]}) == [str(outside)]
+    assert spice.includes_outside_kit({"includes": [str(inside), str(outside)]}) == [str(outside)]
 
 
 def test_folder_beside_kit_root_is_keyed(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     beside = tmp_path / "pdk_extracted" / "cell.spice"
-    assert spice._includes({"includes": [str(beside)]}) == [str(beside)]
+    assert spice.includes_outside_kit({"includes": [str(beside)]}) == [str(beside)]
 
 
 def test_includes_without_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     netlist = tmp_path / "cell.spice"
-    assert spice._includes({"includes": [str(netlist)]}) == [str(netlist)]
-
-
-# REAL DECK
-@pytest.mark.ngspice
-def test_ngspice_measures_real_deck(kit, tmp_path):
-    header = liberty.read_header(kit.shipped_liberty("tt_025C_1v80"))
-    cache = Cache(tmp_path / "cache")
-    job = Job("sky130_fd_sc_hd__buf_2", "plain", corners.parse("tt_025C_1v80"), kit.cell_spice, kit, header,
-              tmp_path / "run", cache)
-    context = job.context("A", "rise")
-
-    (measured,), _ = spice.simulate("arc.sp.j2", context, [point("p1")], job.folder, cache)
-    assert measured.error == ""
-    assert 50e-12 < measured.values["delay"] < 400e-12
-    assert 20e-12 < measured.values["slew"] < 300e-12
+    assert spice.includes_outside_kit({"includes": [str(netlist)]}) == [str(netlist)]
 
 
 # ONE WORKER A DECK
@@ -197,5 +181,5 @@ def test_second_worker_on_one_deck_is_refused(tmp_path):
     with open(tmp_path / "deck.lock", "w") as held:
         fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
         with pytest.raises(spice.SpiceError, match="another worker"):
-            spice.simulate("arc.sp.j2", {}, [], tmp_path, Cache(tmp_path / "cache"))
-    assert spice.simulate("arc.sp.j2", {}, [], tmp_path, Cache(tmp_path / "cache")) == ([], 0)
+            spice.simulate("playback.sp.j2", {}, [], tmp_path, Cache(tmp_path / "cache"))
+    assert spice.simulate("playback.sp.j2", {}, [], tmp_path, Cache(tmp_path / "cache")) == ([], 0)

@@ -1,0 +1,19 @@
+* kurowire bench {{ cell }}, {{ variant }} netlist, {{ process }} at {{ temp }} C
+.lib "{{ model_lib }}" {{ process }}
+{% for path in includes %}.include "{{ path }}"
+{% endfor %}.option scale=1e-6
+.temp {{ temp }}
+
+* every level is set by each point with alter, so the deck opens unpowered
+VPWR vpwr 0 0
+{% for source, node in inputs %}{{ source }} {{ node }} 0 pwl(0 0 1 0)
+{% endfor %}XDUT {{ ports | join(" ") }} {{ cell }}
+CLOAD out 0 1e-15
+{% if control %}
+.control
+set num_threads=1
+save {{ saved | join(" ") }}
+stop after {{ points_cap }}
+{{ control }}quit
+.endc
+{% endif %}.end
