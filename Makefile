@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit sample signoff-sample playback-test pending bounds wires clean
+.PHONY: run test unit sample signoff-sample playback-test pending bounds wires library signoff bench clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,6 +34,17 @@ pending:
 	@cat signoff/pending
 
 test: unit sample signoff-sample pending
+
+library: $(BIN)/kurowire
+	$(BIN)/kurowire library
+
+signoff:
+	signoff run signoff/chains.toml
+	signoff run signoff/chains_plain.toml
+
+bench: $(BIN)/kurowire
+	$(BIN)/kurowire extract
+	$(BIN)/kurowire bench
 
 bounds: $(BIN)/kurowire
 	$(BIN)/kurowire bounds

@@ -6,7 +6,9 @@ cell is simulated with one netlist wherever its Liberty is compared. Before any
 design work the plan was worked through concrete failing cases, and the plan
 was changed as the table shows. Rows 1 to 15 are the findings of the design
 review of the architecture. Rows 16 to 18 were found later by reading the plan
-against the specification. Row 21 follows the locked corner table. Their figures are hand estimates, not simulations,
+against the specification. Rows 21 to 24 come from the review of the
+session runner and the locked corner table, and row 25 was found while
+building the bounds at every locked corner. Their figures are hand estimates, not simulations,
 and each case holds for the plan as it was written.
 
 A part marked "not built yet" stands on the pending list, which CI prints,
@@ -288,3 +290,57 @@ until it lands with its test.
        ``test_sample_corners_are_locked_corners`` and
        ``test_bad_locked_table_fails_with_path_and_corner``; ``signoff lock``
        prints LOCK PASS.
+   * - 22
+     - A session opened at 1.80 V and moved to 0.60 V with ``alterparam vdd``
+       kept the input ramp and the side inputs at 1.8 V, because the deck
+       wrote them as numbers. buf_2 read 136.2 ns instead of 165.2 ns, and
+       the cache would have stored that value under the key of a correct
+       deck.
+     - high
+     - The bench deck opens unpowered, and every point sets the supply, each
+       held input, the input ramp (``alter @vin_a[pwl]``) and the load. The
+       cache key is the deck exactly as the session sourced it, the point's
+       commands, the included files outside the kit, the model path and the
+       ngspice version.
+     - ``tests/test_session.py::test_session_moved_in_supply_matches_session_opened_there``
+       (1e-6) and ``test_cache_key_holds_the_point_commands``.
+   * - 23
+     - A ``reset`` per point reloads the circuit, which cost 65 ms of the
+       150 ms a point took, put the release near 29,900 s of one core, and
+       dropped a ``stop after`` count cap.
+     - high
+     - Points change the circuit with ``alter`` alone and no ``reset`` is
+       sent. ``stop after`` is set once when the session opens, so ngspice
+       itself stops a transient at the cap of time points, and the point then
+       fails like a failed measure. Temperature and process get a session of
+       their own, because a ``reset`` after ``option temp`` leaves the devices
+       at the temperature the deck was sourced at.
+     - ``tests/test_session.py``: ``test_point_over_the_cap_is_stopped_by_ngspice``,
+       ``test_temperature_needs_a_new_session``,
+       ``test_session_and_batch_deck_agree_to_the_printed_digits`` and
+       ``test_point_after_a_failed_one_is_unaffected``. ``make bench`` and the
+       release build give the cost (``reports/release.md``).
+   * - 24
+     - The kit's ss tables are slower than ngspice on the kit's own models,
+       by a median of 15 to 23% for buf_2 on the kit's SPICE and 7.5 to 10.8%
+       on the extracted netlist, so buf_2 would miss the 10% median at
+       ss_100C_1v40, and the CI sample held only tt corners.
+     - medium
+     - No bound is widened and ``unlike_kit`` is not set, because these are
+       the kit's own corners. A corner that misses is left out of its
+       configuration and listed with its median, and the gap is reported as a
+       finding about the kit. An ss corner joins both CI samples.
+     - The kit median at every shipped corner in ``reports/release.md``
+       (``make signoff``); the ss corner in ``signoff/sample_rc.toml`` and
+       ``signoff/sample_plain.toml``.
+   * - 25
+     - Found while building the index bounds at every locked corner. At
+       tt_025C_0v40 buf_2 takes about 20 us to switch into 10 fF, and at
+       tt_n40C_0v50 nand2_1's rising output takes about 1 ms, so a probe
+       whose longest window was 16 us found no edge and the bounds of those
+       corners could not be made.
+     - medium
+     - The probe's windows grow by four up to 1 s. A probe that finds no
+       edge in the last window still fails by name.
+     - ``kurowire bounds --corners all`` (``lib/index_bounds.csv``, every
+       locked corner of the five kit cells).

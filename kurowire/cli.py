@@ -85,11 +85,12 @@ def listed_corners(config, rows):
 
 
 def check_left_out(config, records, rows):
-    """A cell left out at a corner stands on the list under signoff's key."""
+    """A cell left out at a corner stands on the list under signoff's key, or its whole corner does."""
     problems = []
     for record in records:
         key = f"{config}:liberty:{record['cell']}/{record['corner']}/present"
-        if record["failures"] and key not in rows:
+        corner_key = f"{config}:liberty:{record['corner']}/present"
+        if record["failures"] and key not in rows and corner_key not in rows:
             problems.append(f"{key} is left out ({'; '.join(record['failures'])}) and not on signoff/pending")
     return problems
 

@@ -112,3 +112,11 @@ def test_one_session_group_a_cell_process_and_temperature():
     assert {len(found) for _, found in groups} == {1, 2}
     for _, found in groups:
         assert len({(corner.process, corner.temp) for corner in found}) == 1
+
+
+def test_left_out_corner_covers_its_cells():
+    from kurowire.cli import check_left_out
+
+    records = [dict(cell="sky130_fd_sc_hd__buf_8", corner="tt_n40C_0v50", failures=["A fall: misses"])]
+    assert check_left_out("chains", records, {"chains:liberty:tt_n40C_0v50/present": "every cell misses"}) == []
+    assert check_left_out("chains", records, {"chains:liberty:tt_n40C_0v80/present": "another corner"}) != []

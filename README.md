@@ -2,7 +2,7 @@
 
 kurowire predicts how sky130 long-wire repeater chains and their ring oscillators behave over supply and temperature, so that a shuttle's ring-oscillator test structures can be set against model predictions before any measured data exist. Every figure it publishes comes from its own ngspice 45 runs on the sky130A models. We characterise the drivers into NLDM Liberty, one file per corner and variant, and hold each written library against the kit's tables and against direct transistor-level runs with `signoff`. We draw and extract the wires with Magic, and later stages reduce them to Elmore, two-moment and 5-pi forms and time the rings with OpenSTA.
 
-So far the characterisation is built for sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_4 in variant `rc` at tt_025C_1v80 and tt_025C_0v60, and for buf_2 in variant `plain` at tt_025C_1v80. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). Every part that is not built yet stands on `signoff/pending`.
+The characterisation covers sky130_fd_sc_hd__buf_2, buf_8, clkbuf_4, inv_4 and nand2_1 at every corner of the locked corner table: 33 corners on the `signoff extract` netlists (variant `rc`) and the 16 shipped corners on the kit's SPICE (variant `plain`). Each cell, variant, process and temperature gets one ngspice session, which loads the models once and then takes every point of every supply as `alter`, `tran` and `meas` commands. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). Every part that is not built yet stands on `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, and the reduced forms with their playback and SPEF reading) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_100C_1v60, and buf_2 in variant `plain` at tt_025C_1v80 and ss_100C_1v60) and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, and the reduced forms with their playback and SPEF reading) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
@@ -21,7 +21,7 @@ No package had to be replaced by another so far.
 
 | Tool | Command | Used for |
 |---|---|---|
-| ngspice 45 | `ngspice` | every simulation, in batch mode |
+| ngspice 45 | `ngspice` | every simulation: characterisation in pipe-mode sessions (`ngspice -p` under `stdbuf -oL`), playback and second computations in batch mode |
 | Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`) and the wire cells |
 | OpenSTA | `sta` | reading every Liberty file (inside `signoff`) and every SPEF written, and later ring timing |
 | Yosys | `yosys` | reading every Liberty file (inside `signoff`), and later mapping |
@@ -44,10 +44,13 @@ We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tec
 | `kurowire reduce` | reduces every built wire, plays the forms back, writes SPEF and has OpenSTA read it |
 | `kurowire summary` | prints table sizes, transients and sign-off verdicts of a build |
 | `kurowire run` | runs the main job on the built-in sample |
+| `kurowire library` | the release build: every kit cell at every locked corner of both variants (`make library`) |
+| `kurowire configs` | writes `signoff/chains.toml` and `signoff/chains_plain.toml` from the locked corner table, less the corners on `signoff/pending` |
+| `kurowire bench` | CPU time of one cell's characterisation at a ladder and a shipped corner over that of its transients alone (`make bench`) |
 
 ## Results
 
-Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORNER.lib`, with VARIANT `rc`, `plain` or `boost`. Beside it, `record.json` names every netlist file used and its SHA-256. Simulation results are cached per point under `build/cache/`. The sample libraries are committed under `lib/`, and `signoff` compares them with the ones just built. Run costs and sign-off verdicts are kept in `reports/characterisation.md`.
+`make signoff` runs `signoff run` on the two release configurations after `make library`. Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORNER.lib`, with VARIANT `rc`, `plain` or `boost`. Beside it, `record.json` names every netlist file used and its SHA-256. Simulation results are cached per point under `build/cache/`. The sample libraries are committed under `lib/`, and `signoff` compares them with the ones just built. Run costs and sign-off verdicts are kept in `reports/characterisation.md`.
 
 ## Repository
 
