@@ -96,5 +96,6 @@ def variant_corners(variant, locked=None):
 BOOST_WINDOW = tuple(Corner("tt", vdd, temp) for temp in (0.0, 25.0, 40.0) for vdd in (0.38, 0.40, 0.42))
 
 # SAMPLE
-SAMPLE = (Corner("tt", 1.80, 25.0), Corner("tt", 0.60, 25.0))
-SAMPLE_PLAIN = (Corner("tt", 1.80, 25.0),)
+# ss_n40C_1v40 is the one ss corner whose kit median on the extracted netlists meets the bound
+SAMPLE = (Corner("tt", 1.80, 25.0), Corner("tt", 0.60, 25.0), Corner("ss", 1.40, -40.0))
+SAMPLE_PLAIN = (Corner("tt", 1.80, 25.0), Corner("ss", 1.40, -40.0))

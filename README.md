@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_100C_1v60, and buf_2 in variant `plain` at tt_025C_1v80 and ss_100C_1v60) and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, and the reduced forms with their playback and SPEF reading) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, and buf_2 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40) and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, and the reduced forms with their playback and SPEF reading) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
