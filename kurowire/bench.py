@@ -9,6 +9,7 @@ from .kit import Kit, full_name, short_name
 from .liberty import read_header
 
 CORNERS = ("tt_025C_0v60", "ss_100C_1v60")   # one ladder corner, one shipped corner
+GROUP = "tt_025C"                            # and every supply of one session, as the release runs them
 TARGET = 1.10
 
 
@@ -33,38 +34,40 @@ def replay(session, journal):
     return total, points
 
 
-def bench(build, cell, corner_names=CORNERS):
+def bench(build, cell, corner_names=CORNERS, group=GROUP):
     kit = Kit.open()
     header = read_header(kit.shipped_liberty("tt_025C_1v80"))
     bounds_table = grid.read_bounds(ROOT / "lib" / "index_bounds.csv")
     cell = full_name(cell)
     netlist = Path(netlist_for(cell, "rc", kit, build)).resolve()
-    print(f"| Cell | Corner | Points | Whole characterisation CPU (s) | Transients alone CPU (s) | Ratio | Wall (s) |")
+    print("| Cell | Corners | Points | Whole characterisation CPU (s) | Transients alone CPU (s) | Ratio | Wall (s) |")
     print("|---|---|---|---|---|---|---|")
-    worst = 0.0
-    for name in corner_names:
-        corner = corners.parse(name)
-        folder = (Path(build) / "bench" / corner.name).resolve()
+    runs = [[corners.parse(name)] for name in corner_names]
+    runs.append([corner for corner in corners.variant_corners("rc") if corner.name.startswith(group + "_")])
+    for corner_list in runs:
+        label = corner_list[0].name if len(corner_list) == 1 else f"{group}, {len(corner_list)} supplies"
+        folder = (Path(build) / "bench" / label.split(",")[0]).resolve()
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         (folder / "extracted").symlink_to(Path(build).resolve() / "extracted")
 
         # WHOLE CHARACTERISATION, EMPTY CACHE
         started, cpu = time.time(), _cpu()
-        ((_, model, record),) = characterise_group(cell, "rc", [corner], kit, header, bounds_table, folder,
-                                                    spice.Cache(folder / "cache"))
+        outcomes = characterise_group(cell, "rc", corner_list, kit, header, bounds_table, folder,
+                                      spice.Cache(folder / "cache"))
         whole, wall = _cpu() - cpu, time.time() - started
-        if model is None:
-            raise RuntimeError(f"{short_name(cell)} at {corner.name} was left out: {record['failures']}")
+        left_out = [record["corner"] for _, model, record in outcomes if model is None]
+        if left_out:
+            raise RuntimeError(f"{short_name(cell)} was left out at {', '.join(left_out)}")
 
         # THE SAME POINTS IN A LOADED SESSION
         journal = next((folder / "run").rglob("points.cmd"))
-        session = open_session(cell, "rc", netlist, kit, corner.process, corner.temp, folder / "replay",
+        first = corner_list[0]
+        session = open_session(cell, "rc", netlist, kit, first.process, first.temp, folder / "replay",
                                spice.Cache(folder / "replay_cache"))
         with session:
             transients, points = replay(session, journal)
-        ratio = whole / transients
-        worst = max(worst, ratio)
-        print(f"| {short_name(cell)} | {corner.name} | {points} | {whole:.1f} | {transients:.1f} | {ratio:.3f} | {wall:.1f} |")
-    print(f"\ntarget: whole over transients under {TARGET:.2f}; worst {worst:.3f}")
+        print(f"| {short_name(cell)} | {label} | {points} | {whole:.1f} | {transients:.1f} | {whole / transients:.3f} | "
+              f"{wall:.1f} |")
+    print(f"\ntarget: whole over transients under {TARGET:.2f}")
     return 0

@@ -207,8 +207,11 @@ def command_reduce(arguments):
 
 
 def command_summary(arguments):
-    from .report import commit, summary
+    from .report import commit, release, summary
 
+    if arguments.release:
+        print(release(arguments.build), end="")
+        return 0
     print(f"Run: commit {commit()}, build folder {arguments.build}\n")
     print(summary(arguments.build), end="")
     return 0
@@ -259,6 +262,8 @@ def main(argv=None):
     reduction.set_defaults(handler=command_reduce)
 
     summarise = sub.add_parser("summary", help="table sizes, transients and sign-off verdicts of a build")
+    summarise.add_argument("--release", action="store_true",
+                           help="the release build's cost, verdicts, kit medians and worst arcs")
     summarise.set_defaults(handler=command_summary)
 
     arguments = parser.parse_args(argv)
