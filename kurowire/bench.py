@@ -19,6 +19,11 @@ def _cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def _own_cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime
+
+
 def replay(session, journal):
     """ngspice CPU time of every point in a journal, sent again to a session that is already loaded."""
     total, points = 0.0, 0
@@ -40,8 +45,9 @@ def bench(build, cell, corner_names=CORNERS, group=GROUP):
     bounds_table = grid.read_bounds(ROOT / "lib" / "index_bounds.csv")
     cell = full_name(cell)
     netlist = Path(netlist_for(cell, "rc", kit, build)).resolve()
-    print("| Cell | Corners | Points | Whole characterisation CPU (s) | Transients alone CPU (s) | Ratio | Wall (s) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Cell | Corners | Points | Whole characterisation CPU (s) | Transients alone CPU (s) | Ratio | "
+          "Model load (s) | Points in the run (s) | Python (s) | Wall (s) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     runs = [[corners.parse(name)] for name in corner_names]
     runs.append([corner for corner in corners.variant_corners("rc") if corner.name.startswith(group + "_")])
     for corner_list in runs:
@@ -52,10 +58,12 @@ def bench(build, cell, corner_names=CORNERS, group=GROUP):
         (folder / "extracted").symlink_to(Path(build).resolve() / "extracted")
 
         # WHOLE CHARACTERISATION, EMPTY CACHE
-        started, cpu = time.time(), _cpu()
+        started, cpu, own = time.time(), _cpu(), _own_cpu()
         outcomes = characterise_group(cell, "rc", corner_list, kit, header, bounds_table, folder,
                                       spice.Cache(folder / "cache"))
-        whole, wall = _cpu() - cpu, time.time() - started
+        whole, wall, python = _cpu() - cpu, time.time() - started, _own_cpu() - own
+        load = sum(record["session_load_cpu_s"] for _, _, record in outcomes)
+        in_run = sum(record["point_cpu_s"] for _, _, record in outcomes)
         left_out = [record["corner"] for _, model, record in outcomes if model is None]
         if left_out:
             raise RuntimeError(f"{short_name(cell)} was left out at {', '.join(left_out)}")
@@ -68,6 +76,6 @@ def bench(build, cell, corner_names=CORNERS, group=GROUP):
         with session:
             transients, points = replay(session, journal)
         print(f"| {short_name(cell)} | {label} | {points} | {whole:.1f} | {transients:.1f} | {whole / transients:.3f} | "
-              f"{wall:.1f} |")
+              f"{load:.1f} | {in_run:.1f} | {python:.1f} | {wall:.1f} |")
     print(f"\ntarget: whole over transients under {TARGET:.2f}")
     return 0
