@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit sample signoff-sample playback-test pending bounds wires library signoff bench clean
+.PHONY: run test unit sample signoff-sample playback-test thermal-test pending bounds wires library signoff bench clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,6 +28,9 @@ signoff-sample:
 
 playback-test: $(BIN)/kurowire
 	$(BIN)/python -m pytest -q tests/test_playback.py
+
+thermal-test: $(BIN)/kurowire
+	$(BIN)/python -m pytest -q tests/test_thermal.py
 
 pending:
 	@echo "=== signoff/pending, what is not met yet"

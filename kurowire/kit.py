@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import thermal
+
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 HEADER_CORNER = "tt_025C_1v80"
@@ -140,28 +142,10 @@ def wire_rc_per_um(path, layer, width):
 
 
 # METAL TEMPERATURE COEFFICIENTS
-_CARDS = {"met1": "sky130_fd_pr__res_generic_m1", "met2": "sky130_fd_pr__res_generic_m2",
-          "met3": "sky130_fd_pr__res_generic_m3", "met4": "sky130_fd_pr__res_generic_m4",
-          "met5": "sky130_fd_pr__res_generic_m5"}
-
-
 def metal_tc(kit, layer):
     """tc1, tc2 and tref of the layer's resistor model card."""
-    if layer not in _CARDS:
-        raise KitError(f"layer {layer!r} has no resistor model card in kurowire's table")
-    card = _CARDS[layer]
-    path = kit.base / "libs.tech" / "combined" / "continuous" / "models_resistors.spice"
-    if not path.is_file():
-        raise KitError(f"{path} is missing from the kit")
-    text = path.read_text()
-    coefficients = {}
-    for name in ("tc1", "tc2"):
-        match = re.search(rf"^\.param\s+{name}{card}\s*=\s*(\S+)", text, re.MULTILINE)
-        if not match:
-            raise KitError(f"{path}: no {name} parameter for {card}")
-        coefficients[name] = float(match.group(1))
-    match = re.search(rf"^\.model\s+{card}\s+r\b.*\btref\s*=\s*(\S+)", text, re.MULTILINE)
-    if not match:
-        raise KitError(f"{path}: no tref on the .model card {card}")
-    coefficients["tref"] = float(match.group(1))
-    return coefficients
+    try:
+        found = thermal.kit_coefficients(kit, [layer])[layer]
+    except thermal.ThermalError as error:
+        raise KitError(str(error)) from None
+    return dict(tc1=found.tc1, tc2=found.tc2, tref=found.tref)

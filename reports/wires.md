@@ -45,3 +45,24 @@ Every difference above 2% of the nominal value is one row of `wire_findings.csv`
 - No capacitance differs from the nominal LEF by more than 2%. The extracted c lies 0.1 to 0.8% above it on met2 and 0.1 to 1.4% above it on met4, the most on the shortest runs, where the stacks weigh most.
 
 The wires are not rescaled to any of these sources. The timing stages use Magic's values.
+
+## Temperature coefficients
+
+`kurowire.thermal` scales each R element with its own layer's resistor model card, R(T) = R (1 + tc1 (T - tref) + tc2 (T - tref)²), at the card's own tref of 30 C. No stage applies it to the wires yet, so the figures above are at the extraction's temperature. The table lists the cards of the layers that carry R in the wire cells, as `python -m kurowire.thermal` printed them from the kit's `models_resistors.spice`. The last row is the copper coefficient of the thesis "Global Interconnects in the Presence of Uncertainty" (section 3.2), and the last column is each tc1 over it.
+
+| Layer | Card | tc1 (1/C) | tc2 (1/C²) | tref (C) | tc1 over copper |
+|---|---|---|---|---|---|
+| li1 | `sky130_fd_pr__res_generic_l1` | 6.045e-04 | -3.693e-07 | 30 | 0.15 |
+| met1 | `sky130_fd_pr__res_generic_m1` | 3.179e-03 | 3.094e-07 | 30 | 0.82 |
+| met2 | `sky130_fd_pr__res_generic_m2` | 3.161e-03 | -7.272e-07 | 30 | 0.81 |
+| met3 | `sky130_fd_pr__res_generic_m3` | 3.424e-03 | -7.739e-07 | 30 | 0.88 |
+| met4 | `sky130_fd_pr__res_generic_m4` | 3.424e-03 | -7.739e-07 | 30 | 0.88 |
+| mcon | `mrcl1` | 1.067e-03 | -5.324e-06 | 30 | 0.27 |
+| via | `mrcvia` | 1.081e-03 | -1.903e-07 | 30 | 0.28 |
+| via2 | `mrcvia2` | 2.366e-03 | -1.025e-05 | 30 | 0.61 |
+| via3 | `mrcvia3` | 2.366e-03 | -1.025e-05 | 30 | 0.61 |
+| copper (thesis) | | 3.900e-03 | | | 1.00 |
+
+The copper figure is printed for comparison only and is used in no scaling. From 30 to 125 C the kit's cards raise met2 by 29.4% and met4 by 31.8%, where the copper tc1 alone would give 37.1%. The contacts and vias move far less (5.3% for mcon, 13.2% for via2 and via3).
+
+ngspice applies tc1 and tc2 from its own TNOM of 27 C and ignores the card's tref, so the second computation in `tests/test_thermal.py` sets `.option tnom=30`. With it, an operating point of `sky130_fd_pr__res_generic_m4` at 125 C lies 0.00002% from the hand value, against a bound of 0.1%. Without it, the same point is 0.75% high.
