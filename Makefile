@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit sample signoff-sample playback-test thermal-test pending bounds wires library signoff bench clean
+.PHONY: run test unit sample signoff-sample playback-test thermal-test pending bounds wires library signoff bench thermal clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,6 +44,9 @@ library: $(BIN)/kurowire
 signoff:
 	signoff run signoff/chains.toml
 	signoff run signoff/chains_plain.toml
+
+thermal: $(BIN)/kurowire
+	$(BIN)/kurowire thermal
 
 bench: $(BIN)/kurowire
 	$(BIN)/kurowire extract

@@ -174,6 +174,15 @@ def command_bench(arguments):
     return bench(arguments.build, arguments.cell)
 
 
+def command_thermal(arguments):
+    from .chains import DEVICE_NOTE, gradient_study, gradient_table
+
+    rows, path = gradient_study(arguments.build, jobs=arguments.jobs)
+    print(gradient_table(rows), end="")
+    print(f"\n{DEVICE_NOTE}; rows in {path}")
+    return 0
+
+
 def command_wires(arguments):
     from . import wires
 
@@ -260,6 +269,9 @@ def main(argv=None):
 
     reduction = sub.add_parser("reduce", help="reduced forms, SPEF and playback against the full RC")
     reduction.set_defaults(handler=command_reduce)
+
+    gradient = sub.add_parser("thermal", help="chain delays under the stepped gradient, the uniform base and mean")
+    gradient.set_defaults(handler=command_thermal)
 
     summarise = sub.add_parser("summary", help="table sizes, transients and sign-off verdicts of a build")
     summarise.add_argument("--release", action="store_true",

@@ -114,14 +114,15 @@ class Cache:
 
 
 # LOG PARSING
-def classify(point, values, failed):
+def classify(point, values, failed, cap=None):
+    cap = cap or POINTS_CAP
     if failed:
         point.values, point.error = {}, f"measure {', '.join(sorted(set(failed)))} failed"
     elif any(name not in values for name in point.expects):
         missing = [name for name in point.expects if name not in values]
         point.values, point.error = {}, f"no value for {', '.join(missing)}"
-    elif values.get("npts", 0) > POINTS_CAP:
-        point.values, point.error = {}, f"{int(values['npts'])} time points, over the cap of {POINTS_CAP}"
+    elif values.get("npts", 0) > cap:
+        point.values, point.error = {}, f"{int(values['npts'])} time points, over the cap of {cap}"
     else:
         point.values, point.error = values, ""
     return point
@@ -253,7 +254,7 @@ class Session:
 
     command = ("stdbuf", "-oL", "-eL", "ngspice", "-p")
 
-    def __init__(self, deck_text, folder, cache, model_path, includes=(), saved=(), label="session"):
+    def __init__(self, deck_text, folder, cache, model_path, includes=(), saved=(), label="session", points_cap=None):
         self.deck_text = deck_text
         self.folder = Path(folder).resolve()
         self.cache = cache
@@ -261,6 +262,7 @@ class Session:
         self.includes = list(includes)
         self.saved = list(saved)
         self.label = label
+        self.points_cap = points_cap or POINTS_CAP
         self.process = None
         self.restarts = 0
         self.sequence = 0
@@ -304,7 +306,7 @@ class Session:
         if self.saved:
             setup.append("save " + " ".join(self.saved))
         # the cap on time points is a breakpoint that ngspice keeps until a reset, which is never sent
-        setup.append(f"stop after {POINTS_CAP}")
+        setup.append(f"stop after {self.points_cap}")
         try:
             lines = self._exchange(setup)
         except SessionError as error:
@@ -407,7 +409,7 @@ class Session:
             self.point_cpu += self._cpu() - before
             sent += 1
             self.simulated += 1
-            error = parse_point(lines, point)
+            error = parse_point(lines, point, self.points_cap)
             if error:
                 self._restart(error)
                 raise PointFailed(f"{self.label} {where}: point {point.describe()}: {error}; the session was restarted")
@@ -430,9 +432,10 @@ class Session:
         return [by_tag.get(point.tag, point) for point in points], count + more
 
 
-def parse_point(lines, point):
+def parse_point(lines, point, cap=None):
     """Reads one point's output into the point. Returns the text of a session fault, or "" when the output
     is the point's own: values, failed measures, a failed or capped transient."""
+    cap = cap or POINTS_CAP
     values, failed = {}, []
     own_failure = ""
     unexplained = ""
@@ -450,12 +453,12 @@ def parse_point(lines, point):
         if line.lstrip().startswith("kw_"):
             return f"unparsed line {line.strip()!r}"
         if _INTERRUPTED.search(line):
-            own_failure = f"transient stopped at the cap of {POINTS_CAP} time points"
+            own_failure = f"transient stopped at the cap of {cap} time points"
         elif _TRAN_FAILED.search(line):
             own_failure = f"transient failed: {line.strip()}"
         elif _ERROR.search(line) and not unexplained:
             unexplained = line.strip()
-    classify(point, values, failed)
+    classify(point, values, failed, cap)
     if own_failure:
         point.values, point.error = {}, own_failure
     elif unexplained and not point.error:
