@@ -6,9 +6,9 @@ cell is simulated with one netlist wherever its Liberty is compared. Before any
 design work the plan was worked through concrete failing cases, and the plan
 was changed as the table shows. Rows 1 to 15 are the findings of the design
 review of the architecture. Rows 16 to 18 were found later by reading the plan
-against the specification. Rows 21 to 24 come from the review of the
-session runner and the locked corner table, and row 25 was found while
-building the bounds at every locked corner. Their figures are hand estimates, not simulations,
+against the specification. Rows 21 to 24 and 26 come from the review of
+the session runner, the locked corner table and the temperature scaling, and
+row 25 was found while building the bounds at every locked corner. Their figures are hand estimates, not simulations,
 and each case holds for the plan as it was written.
 
 A part marked "not built yet" stands on the pending list, which CI prints,
@@ -181,9 +181,11 @@ until it lands with its test.
      - The wires stage gives every element of the wire-only RC its layer
        (mcon and via to via3 told by the tech file's contact resistances
        along each stack) and fails on an element whose layer cannot be told:
-       ``tests/test_wires.py::test_unknown_layer_fails``. The hand value of
-       R(T) for one element per layer comes with the metal temperature
-       coefficients, not built yet (pending row ``thermal:metal_tc``).
+       ``tests/test_wires.py::test_unknown_layer_fails``. ``kurowire/thermal.py``
+       reads the card of every layer and fails on a layer with none:
+       ``tests/test_thermal.py::test_r_at_125_against_hand_value`` (one
+       element per layer), ``test_unknown_layer_fails``,
+       ``test_missing_card_fails`` and ``test_met4_r_at_125_against_ngspice``.
    * - 15
      - One sample configuration for both plain and extracted buf_2, although
        ``signoff`` takes one netlist per cell.
@@ -253,12 +255,16 @@ until it lands with its test.
        left, and a cell splits both axes only when their predicted misses lie
        within a factor of two. A table is written only when every simulated
        midpoint lies within the specification's bound (5% or 2 ps), and the
-       worst midpoint of each table is recorded. buf_8 at tt_025C_1v80 still
-       misses by 2.08 times the bound, is left out and is listed.
+       worst midpoint of each table is recorded. With one session per cell a
+       transient became cheap, so the caps were raised to 1200 transients a
+       table and 24 points an axis. buf_8's rising table at tt_025C_1v80,
+       which missed by 2.08 times the bound at 300 transients, meets it with
+       800 transients and 19 by 18 points.
      - ``tests/test_characterize.py`` (``choose_splits``, ``bound_ratio``),
        ``tests/test_grid.py`` (axis choice); the worst midpoints in
-       ``reports/characterisation.md``; signoff's between-point arcs in
-       ``signoff/sample_rc.toml``.
+       ``reports/characterisation.md`` (run C1); signoff's between-point arcs
+       in ``signoff/sample_rc.toml`` and the release configurations
+       (``reports/release.md``).
    * - 20
      - Found while building the sample. With the smallest index at the
        largest over 100, buf_2 at tt_025C_1v80 started at 50 ps, while
@@ -344,3 +350,15 @@ until it lands with its test.
        edge in the last window still fails by name.
      - ``kurowire bounds --corners all`` (``lib/index_bounds.csv``, every
        locked corner of the five kit cells).
+   * - 26
+     - The second computation of a scaled R ran the kit's
+       ``res_generic_m4`` card at ngspice's TNOM of 27 C, while the card's
+       ``tref`` is 30 C. At 125 C that reads 0.75% high, so the check would
+       either fail or need a wider tolerance.
+     - medium
+     - The bench sets ``.option tnom=30``, the card's own ``tref``, and the
+       check holds 0.1%. The project scales every R itself and never relies
+       on a ``tc1`` on a bare ngspice resistor.
+     - ``tests/test_thermal.py::test_met4_r_at_125_against_ngspice``: 2e-7
+       from the hand value with the option, and more than 0.5% off without
+       it.

@@ -2,7 +2,13 @@ import json
 import subprocess
 from pathlib import Path
 
+from .corners import parse
 from .kit import short_name
+
+
+def extrapolated(corner_name):
+    """From the corner's temperature, never from its name's text."""
+    return "yes" if parse(corner_name).extrapolated else "no"
 
 
 def _records(build):
@@ -29,12 +35,13 @@ def commit():
 
 
 def summary(build="build"):
-    lines = ["| Variant | Corner | Cell | Edge | Slews x loads | Transients | Worst midpoint (%) | Bound ratio |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Variant | Corner | Extrapolated | Cell | Edge | Slews x loads | Transients | Worst midpoint (%) | Bound ratio |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for record in _records(build):
         for cell in record["cells"]:
             for arc in cell["arcs"]:
-                lines.append(f"| {record['variant']} | {record['corner']} | {short_name(cell['cell'])} | "
+                lines.append(f"| {record['variant']} | {record['corner']} | {extrapolated(record['corner'])} | "
+                             f"{short_name(cell['cell'])} | "
                              f"{arc['related_pin']} {arc['out_edge']} | {arc['slews']} x {arc['loads']} | "
                              f"{arc['transients']} | {arc['worst_midpoint_pct']:.2f} | {arc['worst_bound_ratio']:.2f} |")
     lines += ["", "| Configuration | Verdict | Kit median (%) | Worst arc | Error (%) |", "|---|---|---|---|---|"]
@@ -88,28 +95,29 @@ def release(build="build", configs=("chains", "chains_plain")):
             corner, kind = item["name"].split("/")
             medians[(corner, kind)] = (report["figures"].get(f"kit_median_error_{corner}_{kind}_pct"), item["status"])
     corners = sorted({corner for corner, _ in medians})
-    lines += ["", "| Shipped corner | Kit median, extracted (%) | Kit median, plain (%) |", "|---|---|---|"]
+    lines += ["", "| Shipped corner | Extrapolated | Kit median, extracted (%) | Kit median, plain (%) |",
+              "|---|---|---|---|"]
     for corner in corners:
         cells = []
         for kind in ("extracted", "plain"):
             value, status = medians.get((corner, kind), (None, ""))
             cells.append("not judged" if value is None else f"{value:.2f}" + ("" if status == "pass" else " (left out)"))
-        lines.append(f"| {corner} | {cells[0]} | {cells[1]} |")
+        lines.append(f"| {corner} | {extrapolated(corner)} | {cells[0]} | {cells[1]} |")
 
     for name, report in reports.items():
         worst = _arc_errors(report)
         cells = sorted({cell for cell, _ in worst})
         lines += ["", f"Worst delay or slew item of each cell and corner in `{name}`: its error, and its miss over the "
                       f"bound of 5% or 2 ps in parentheses.", "",
-                  "| Corner | " + " | ".join(short_name(cell) for cell in cells) + " |",
-                  "|---" * (len(cells) + 1) + "|"]
+                  "| Corner | Extrapolated | " + " | ".join(short_name(cell) for cell in cells) + " |",
+                  "|---" * (len(cells) + 2) + "|"]
         for corner in sorted({corner for _, corner in worst}):
             entries = []
             for cell in cells:
                 entry = worst.get((cell, corner))
                 entries.append("" if entry is None else f"{entry['error_pct']:+.2f}% ({entry['ratio']:.2f})"
                                + ("" if entry["status"] == "pass" else f" {entry['status']}"))
-            lines.append(f"| {corner} | " + " | ".join(entries) + " |")
+            lines.append(f"| {corner} | {extrapolated(corner)} | " + " | ".join(entries) + " |")
         top = max(worst.values(), key=lambda entry: entry["ratio"])
         lines += ["", f"Worst of `{name}`: {top['name']}, {top['error_pct']:+.2f}% ({top['miss_ps']:+.2f} ps), "
                       f"{top['ratio']:.2f} of the bound, {top['status']}."]
