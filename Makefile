@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit sample signoff-sample playback-test thermal-test pending bounds wires library signoff bench thermal clean
+.PHONY: run test unit sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,10 +17,12 @@ run: $(BIN)/kurowire
 unit: $(BIN)/kurowire
 	$(BIN)/python -m pytest -q tests
 
+# CI sweeps one chain at 0.1 V steps; make inversion sweeps every chain at 25 mV
 sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
 	$(BIN)/kurowire wires
 	$(BIN)/kurowire reduce
+	$(BIN)/kurowire inversion --chains c_buf8_m4_10mm --step 0.1
 
 signoff-sample:
 	signoff run signoff/sample_rc.toml
@@ -29,24 +31,34 @@ signoff-sample:
 playback-test: $(BIN)/kurowire
 	$(BIN)/python -m pytest -q tests/test_playback.py
 
+inversion-test: $(BIN)/kurowire
+	$(BIN)/python -m pytest -q tests/test_inversion.py
+
 thermal-test: $(BIN)/kurowire
 	$(BIN)/python -m pytest -q tests/test_thermal.py
+
+report: $(BIN)/kurowire
+	$(BIN)/kurowire report
 
 pending:
 	@echo "=== signoff/pending, what is not met yet"
 	@cat signoff/pending
 
-test: unit sample signoff-sample pending
+test: unit sample signoff-sample report pending
 
 library: $(BIN)/kurowire
 	$(BIN)/kurowire library
 
-signoff:
+signoff: $(BIN)/kurowire
 	signoff run signoff/chains.toml
 	signoff run signoff/chains_plain.toml
+	$(BIN)/kurowire report --release
 
 thermal: $(BIN)/kurowire
 	$(BIN)/kurowire thermal
+
+inversion: $(BIN)/kurowire
+	$(BIN)/kurowire inversion
 
 bench: $(BIN)/kurowire
 	$(BIN)/kurowire extract

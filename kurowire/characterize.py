@@ -233,6 +233,7 @@ def characterise_arc(job, related_pin, out_edge, bounds):
     worst = 0.0
     worst_bound = float("inf")
     converged = False
+    midpoints = {"delay": [], "slew": []}
     for refinement in range(grid.MAX_PASSES + 1):
         centres = {(i, j): (grid.midpoint(slews[i], slews[i + 1]), grid.midpoint(loads[j], loads[j + 1]))
                    for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
@@ -246,9 +247,11 @@ def characterise_arc(job, related_pin, out_edge, bounds):
         worst = 0.0
         worst_bound = 0.0
         candidates = {}
+        midpoints = {"delay": [], "slew": []}
         for (i, j), (s, c) in centres.items():
             for quantity in ("delay", "slew"):
                 values = [[results[(a, b)][quantity] for b in loads] for a in slews]
+                midpoints[quantity].append(100.0 * grid.centre_error(slews, loads, values, i, j, results[(s, c)][quantity]))
                 miss = grid.centre_miss(slews, loads, values, i, j, results[(s, c)][quantity])
                 ratio = grid.bound_ratio(slews, loads, values, i, j, results[(s, c)][quantity])
                 worst = max(worst, miss)
@@ -278,7 +281,7 @@ def characterise_arc(job, related_pin, out_edge, bounds):
     def table(quantity, transform=lambda value, s, c: value):
         return Table(slews, loads, [[transform(results[(s, c)][quantity], s, c) for c in loads] for s in slews])
 
-    return dict(slews=slews, loads=loads, results=results, converged=converged, worst_midpoint=worst,
+    return dict(slews=slews, loads=loads, results=results, converged=converged, worst_midpoint=worst, midpoints=midpoints,
                 worst_bound_ratio=worst_bound, accepted=worst_bound <= 1.0,
                 delay=table("delay"), transition=table("slew"), charge=table("charge"),
                 stop=table("stop"), tswitch=table("tswitch"))
@@ -366,7 +369,9 @@ def characterise_cell(job, bounds):
             record_arcs.append(dict(related_pin=arc_def.related_pin, out_edge=out_edge, transients=arc_job.transients,
                                     slews=len(result["slews"]), loads=len(result["loads"]),
                                     converged=result["converged"], worst_midpoint_pct=100 * result["worst_midpoint"],
-                                    worst_bound_ratio=result["worst_bound_ratio"]))
+                                    worst_bound_ratio=result["worst_bound_ratio"],
+                                    midpoint_errors_pct={key: [round(value, 4) for value in found]
+                                                         for key, found in result["midpoints"].items()}))
             if not result["accepted"]:
                 failures.append(f"{arc_def.related_pin} {out_edge}: a midpoint misses the bound of 5% or 2 ps by "
                                 f"{result['worst_bound_ratio']:.2f} times after refinement "

@@ -183,6 +183,40 @@ def command_thermal(arguments):
     return 0
 
 
+def command_inversion(arguments):
+    from . import inversion
+
+    names = arguments.chains.split(",") if arguments.chains else None
+    chain_list, rows, result = inversion.run(arguments.build, names, arguments.step, arguments.jobs)
+    print(inversion.report(chain_list, result, arguments.step), end="")
+    failed = [chain.name for chain in chain_list if "check" in result[chain.name]
+              and not result[chain.name]["check"]["flips"]]
+    for name in failed:
+        print(f"kurowire: {name}: the direct runs 25 mV around the inversion supply show no sign change",
+              file=sys.stderr)
+    return 1 if failed else 0
+
+
+def command_report(arguments):
+    import csv
+
+    from . import histograms
+
+    configurations = (("chains", "rc"), ("chains_plain", "plain")) if arguments.release else \
+        (("sample_rc", "rc"), ("sample_plain", "plain"))
+    rows = histograms.write(arguments.build, configurations)
+    path = Path(arguments.build) / "report" / ("histograms_release.csv" if arguments.release else "histograms.csv")
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    for source, label in histograms.SOURCES.items():
+        print(f"\n{label}:\n")
+        print(histograms.table(rows, source), end="")
+    print(f"\nfigures in {Path(arguments.build) / 'report'}; rows in {path}")
+    return 0
+
+
 def command_wires(arguments):
     from . import wires
 
@@ -209,7 +243,12 @@ def command_reduce(arguments):
         print(f"{form:10} {layer}  {'written' if passed else 'not written'}  {detail}")
     for refused in outcome["refused"]:
         print(f"refused {refused['wire']} {refused['form']}: {refused['reason']}")
-    print(f"{len(outcome['written'])} SPEF files written and read by OpenSTA")
+    for (form, layer, corner), entry in sorted(outcome["worst_by_corner"].items()):
+        flag = "  extrapolated" if entry["extrapolated"] else ""
+        print(f"  {form:10} {layer} {corner:13} worst {entry['error_pct']:+.3f}% ({entry['ratio']:.2f} of the bound){flag}")
+    corner_count = len({row["corner"] for row in outcome["written"]})
+    print(f"{len(outcome['written'])} SPEF files at {corner_count} corners written and read by "
+          f"{outcome['processes']} OpenSTA processes")
     for problem in outcome["problems"]:
         print(f"kurowire: {problem}", file=sys.stderr)
     return 1 if outcome["problems"] else 0
@@ -272,6 +311,15 @@ def main(argv=None):
 
     gradient = sub.add_parser("thermal", help="chain delays under the stepped gradient, the uniform base and mean")
     gradient.set_defaults(handler=command_thermal)
+
+    invert = sub.add_parser("inversion", help="temperature-inversion supply of each chain, swept in ngspice")
+    invert.add_argument("--chains", default="", help="chains by name (default: every chain of the ring table)")
+    invert.add_argument("--step", type=float, default=0.025, help="supply step of the sweep, V")
+    invert.set_defaults(handler=command_inversion)
+
+    reporting = sub.add_parser("report", help="error histograms per cell and per corner of the signoff runs")
+    reporting.add_argument("--release", action="store_true", help="the release configurations, after make signoff")
+    reporting.set_defaults(handler=command_report)
 
     summarise = sub.add_parser("summary", help="table sizes, transients and sign-off verdicts of a build")
     summarise.add_argument("--release", action="store_true",

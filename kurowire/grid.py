@@ -95,6 +95,13 @@ def centre_miss(index_1, index_2, values, i, j, simulated):
     return difference / max(abs(simulated), MISS_FLOOR)
 
 
+def centre_error(index_1, index_2, values, i, j, simulated):
+    """Signed error of the bilinear value at a cell midpoint against its simulation, as a fraction."""
+    estimate = bilinear(np.asarray(index_1), np.asarray(index_2), np.asarray(values),
+                        midpoint(index_1[i], index_1[i + 1]), midpoint(index_2[j], index_2[j + 1]))
+    return (estimate - simulated) / max(abs(simulated), MISS_FLOOR)
+
+
 def allowed(reference):
     """The specification's bound at a point: 5% of the reference or 2 ps, whichever is larger."""
     return max(BOUND_FRACTION * abs(reference), BOUND_FLOOR)

@@ -112,3 +112,10 @@ def test_small_table_miss_still_counts():
     values = [[20e-12 + 1e-12 * (s + c) for c in AXIS] for s in AXIS]
     estimate = Table(AXIS, AXIS, values).lookup(1.5, 1.5)
     assert grid.centre_miss(AXIS, AXIS, values, 0, 0, estimate * 1.04) > grid.MISS_FRACTION
+
+
+# SIGNED MIDPOINT ERROR
+@pytest.mark.parametrize("simulated, expected", [(2.0, 0.25), (3.0, -1.0 / 6.0)])
+def test_centre_error_is_signed(simulated, expected):
+    # corners 1, 2, 3 and 4: the bilinear midpoint is 2.5
+    assert grid.centre_error([1.0, 2.0], [1.0, 2.0], [[1.0, 2.0], [3.0, 4.0]], 0, 0, simulated) == pytest.approx(expected)

@@ -1,0 +1,66 @@
+import json
+
+import pytest
+
+from kurowire import histograms
+from kurowire.histograms import HistogramError
+
+
+def write_report(path, items):
+    path.write_text(json.dumps(dict(checks=dict(arcs=dict(items=items)))))
+    return path
+
+
+def item(name, table, ngspice):
+    return dict(name=name, status="pass", table_ps=table, ngspice_ps=ngspice)
+
+
+def test_signoff_error_against_the_furthest_run(tmp_path):
+    report = write_report(tmp_path / "report.json", [
+        item("sky130_fd_sc_hd__buf_2/tt_025C_1v80/delay/A-X/rise", 105.0, [101.0, 100.0]),
+        item("sky130_fd_sc_hd__buf_2/tt_025C_1v80/slew/A-X/fall", 90.0, [100.0]),
+        dict(name="sky130_fd_sc_hd__buf_2/tt_025C_1v80/leakage/A", status="pass")])
+    assert histograms.signoff_errors(report) == [
+        ("sky130_fd_sc_hd__buf_2", "tt_025C_1v80", pytest.approx(5.0)),
+        ("sky130_fd_sc_hd__buf_2", "tt_025C_1v80", pytest.approx(-10.0))]
+
+
+@pytest.mark.parametrize("errors", [[3.0, -7.0, 1.0], [-7.0, 1.0, 3.0]])
+def test_worst_keeps_its_sign_in_either_order(errors):
+    rows = [("sky130_fd_sc_hd__inv_4", "tt_025C_1v80", value) for value in errors]
+    assert histograms.summarise(rows, "cell") == {"inv_4": dict(count=3, worst=-7.0, median=3.0)}
+
+
+def test_grouped_by_corner():
+    rows = [("a", "tt_025C_1v80", 1.0), ("b", "tt_150C_1v80", -2.0), ("b", "tt_025C_1v80", 4.0)]
+    found = histograms.summarise(rows, "corner")
+    assert found["tt_025C_1v80"] == dict(count=2, worst=4.0, median=2.5)
+    assert found["tt_150C_1v80"]["worst"] == -2.0
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(HistogramError, match="missing"):
+        histograms.signoff_errors(tmp_path / "report.json")
+    (tmp_path / "no_arcs.json").write_text(json.dumps(dict(checks={})))
+    with pytest.raises(HistogramError, match="no arcs items"):
+        histograms.signoff_errors(tmp_path / "no_arcs.json")
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "reference.tt_025C_1v80.csv").write_text("cell,arc,own_ps,kit_ps\nbuf_2,A-X,12.5,oops\n")
+    with pytest.raises(HistogramError, match="row 2 has an unparsed value"):
+        histograms.kit_errors(models)
+
+
+def test_kit_error_against_hand_value(tmp_path):
+    (tmp_path / "reference.ss_n40C_1v40.csv").write_text("cell,arc,own_ps,kit_ps\nbuf_2,A-X,90,100\nbuf_2,A-X,110,100\n")
+    assert histograms.kit_errors(tmp_path) == [("buf_2", "ss_n40C_1v40", pytest.approx(-10.0)),
+                                               ("buf_2", "ss_n40C_1v40", pytest.approx(10.0))]
+
+
+def test_record_without_midpoints_fails(tmp_path):
+    folder = tmp_path / "lib" / "rc" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "record.json").write_text(json.dumps(dict(corner="tt_025C_1v80", cells=[
+        dict(cell="sky130_fd_sc_hd__buf_2", arcs=[dict(related_pin="A")])])))
+    with pytest.raises(HistogramError, match="no midpoint errors"):
+        histograms.midpoint_errors(tmp_path, "rc")
