@@ -1,9 +1,10 @@
 Reduced wires
 =============
 
-``kurowire reduce`` turns the wire-only RC of every wire cell into the three
-forms of the architecture, writes SPEF for OpenSTA and plays each form back
-in ngspice against the full RC.
+``kurowire reduce`` scales the wire-only RC of every wire cell to the
+temperature of each locked rc corner, turns it into the three forms of the
+architecture, writes SPICE and SPEF for OpenSTA at every corner and plays each
+form back in ngspice against the full RC.
 
 Moments
 -------
@@ -36,22 +37,48 @@ of R_path on a uniform line. Where a net is not uniform, R1 is searched from
 zero or less raises an error that names the net and the form, and no form is
 given a default.
 
+Resistance at each corner
+-------------------------
+
+Magic extracts every R element at the kit's nominal sheet resistance. Before any
+fit, the stage scales each element to the corner's temperature with the tc1,
+tc2 and tref of its own layer's resistor model card, as the temperature section
+of the architecture sets out, and leaves C as extracted. The forms are then
+fitted on the scaled network of each corner, so a corner's forms, SPICE and SPEF
+all carry that corner's R. On w_met2_7mm the path resistance is 4870 ohm at
+-40 C, 6178 ohm at 25 C and 8115 ohm at 125 C.
+
 Playback and the gate
 ---------------------
 
-Each form is placed between the driver's and the receiver's own netlists, the
-files that the Liberty was characterised from, and compared with the full RC
-between the same netlists. The compared figures are the delay from the
-driver's input to the receiver's input, 50% to 50%, and the receiver's input
-slew, 20 to 80%, for both edges. The points are the 3 and 7 mm runs of both
-layers at the sample corners, with four input slews a run and corner drawn
-from a fixed seed inside the driver's index bounds and clear of every index
-value.
+Each wire and corner is one ngspice deck. It holds the full RC and every fitted
+form side by side, each between its own copies of the driver's and the
+receiver's netlists (the files that the Liberty was characterised from), all
+driven by one input source, so the models load once per deck. The compared
+figures are the delay from the driver's input to the receiver's input, 50% to
+50%, and the receiver's input slew, 20 to 80%. Each input edge is a transient of
+its own that starts from the settled level, so a slow rising edge never sets the
+step of a fast falling one.
 
-On each layer a form is written only when every point lies within the
-specification's bound of 5% or 2 ps, whichever is larger. A form that misses
-is written into no SPEF and must stand on ``signoff/pending`` as
-``reduce:FORM/LAYER`` with its worst point. The stage fails when a missed
+The points are the 3 and 7 mm runs of both layers at five corners: the three
+sample corners, tt_125C_1v80 and tt_n40C_0v50. Each run and corner gets four
+input slews drawn from a fixed seed inside the driver's index bounds and clear
+of every index value. tt_n40C_0v50 has no Liberty, so its slews are kept clear
+of the initial grid alone.
+
+A first transient spans the ramp and three times the largest index slew plus
+the wire's RC, with a step of a two-thousandth of that. At tt_n40C_0v50 this is
+far too coarse, because the index slews reach 50 ms while the receiver's falling
+edge can take as little as 80 us. Every transient therefore counts the accepted time
+points inside each receiver edge, and an edge with fewer than 10 is run again.
+The second run spans the ramp and three times the largest measured delay plus
+slew, with a step of a twentieth of the fastest measured slew. An edge still
+under 10 points fails the stage by name.
+
+On each layer a form is written only when every point at every playback corner
+lies within the specification's bound of 5% or 2 ps, whichever is larger. A
+form that misses is written into no SPEF and must stand on ``signoff/pending``
+as ``reduce:FORM/LAYER`` with its worst point. The stage fails when a missed
 form is not listed, or when a listed one passes.
 
 SPEF
@@ -59,8 +86,65 @@ SPEF
 
 SPEF follows IEEE 1481 in ps, fF and ohm, with the instance and pin names of
 a Verilog netlist written for each wire cell (``drv`` driving net ``w`` into
-``rcv``). The full RC is written too. OpenSTA reads each set with the
-sample's ``rc`` Liberty through ``sta/read_check.tcl``, and any Warning or
-Error line, or a wire whose driver is not annotated, fails the stage. Until
-the metal temperature coefficients are built, R is at the extraction's
-temperature and each SPEF says so in its header.
+``rcv``). For every locked rc corner, each wire cell gets its full RC and each
+written form, both as a SPICE subcircuit and as SPEF, under
+``build/reduce/spice/CORNER/WIRE/`` and ``build/reduce/spef/CORNER/WIRE/``. The
+header of each file gives the temperature that R is at and says that it was
+scaled with the kit's resistor cards. At an extrapolated corner it says so too.
+
+OpenSTA reads every SPEF through ``sta/read_check.tcl``. A lone read took
+63 ms on average over 40 files of the last run, nearly all of it process start
+and Liberty reading, so the 1386 files would take about 90 s of one core. One OpenSTA process therefore reads
+the Liberty once and then up to 200 sets in turn. Each set is read on a fresh
+link of its Verilog, which drops the parasitics of the set before, and is held
+to the same checks as a lone read:
+
+- any Warning or Error line between the set's markers fails it,
+- the wire's driver must be annotated,
+- the driver's load must equal the net's SPEF total plus the pins within 2%.
+
+Every failed set is named in the error. A set is read with the rc Liberty of
+its own corner where that library is built and holds the repeater, and
+otherwise with the first sample library that does.
+
+Tables
+------
+
+Every table under ``build/reduce/`` that carries a corner has an
+``extrapolated`` column, set from the corner's temperature.
+
+======================== ====================================================
+Table                    Rows
+======================== ====================================================
+``playback.csv``         wire, corner, form and input slew, with the time
+                         points and step of each edge's transient
+``errors.csv``           each form's error against the full RC
+``forms.csv``            verdict and worst point per form and layer
+``forms_by_corner.csv``  worst point per form, layer and playback corner
+``spef.csv``             every SPEF and SPICE file written, with the Liberty
+                         it was read with
+``refused.csv``          fits refused at a corner
+======================== ====================================================
+
+Last run
+--------
+
+``taskset -c 0,1 kurowire reduce`` on commit ebfd3a2 with the changes in the
+work tree, on the build of ``kurowire run`` and ``kurowire wires``, took 4 min
+33 s on two cores. Its worst points over the five playback corners were:
+
+========== ===== =========== ================== =======
+Form       Layer Worst error Ratio to the bound Written
+========== ===== =========== ================== =======
+elmore     met2  +19.16%     3.83               no
+elmore     met4  +8.05%      1.61               no
+two_moment met2  +2.43%      0.49               yes
+two_moment met4  +1.72%      0.34               yes
+npi5       met2  +0.85%      0.17               yes
+npi5       met4  +0.68%      0.14               yes
+========== ===== =========== ================== =======
+
+It wrote 1386 SPEF files (14 wire cells, 33 corners, full RC, two_moment and
+npi5) and as many SPICE subcircuits, and OpenSTA read every SPEF in 9
+processes with no failure. The figures per corner are in the report "Reduced
+wires against the full RC".

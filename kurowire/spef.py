@@ -44,11 +44,13 @@ def write_verilog(path, design, driver, receiver, driver_output="X", receiver_ou
     return path
 
 
-def write_spice(path, network, subckt):
+def write_spice(path, network, subckt, comment=""):
     names = {network.driver: "drv", network.sink: "rcv"}
     for node in network.nodes():
         names.setdefault(node, f"n{len(names) - 1}")
-    lines = [f"* {network.name} as {subckt}, written by kurowire", f".subckt {subckt} drv rcv"]
+    lines = [f"* {network.name} as {subckt}, written by kurowire"]
+    lines += [f"* {line}" for line in comment.splitlines()]
+    lines.append(f".subckt {subckt} drv rcv")
     for index, (first, second, ohms, layer) in enumerate(network.resistors):
         lines.append(f"R{layer}_{index} {names[first]} {names[second]} {ohms:.6g}")
     for index, (node, farads) in enumerate(sorted(network.capacitance.items(), key=lambda item: names[item[0]])):

@@ -1,16 +1,31 @@
-# Reads one Liberty, Verilog and SPEF set and times the path through it.
-# The caller sets liberty, verilog, top, spef, net and input_transition, and fails on any Warning or
-# Error line.
+# Reads one Liberty, then each Verilog and SPEF set of the list in turn and times the path through it.
+# The caller sets liberty, input_transition and sets (verilog, top, spef and net for each), and fails on
+# any Warning or Error line between a set's markers.
 
 read_liberty $liberty
-read_verilog $verilog
-link_design $top
-read_spef $spef
 
-create_clock -name virtual -period 1000000
-set_input_delay 0 -clock virtual [get_ports in]
-set_output_delay 0 -clock virtual [get_ports out]
-set_input_transition $input_transition [get_ports in]
-report_checks -path_delay max -fields {slew cap} -digits 4 -unconstrained
-report_parasitic_annotation -report_unannotated
-report_net -digits 6 $net
+proc check_set {verilog top spef net input_transition} {
+    # a fresh link drops the parasitics of the set before, so no net keeps another file's values
+    read_verilog $verilog
+    link_design $top
+
+    create_clock -name virtual -period 1000000
+    set_input_delay 0 -clock virtual [get_ports in]
+    set_output_delay 0 -clock virtual [get_ports out]
+    set_input_transition $input_transition [get_ports in]
+    read_spef $spef
+
+    report_checks -path_delay max -fields {slew cap} -digits 4 -unconstrained
+    report_parasitic_annotation -report_unannotated
+    report_net -digits 6 $net
+}
+
+set index 0
+foreach {verilog top spef net} $sets {
+    puts "kurowire set $index begin"
+    if {[catch {check_set $verilog $top $spef $net $input_transition} message]} {
+        puts [expr {[string match "Error*" $message] ? $message : "Error: $message"}]
+    }
+    puts "kurowire set $index end"
+    incr index
+}

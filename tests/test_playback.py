@@ -35,9 +35,9 @@ def test_npi5_playback_on_1mm_runs(one_mm_nets, kit, tmp_path):
     rows = []
     for wire, network in one_mm_nets.values():
         bounds = bounds_table[(short_name(wire.repeater), corner.name)]
-        for form, shape in (("full", network), ("npi5", reduce.reduce(network, "npi5"))):
-            rows += reduce.playback_run(kit, header, corner, wire, form, shape, bounds, [100e-12], tmp_path / wire.name / form,
-                                        cache, tmp_path, variant="plain")
+        shapes = {"full": network, "npi5": reduce.reduce(network, "npi5")}
+        rows += reduce.playback_run(kit, header, corner, wire, shapes, bounds, [100e-12], tmp_path / wire.name, cache,
+                                    tmp_path, variant="plain")
     found = reduce.errors(rows)
     assert {entry["layer"] for entry in found} == {"met2", "met4"}
     missed = [f"{e['wire']} {e['quantity']} {e['error_pct']:+.2f}%" for e in found if e["ratio"] > 1.0]

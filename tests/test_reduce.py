@@ -1,10 +1,11 @@
 import json
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
-from kurowire import extract, grid, reduce, spef, spice, sta, wires
+from kurowire import corners, extract, grid, reduce, spef, spice, sta, thermal, wires
 from kurowire.layout import read_wire_cells
 from kurowire.liberty import read_header
 from kurowire.pending import pending_rows
@@ -357,3 +358,234 @@ def test_draw_slews():
     assert reduce.draw_slews(bounds, [reduce.SEED, 0, 0], given) == drawn
     assert reduce.draw_slews(bounds, [reduce.SEED, 0, 1], given) != drawn
     assert reduce.draw_slews(bounds, [reduce.SEED + 1, 0, 0], given) != drawn
+
+
+# R AT EACH CORNER
+# one met2 element and one via2 element, tc1, tc2 and tref of their cards in sky130A
+HAND_NETWORK = Network("w_met2_3mm", "d", "s", [("d", "a", 892.6, "met2"), ("a", "b", 3.41, "via2"),
+                                                ("b", "s", 410.0, "met2")],
+                       {"d": 3.3e-15, "a": 21.7e-15, "b": 18.2e-15, "s": 6.4e-15})
+
+
+def test_scaled_r_at_125_against_hand_value(kit):
+    coefficients = thermal.kit_coefficients(kit)
+    hot = reduce.corner_networks({"w_met2_3mm": HAND_NETWORK}, corners.parse("tt_125C_1v80"), coefficients)
+
+    met2, via2, _ = (ohms for _, _, ohms, _ in hot["w_met2_3mm"].resistors)
+    # 892.6 (1 + 3.161e-3 x 95 - 7.272e-7 x 95^2) and 3.41 (1 + 2.366e-3 x 95 - 1.025e-5 x 95^2)
+    assert met2 == near(1154.785, 1e-6)
+    assert via2 == near(3.86102, 1e-5)
+    assert hot["w_met2_3mm"].capacitance == HAND_NETWORK.capacitance
+
+    cold = reduce.corner_networks({"w_met2_3mm": HAND_NETWORK}, corners.parse("tt_n40C_0v50"), coefficients)
+    # 892.6 (1 - 3.161e-3 x 70 - 7.272e-7 x 70^2)
+    assert cold["w_met2_3mm"].resistors[0][2] == near(691.9138, 1e-6)
+
+
+def spef_sections(path):
+    lines = path.read_text().splitlines()
+    caps = lines[lines.index("*CAP") + 1:lines.index("*RES")]
+    resistors = lines[lines.index("*RES") + 1:lines.index("*END")]
+    total = next(line for line in lines if line.startswith("*D_NET"))
+    return ([float(line.split()[-1]) for line in caps], [float(line.split()[-1]) for line in resistors], total,
+            [line for line in lines if line.startswith("//")])
+
+
+def test_spef_at_two_corners(kit, tmp_path):
+    coefficients = thermal.kit_coefficients(kit)
+    wire = next(wire for wire in read_wire_cells() if wire.name == "w_met2_3mm")
+    found = {}
+    for name in ("tt_025C_1v80", "tt_125C_1v80"):
+        corner = corners.parse(name)
+        network = reduce.corner_networks({wire.name: HAND_NETWORK}, corner, coefficients)[wire.name]
+        spice_path, spef_path = reduce.write_wire(tmp_path, wire, corner, "full", network)
+        assert spef_path == tmp_path / "spef" / name / wire.name / "full.spef"
+        assert spice_path == tmp_path / "spice" / name / wire.name / "full.sp"
+        found[name] = spef_sections(spef_path)
+
+    (cool_caps, cool_res, cool_total, cool_notes), (hot_caps, hot_res, hot_total, hot_notes) = found.values()
+    assert hot_caps == cool_caps and hot_total == cool_total
+    assert len(hot_res) == len(cool_res) == 3
+    for hot, cool in zip(hot_res, cool_res):
+        assert hot > cool * 1.05
+    # met2 from 25 to 125 C, each value as the SPEF rounds it
+    assert hot_res[0] / cool_res[0] == near(1.29373202 / (1 - 3.161e-3 * 5 - 7.272e-7 * 25), 1e-5)
+
+    assert any("R is at 125 C" in line for line in hot_notes)
+    assert any("R is at 25 C" in line for line in cool_notes)
+    assert not any("extraction's temperature" in line for line in hot_notes + cool_notes)
+
+
+# PLAYBACK CORNERS
+def test_playback_corners():
+    assert [corner.name for corner in corners.PLAYBACK] == ["tt_025C_1v80", "tt_025C_0v60", "ss_n40C_1v40",
+                                                            "tt_125C_1v80", "tt_n40C_0v50"]
+    locked = corners.variant_corners("rc")
+    assert all(corner in locked for corner in corners.PLAYBACK)
+    assert set(corners.SAMPLE) < set(corners.PLAYBACK)
+
+
+def test_playback_corner_outside_the_written_ones_fails(kit, tmp_path):
+    with pytest.raises(reduce.PlaybackError, match=r"tt_025C_0v60, ss_n40C_1v40, tt_125C_1v80, tt_n40C_0v50 are not"):
+        reduce.run(tmp_path, corner_list=[corners.parse("tt_025C_1v80")], kit=kit)
+
+
+# EXTRAPOLATED COLUMN
+def corner_rows(name):
+    return [dict(playback_row(form, "w_met2_3mm", delay), corner=name) for form, delay in (("full", 1e-10),
+                                                                                          ("npi5", 1.01e-10))]
+
+
+def test_extrapolated_column_from_temperature():
+    found = reduce.errors([row for name in ("tt_n40C_0v50", "tt_125C_1v80", "tt_150C_1v80") for row in corner_rows(name)])
+    flags = {(entry["corner"], entry["extrapolated"]) for entry in found}
+    assert flags == {("tt_n40C_0v50", False), ("tt_125C_1v80", False), ("tt_150C_1v80", True)}
+
+    assert "extrapolated" in reduce.temperature_note(corners.parse("tt_150C_1v80"))
+    assert "extrapolated" not in reduce.temperature_note(corners.parse("tt_125C_1v80"))
+    assert "extrapolated" not in reduce.temperature_note(corners.parse("tt_n40C_0v50"))
+
+
+def test_refused_fit_carries_the_flag():
+    far = {"w_lumped_far": lumped("w_lumped_far", 3e3, 200e-15, "rcv")}
+    for name, flagged in (("tt_150C_1v80", True), ("tt_125C_1v80", False), ("tt_n40C_0v50", False)):
+        _, refused = reduce.fit_forms(far, corners.parse(name))
+        assert {entry["form"] for entry in refused} == {"elmore", "two_moment"}
+        assert {(entry["corner"], entry["extrapolated"]) for entry in refused} == {(name, flagged)}
+
+
+# EDGE RESOLUTION
+FORM_PAIR = ("full", "npi5")
+
+
+@pytest.mark.parametrize("count, missing", [(10, 0), (9, 1), (1, 1), (150, 0)])
+def test_edge_resolution_limit(count, missing):
+    values = {"edgefall_full": 40.0, "edgefall_npi5": float(count)}
+    found = reduce.unresolved(values, FORM_PAIR, "fall")
+    assert len(found) == missing
+    if missing:
+        assert found[0].startswith(f"npi5 fall edge holds {count} time points")
+
+
+def test_edge_resolution_without_a_count_fails():
+    with pytest.raises(reduce.PlaybackError, match="edgerise_npi5"):
+        reduce.unresolved({"edgerise_full": 40.0}, FORM_PAIR, "rise")
+
+
+@pytest.mark.parametrize("first, second", [("full", "npi5"), ("npi5", "full")])
+def test_refined_window_picks_fastest_and_slowest(first, second):
+    values = {f"delayfall_{first}": -8.0e-4, f"slewfall_{first}": 2.0e-4,
+              f"delayfall_{second}": 5.0e-4, f"slewfall_{second}": 1.0e-4,
+              "delayrise_full": 9.0e-3, "slewrise_full": 8.0e-3}
+    span, step = reduce.refined_window(values, FORM_PAIR, "fall", ramp=6.0e-4)
+    assert step == near(1.0e-4 / reduce.STEPS_PER_EDGE, 1e-12)
+    assert span == near(6.0e-4 + reduce.SETTLE * 1.0e-3, 1e-12)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"delayfall_full": 1e-4, "slewfall_full": 2e-5, "delayfall_npi5": 1e-4}, "slewfall_npi5"),
+    ({"delayfall_full": 1e-4, "slewfall_full": 2e-5, "delayfall_npi5": 1e-4, "slewfall_npi5": 0.0}, "fall slew of 0 s"),
+])
+def test_refined_window_from_missing_or_garbled_values_fails(values, message):
+    with pytest.raises(reduce.PlaybackError, match=message):
+        reduce.refined_window(values, FORM_PAIR, "fall", ramp=1e-4)
+
+
+def test_edge_points_are_one_edge_each():
+    rise = reduce.edge_point(1.344e-9, "rise", 3e-8, 1.5e-11, FORM_PAIR)
+    fall = reduce.edge_point(1.344e-9, "fall", 3e-8, 1.5e-11, FORM_PAIR)
+    assert rise.tag != fall.tag
+    assert (rise.params["rising"], fall.params["rising"]) == (1.0, 0.0)
+    assert set(fall.expects) == {"delayfall_full", "slewfall_full", "edgefall_full",
+                                 "delayfall_npi5", "slewfall_npi5", "edgefall_npi5", "npts"}
+
+
+# READING LIBRARY
+def test_reading_library_own_then_sample(tmp_path):
+    hot, sample = corners.parse("tt_125C_1v80"), corners.SAMPLE[0]
+    with pytest.raises(reduce.PlaybackError, match=f"holds {BUF_2}"):
+        reduce.reading_library(tmp_path, hot, BUF_2, {})
+
+    fallback, own = reduce.library_path(tmp_path, "rc", sample), reduce.library_path(tmp_path, "rc", hot)
+    fallback.parent.mkdir(parents=True)
+    shutil.copy(LIBERTY, fallback)
+    assert reduce.reading_library(tmp_path, hot, BUF_2, {}) == (fallback, False)
+
+    own.parent.mkdir(parents=True)
+    own.write_text('library (other) {\n  cell (sky130_fd_sc_hd__inv_4) {\n    area : 1;\n  }\n}\n')
+    assert reduce.reading_library(tmp_path, hot, BUF_2, {}) == (fallback, False)
+
+    shutil.copy(LIBERTY, own)
+    assert reduce.reading_library(tmp_path, hot, BUF_2, {}) == (own, True)
+
+
+# SEVERAL SPEF IN ONE OPENSTA PROCESS
+@pytest.mark.sta
+def test_several_spef_in_one_process(sta_set, tmp_path):
+    good, verilog = sta_set
+    other = spef.write_spef(tmp_path / "other.spef", "w_hand", Network(
+        "w_hand", "d", "s", [("d", "a", 820.0, "met2"), ("a", "s", 1310.0, "met2")],
+        {"d": 5.1e-15, "a": 43.4e-15, "s": 2.7e-15}))
+    sets = [sta.ReadSet(verilog, "w_hand", path) for path in (good, other, good)]
+    reports = sta.read_checks(LIBERTY, sets, tmp_path / "good")
+    assert len(reports) == 3 and all("drv/X" in report for report in reports)
+    loads = [re.search(r"Total capacitance:\s*(\S+)", report).group(1) for report in reports]
+    assert loads[0] == loads[2] != loads[1]
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("how", ["truncated", "resistor_dropped", "keyword_dropped"])
+def test_garbled_spef_among_good_ones_fails_by_name(sta_set, tmp_path, how):
+    good, verilog = sta_set
+    garbled = garbled_copy(good, tmp_path, how)
+    sets = [sta.ReadSet(verilog, "w_hand", path) for path in (good, garbled, good)]
+    with pytest.raises(sta.StaError) as failure:
+        sta.read_checks(LIBERTY, sets, tmp_path / "mixed")
+    lines = str(failure.value).splitlines()[1:]
+    assert len(lines) == 1 and f"{how}.spef" in lines[0]
+
+
+@pytest.mark.sta
+def test_missing_spef_among_good_ones_fails_by_name(sta_set, tmp_path):
+    good, verilog = sta_set
+    sets = [sta.ReadSet(verilog, "w_hand", path) for path in (good, tmp_path / "missing.spef", good)]
+    with pytest.raises(sta.StaError) as failure:
+        sta.read_checks(LIBERTY, sets, tmp_path / "missing")
+    lines = str(failure.value).splitlines()[1:]
+    assert len(lines) == 1 and re.search(r"missing\.spef: Error: cannot read file .*missing\.spef", lines[0])
+
+
+def test_set_without_its_end_marker_fails():
+    text = "kurowire set 0 begin\nreport\nkurowire set 0 end\nkurowire set 1 begin\nhalf a report\n"
+    chunks, outside = sta.split_sets(text, 2)
+    assert chunks == ["report", None] and outside == []
+    with pytest.raises(sta.StaError, match=r"late\.spef: the set was not read to its end"):
+        sta.check_report(chunks[1], sta.ReadSet(Path("w.v"), "w_hand", Path("late.spef")))
+
+
+def test_warning_outside_every_set_is_kept_apart():
+    text = "Warning: liberty line 3\nkurowire set 0 begin\nreport\nkurowire set 0 end\n"
+    chunks, outside = sta.split_sets(text, 1)
+    assert chunks == ["report"]
+    assert sta.complaints(outside) == ["Warning: liberty line 3"]
+
+
+@pytest.mark.parametrize("count, sizes", [(200, [200]), (201, [200, 1]), (3, [3])])
+def test_reading_groups_by_count(monkeypatch, tmp_path, count, sizes):
+    seen = []
+    monkeypatch.setattr(reduce, "read_checks", lambda liberty, sets, where, name: seen.append(len(sets)))
+    sets = [sta.ReadSet(Path("w.v"), "w_hand", Path(f"{index}.spef")) for index in range(count)]
+    assert reduce.read_all({LIBERTY: sets}, tmp_path, jobs=2) == len(sizes)
+    assert sorted(seen, reverse=True) == sizes
+
+
+def test_failed_group_fails_the_reading(monkeypatch, tmp_path):
+    def reader(liberty, sets, where, name):
+        if any(one.spef.name == "bad.spef" for one in sets):
+            raise sta.StaError("OpenSTA on bad.spef: Error: syntax error")
+
+    monkeypatch.setattr(reduce, "read_checks", reader)
+    sets = {LIBERTY: [sta.ReadSet(Path("w.v"), "w_hand", Path("good.spef"))],
+            ROOT / "other.lib": [sta.ReadSet(Path("w.v"), "w_hand", Path("bad.spef"))]}
+    with pytest.raises(sta.StaError, match=r"bad\.spef"):
+        reduce.read_all(sets, tmp_path, jobs=2)
