@@ -8,7 +8,7 @@ was changed as the table shows. Rows 1 to 15 are the findings of the design
 review of the architecture. Rows 16 to 18 were found later by reading the plan
 against the specification. Rows 21 to 24 and 26 come from the review of
 the session runner, the locked corner table and the temperature scaling, and
-row 25 was found while building the bounds at every locked corner. Their figures are hand estimates, not simulations,
+rows 25 and 27 were found while building the bounds and the playback at every locked corner. Their figures are hand estimates, not simulations,
 and each case holds for the plan as it was written.
 
 A part marked "not built yet" stands on the pending list, which CI prints,
@@ -362,3 +362,16 @@ until it lands with its test.
      - ``tests/test_thermal.py::test_met4_r_at_125_against_ngspice``: 2e-7
        from the hand value with the option, and more than 0.5% off without
        it.
+   * - 27
+     - Found while playing the forms back at tt_n40C_0v50. The window was
+       sized from the driver's index slews of up to 50 ms, so the first
+       run put 1 to 6 time points on 13 of the 16 falling edges at the
+       receiver (80 to 400 us long) and read the full RC's falling slew up
+       to 28.7% off.
+     - medium
+     - Every transient counts the accepted time points inside each receiver
+       edge. An edge with fewer than 10 is run again with a step of a
+       twentieth of its fastest measured slew, and one still short fails the
+       stage.
+     - ``tests/test_reduce.py`` (edge resolution at 9 and 10 points, the
+       refined window); ``kurowire reduce`` (``reports/reduce.md``).

@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, and buf_2 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40) and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, and the reduced forms with their playback and SPEF reading) and `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml`, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, and buf_2 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40) and prints where the Liberty files went. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, the reduced forms with their playback and SPEF reading, and the inversion sweep of the 10 mm met4 chain at 0.1 V steps), `signoff run` on `signoff/sample_rc.toml` and `signoff/sample_plain.toml` and the error histograms of both, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
@@ -47,6 +47,9 @@ We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tec
 | `kurowire library` | the release build: every kit cell at every locked corner of both variants (`make library`) |
 | `kurowire configs` | writes `signoff/chains.toml` and `signoff/chains_plain.toml` from the locked corner table, less the corners on `signoff/pending` |
 | `kurowire bench` | CPU time of one cell's characterisation at a ladder and a shipped corner over that of its transients alone (`make bench`) |
+| `kurowire thermal` | delay of each chain under the stepped gradient beside the uniform base and mean temperatures (`make thermal`) |
+| `kurowire inversion` | sweeps each chain's delay over supply at -40, 25 and 125 C and reports its temperature-inversion supply, with the OpenSTA figure beside it (`make inversion`) |
+| `kurowire report` | error histograms per cell and per corner of the sample sign-off runs, or of the release runs with `--release` |
 
 ## Results
 
