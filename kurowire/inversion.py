@@ -1,5 +1,5 @@
 import csv
-import math
+import json
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -241,6 +241,7 @@ def run(build="build", chain_names=None, step=SWEEP[2], jobs=None):
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         list(pool.map(finish, chain_list))
+    (folder / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     return chain_list, rows, result
 
 
@@ -266,6 +267,6 @@ def report(chain_list, result, step=SWEEP[2]):
     for chain in chain_list:
         entry = result[chain.name]
         outside = ", ".join(f"{temp:g} C at {vdd:.3f} V" for temp, vdd in entry["outside"]) or "none"
-        tcs = ", ".join(f"{vdd:.2f} V {tc * 1e6:+.0f} ppm/K" for vdd, tc in entry["sta"]["points"]) or "none"
+        tcs = ", ".join(f"{vdd:.2f} V {tc * 100:+.4g} %/K" for vdd, tc in entry["sta"]["points"]) or "none"
         lines.append(f"| {chain.name} | {outside} | {tcs} | {', '.join(entry['sta']['missing']) or 'none'} |")
     return "\n".join(lines) + "\n"
