@@ -2,15 +2,13 @@
 # first stage's input. The caller sets liberty, verilog, top, spef and input_transition, and fails on
 # any Warning or Error line.
 
+source [file join [file dirname [info script]] ports.tcl]
 read_liberty $liberty
 read_verilog $verilog
 link_design $top
 read_spef $spef
 
-create_clock -name virtual -period 1000000
-set_input_delay 0 -clock virtual [get_ports in]
-set_output_delay 0 -clock virtual [get_ports out]
-set_input_transition $input_transition [get_ports in]
+constrain_ports $input_transition
 report_parasitic_annotation -report_unannotated
 
 # FIRST STAGE RISING, THEN FALLING

@@ -2,6 +2,7 @@
 # The caller sets liberty, input_transition and sets (verilog, top, spef and net for each), and fails on
 # any Warning or Error line between a set's markers.
 
+source [file join [file dirname [info script]] ports.tcl]
 read_liberty $liberty
 
 proc check_set {verilog top spef net input_transition} {
@@ -9,10 +10,7 @@ proc check_set {verilog top spef net input_transition} {
     read_verilog $verilog
     link_design $top
 
-    create_clock -name virtual -period 1000000
-    set_input_delay 0 -clock virtual [get_ports in]
-    set_output_delay 0 -clock virtual [get_ports out]
-    set_input_transition $input_transition [get_ports in]
+    constrain_ports $input_transition
     read_spef $spef
 
     report_checks -path_delay max -fields {slew cap} -digits 4 -unconstrained
