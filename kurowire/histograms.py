@@ -137,5 +137,5 @@ def table(rows, source):
     for row in rows:
         if row["source"] == source:
             lines.append(f"| {row['configuration']} | {row['by']} | {row['group']} | {row['extrapolated']} | "
-                         f"{row['count']} | {row['median']:+.2f} | {row['worst']:+.2f} |")
+                         f"{row['count']} | {row['median']:.2f} | {row['worst']:+.2f} |")
     return "\n".join(lines) + "\n"
