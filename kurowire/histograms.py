@@ -84,20 +84,24 @@ def summarise(errors, key):
 
 
 def plot(errors, key, title, path):
+    """Entries past the 0.5th and 99.5th percentiles, most of them near a zero delay where a percentage has
+    no meaning, are drawn in the end bins."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import numpy as np
 
     groups = {}
     for cell, corner, error in errors:
         groups.setdefault(short_name(cell) if key == "cell" else corner, []).append(error)
+    every = np.array([error for _, _, error in errors])
+    low, high = np.percentile(every, 0.5), np.percentile(every, 99.5)
+    if high <= low:
+        low, high = low - 1.0, high + 1.0
     figure, axes = plt.subplots(figsize=(7, 4))
-    low = min(min(values) for values in groups.values())
-    high = max(max(values) for values in groups.values())
-    bins = 40 if high > low else 1
     for name, values in sorted(groups.items()):
-        axes.hist(values, bins=bins, range=(low, high) if high > low else None, histtype="step", label=name)
-    axes.set_xlabel("error (%)")
+        axes.hist(np.clip(values, low, high), bins=40, range=(low, high), histtype="step", label=name)
+    axes.set_xlabel("error (%), clipped to the 0.5th and 99.5th percentiles")
     axes.set_ylabel("entries")
     axes.set_title(title, fontsize=9)
     if len(groups) <= 12:
