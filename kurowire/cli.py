@@ -211,8 +211,10 @@ def command_report(arguments):
         writer.writeheader()
         writer.writerows(rows)
     for source, label in histograms.SOURCES.items():
-        print(f"\n{label}:\n")
-        print(histograms.table(rows, source), end="")
+        print(f"{source}: {label}")
+    for name, _ in configurations:
+        print(f"\n{name}\n")
+        print(histograms.matrix(rows, name), end="")
     print(f"\nfigures in {Path(arguments.build) / 'report'}; rows in {path}")
     return 0
 

@@ -143,3 +143,19 @@ def table(rows, source):
             lines.append(f"| {row['configuration']} | {row['by']} | {row['group']} | {row['extrapolated']} | "
                          f"{row['count']} | {row['median']:.2f} | {row['worst']:+.2f} |")
     return "\n".join(lines) + "\n"
+
+
+def matrix(rows, configuration):
+    """One line a cell, then one a corner, with each source's median magnitude and worst."""
+    lines = ["| Group | Extrapolated | " + " | ".join(f"{source}: median, worst (%)" for source in SOURCES) + " |",
+             "|---|---|" + "---|" * len(SOURCES)]
+    mine = [row for row in rows if row["configuration"] == configuration]
+    for by in ("cell", "corner"):
+        groups = sorted({row["group"] for row in mine if row["by"] == by})
+        for group in groups:
+            found = {row["source"]: row for row in mine if row["by"] == by and row["group"] == group}
+            flag = next(iter(found.values()))["extrapolated"]
+            cells = [f"{found[source]['median']:.2f}, {found[source]['worst']:+.4g}" if source in found else "none"
+                     for source in SOURCES]
+            lines.append(f"| {group} | {flag} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
