@@ -135,16 +135,6 @@ def write(build, configurations):
     return rows
 
 
-def table(rows, source):
-    lines = ["| Configuration | By | Group | Extrapolated | Entries | Median of the magnitude (%) | Worst (%) |",
-             "|---|---|---|---|---|---|---|"]
-    for row in rows:
-        if row["source"] == source:
-            lines.append(f"| {row['configuration']} | {row['by']} | {row['group']} | {row['extrapolated']} | "
-                         f"{row['count']} | {row['median']:.2f} | {row['worst']:+.2f} |")
-    return "\n".join(lines) + "\n"
-
-
 def matrix(rows, configuration):
     """One line a cell, then one a corner, with each source's median magnitude and worst."""
     lines = ["| Group | Extrapolated | " + " | ".join(f"{source}: median, worst (%)" for source in SOURCES) + " |",

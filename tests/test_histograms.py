@@ -64,3 +64,14 @@ def test_record_without_midpoints_fails(tmp_path):
         dict(cell="sky130_fd_sc_hd__buf_2", arcs=[dict(related_pin="A")])])))
     with pytest.raises(HistogramError, match="no midpoint errors"):
         histograms.midpoint_errors(tmp_path, "rc")
+
+
+def test_matrix_lines_a_group():
+    rows = [dict(configuration="sample_rc", source=source, by="corner", group="tt_150C_1v80", extrapolated="yes",
+                 count=3, median=1.5, worst=-4.0) for source in histograms.SOURCES]
+    rows.append(dict(configuration="sample_rc", source="kit", by="cell", group="buf_2", extrapolated="", count=2,
+                     median=9.0, worst=12.0))
+    lines = histograms.matrix(rows, "sample_rc").splitlines()
+    assert lines[2] == "| buf_2 |  | none | 9.00, +12 | none |"
+    assert lines[3] == "| tt_150C_1v80 | yes | 1.50, -4 | 1.50, -4 | 1.50, -4 |"
+    assert histograms.matrix(rows, "sample_plain").count("\n") == 2
