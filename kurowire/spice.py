@@ -321,16 +321,13 @@ class Session:
         if self.process is None:
             return
         if self.process.poll() is None:
+            # quit and end of input both end ngspice -p, so the wait needs no timer
             try:
                 self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
+                self.process.stdin.close()
             except (BrokenPipeError, OSError):
                 pass
-            try:
-                self.process.wait(timeout=30)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.wait()
+            self.process.wait()
         self.process = None
 
     def close(self):
