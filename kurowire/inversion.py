@@ -231,13 +231,13 @@ def run(build="build", chain_names=None, step=SWEEP[2], jobs=None):
                                         coefficients_of_kit)
         sta, missing = sta_delays(chain, build, kit, coefficients_of_kit, (folder / chain.name / "sta").resolve(),
                                   bounds_table, lambda corner: library_of(corner, chain.cell))
+        note = ""
         try:
             points = coefficients(sta)
         except InversionError as error:
-            points = []
-            missing.append(str(error))
+            points, note = [], str(error)
         entry["sta"] = dict(points=points, crossings=crossings(points), supply=inversion_supply(points),
-                            missing=missing)
+                            missing=missing, note=note)
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         list(pool.map(finish, chain_list))
@@ -267,6 +267,7 @@ def report(chain_list, result, step=SWEEP[2]):
     for chain in chain_list:
         entry = result[chain.name]
         outside = ", ".join(f"{temp:g} C at {vdd:.3f} V" for temp, vdd in entry["outside"]) or "none"
-        tcs = ", ".join(f"{vdd:.2f} V {tc * 100:+.4g} %/K" for vdd, tc in entry["sta"]["points"]) or "none"
+        tcs = ", ".join(f"{vdd:.2f} V {tc * 100:+.4g} %/K" for vdd, tc in entry["sta"]["points"]) or \
+            f"none ({entry['sta']['note'] or 'no ladder supply with all three temperatures'})"
         lines.append(f"| {chain.name} | {outside} | {tcs} | {', '.join(entry['sta']['missing']) or 'none'} |")
     return "\n".join(lines) + "\n"
