@@ -83,15 +83,23 @@ class Cache:
         self.folder = Path(folder)
 
     def key(self, deck_text, includes, model_path, commands=""):
+        return self.point_key(self.deck_key(deck_text, includes, model_path), commands)
+
+    @staticmethod
+    def deck_key(deck_text, includes, model_path):
+        """The deck as sourced, every included file outside the kit, the model path and the ngspice version."""
         digest = hashlib.sha256()
         digest.update(deck_text.encode())
-        digest.update(commands.encode())
         digest.update(str(model_path).encode())
         digest.update(ngspice_version().encode())
         for path in sorted(str(path) for path in includes):
             digest.update(path.encode())
             digest.update(Path(path).read_bytes())
         return digest.hexdigest()
+
+    @staticmethod
+    def point_key(deck_key, commands):
+        return hashlib.sha256((deck_key + commands).encode()).hexdigest()
 
     def _path(self, key):
         return self.folder / key[:2] / f"{key}.json"
@@ -271,6 +279,8 @@ class Session:
         self.point_cpu = 0.0
         self._lock = None
         self._log = None
+        self._journal_file = None
+        self._deck_key = None
 
     # OPEN AND CLOSE
     def __enter__(self):
@@ -293,6 +303,7 @@ class Session:
             raise SpiceError(f"{self.folder} is being run by another worker; each worker needs a folder of its own") from None
         (self.folder / "bench.sp").write_text(self.deck_text)
         self._log = open(self.folder / "session.log", "a")
+        self._journal_file = open(self.folder / "points.cmd", "a")
         self._start()
 
     def _start(self):
@@ -335,6 +346,9 @@ class Session:
         if self._log:
             self._log.close()
             self._log = None
+        if self._journal_file:
+            self._journal_file.close()
+            self._journal_file = None
         if self._lock:
             self._lock.close()
             self._lock = None
@@ -366,8 +380,8 @@ class Session:
         raise SessionError(f"ngspice ended with exit code {code} before the marker")
 
     def _journal(self, commands):
-        with open(self.folder / "points.cmd", "a") as handle:
-            handle.write(commands.rstrip("\n") + f"\n{JOURNAL_END}\n")
+        self._journal_file.write(commands.rstrip("\n") + f"\n{JOURNAL_END}\n")
+        self._journal_file.flush()
 
     def send(self, commands):
         """Sends one point's commands outside the cache and returns its output and ngspice's CPU time."""
@@ -384,7 +398,10 @@ class Session:
 
     # POINTS
     def key(self, commands):
-        return self.cache.key(self.deck_text, self.includes, self.model_path, commands)
+        # the deck's part of every key is hashed once, with the included files read once a session
+        if self._deck_key is None:
+            self._deck_key = self.cache.deck_key(self.deck_text, self.includes, self.model_path)
+        return self.cache.point_key(self._deck_key, commands)
 
     def run(self, template, context, points, where=""):
         """Fills point.values or point.error for each point; cached points are never sent."""
