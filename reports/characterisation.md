@@ -13,27 +13,36 @@ All figures below come from these runs.
 | Run | What |
 |---|---|
 | C1 | `.ci/run` on a fresh clone of 2ea1e1c, `HOME` empty, `CI=true`, under `taskset -c 0,1`, then `kurowire summary` on that build |
+| C2 | the same on 911a701, which adds the reduce stage at every corner, the inversion sweep of one chain and the histograms to CI |
 | B1 | `kurowire bench` on 2ea1e1c under `taskset -c 4,5`, while other runs used the remaining cores |
+| B2 | `kurowire bench` on b9aac11 under `taskset -c 4,5`, with no other run on the machine |
+| B3 | `kurowire bench` on 2cb5a1a (the deck's part of each cache key hashed once a session) under `taskset -c 4,5`, with no other run on the machine |
 | R1 | `kurowire library` on a fresh clone of 69976b6 with 8 cores (`reports/release.md`) |
 
 ## Cost
 
 | Figure | Value | Run |
 |---|---|---|
-| `.ci/run`, whole | 13 min 13 s | C1 |
-| sample characterisation (15 `rc` and 2 `plain` cell-corners) | 269 s | C1 |
+| `.ci/run`, whole | 13 min 13 s, and 19 min 2 s with the stages added since | C1, C2 |
+| sample characterisation (15 `rc` and 2 `plain` cell-corners) | 269 s and 198 s | C1, C2 |
 | model load of one session | 5 to 6 s of CPU | B1, R1 |
 | one point on the extracted netlists, ngspice CPU | 25 ms (nand2_1), 33 ms (inv_4), 38 ms (buf_2), 53 ms (clkbuf_4), 112 ms (buf_8) | R1 |
 
-`make bench` characterises buf_2 with an empty cache and then sends the same points again to a session that is already loaded. The ratio is the CPU time of the whole characterisation over that of the transients alone.
+`make bench` characterises buf_2 with an empty cache and then sends the same points again to a session that is already loaded. The ratio is the CPU time of the whole characterisation over that of the transients alone. The bench also splits the whole into the model load, the points as the run sent them, and Python's own CPU time.
 
-| Cell | Corners | Points | Whole (s) | Transients alone (s) | Ratio | Run |
-|---|---|---|---|---|---|---|
-| buf_2 | tt_025C_0v60 | 553 | 29.0 | 18.4 | 1.58 | B1 |
-| buf_2 | ss_100C_1v60 | 348 | 21.7 | 13.6 | 1.59 | B1 |
-| buf_2 | the six supplies of tt at 25 C in one session | 2859 | 131.0 | 102.8 | 1.27 | B1 |
+| Cell | Corners | Points | Run | Whole (s) | Transients alone (s) | Ratio | Model load (s) | Points in the run (s) | Python (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_2 | tt_025C_0v60 | 553 | B1 | 29.0 | 18.4 | 1.58 | | | |
+| buf_2 | tt_025C_0v60 | 553 | B2 | 20.5 | 15.5 | 1.33 | 4.2 | 15.1 | 1.2 |
+| buf_2 | tt_025C_0v60 | 553 | B3 | 26.4 | 15.8 | 1.68 | 4.7 | 20.5 | 1.2 |
+| buf_2 | ss_100C_1v60 | 348 | B1 | 21.7 | 13.6 | 1.59 | | | |
+| buf_2 | ss_100C_1v60 | 348 | B2 | 18.8 | 12.7 | 1.48 | 5.3 | 12.7 | 0.8 |
+| buf_2 | ss_100C_1v60 | 348 | B3 | 16.3 | 12.2 | 1.34 | 5.1 | 10.5 | 0.6 |
+| buf_2 | the six supplies of tt at 25 C in one session | 2859 | B1 | 131.0 | 102.8 | 1.27 | | | |
+| buf_2 | the six supplies of tt at 25 C in one session | 2859 | B2 | 120.7 | 109.5 | 1.10 | 5.9 | 108.1 | 6.7 |
+| buf_2 | the six supplies of tt at 25 C in one session | 2859 | B3 | 97.5 | 69.3 | 1.41 | 6.2 | 85.6 | 5.7 |
 
-The target of 1.10 is not met. At one corner the model load of about 6 s weighs against 14 to 18 s of transients, and even across the six supplies of one session the rest of the CPU time is 28 s. The release build, where a session serves up to six supplies, comes to 1.13 (`reports/release.md`). The pending row `release:budget` holds these figures.
+The target of 1.10 is not met. At one corner the model load of 4 to 6 s weighs against 12 to 16 s of transients. Across the six supplies of one session the load is 5% of the transients and Python 5 to 6%, and B2 came to 1.10. The same points cost ngspice up to 30% more CPU time in one run than in another on this virtual machine (B3 read 20.5 s in the run and 15.8 s in the replay at tt_025C_0v60), and it has no instruction counter (`perf stat -e instructions` is not supported), so a single bench run cannot tell 1.10 from 1.05. The release builds, whose totals average this out, come to 1.13 (`reports/release.md`, runs R1 and R4). The pending row `release:budget` holds these figures.
 
 ## Sign-off of the sample
 
