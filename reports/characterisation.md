@@ -55,50 +55,50 @@ The planted fault `npi_far_end` was caught in C1.
 
 ## Tables after refinement
 
-Run C1, printed by `kurowire summary`. The bound ratio is the worst midpoint miss over the specification's bound at that midpoint.
+Run C2, printed by `kurowire summary` (run C1 gave the same tables). The bound ratio is the worst midpoint miss over the specification's bound at that midpoint.
 
-| Variant | Corner | Cell | Edge | Slews x loads | Transients | Worst midpoint (%) | Bound ratio |
-|---|---|---|---|---|---|---|---|
-| plain | ss_n40C_1v40 | buf_2 | A rise | 9 x 9 | 161 | 2.34 | 0.47 |
-| plain | ss_n40C_1v40 | buf_2 | A fall | 9 x 9 | 161 | 2.16 | 0.43 |
-| plain | tt_025C_1v80 | buf_2 | A rise | 13 x 11 | 311 | 2.37 | 0.47 |
-| plain | tt_025C_1v80 | buf_2 | A fall | 10 x 9 | 183 | 2.40 | 0.48 |
-| rc | ss_n40C_1v40 | buf_2 | A rise | 9 x 9 | 161 | 1.72 | 0.34 |
-| rc | ss_n40C_1v40 | buf_2 | A fall | 10 x 8 | 161 | 2.42 | 0.48 |
-| rc | ss_n40C_1v40 | inv_4 | A rise | 13 x 11 | 293 | 1.89 | 0.38 |
-| rc | ss_n40C_1v40 | inv_4 | A fall | 11 x 10 | 227 | 2.32 | 0.46 |
-| rc | ss_n40C_1v40 | buf_8 | A rise | 8 x 9 | 139 | 2.37 | 0.47 |
-| rc | ss_n40C_1v40 | buf_8 | A fall | 8 x 9 | 139 | 2.36 | 0.47 |
-| rc | ss_n40C_1v40 | clkbuf_4 | A rise | 8 x 8 | 117 | 0.89 | 0.24 |
-| rc | ss_n40C_1v40 | clkbuf_4 | A fall | 9 x 8 | 139 | 1.00 | 0.20 |
-| rc | ss_n40C_1v40 | nand2_1 | A rise | 9 x 8 | 139 | 2.50 | 0.50 |
-| rc | ss_n40C_1v40 | nand2_1 | A fall | 8 x 8 | 117 | 2.28 | 0.46 |
-| rc | ss_n40C_1v40 | nand2_1 | B rise | 11 x 8 | 183 | 1.44 | 0.29 |
-| rc | ss_n40C_1v40 | nand2_1 | B fall | 8 x 8 | 117 | 1.83 | 0.37 |
-| rc | tt_025C_0v60 | buf_2 | A rise | 10 x 9 | 183 | 2.32 | 0.46 |
-| rc | tt_025C_0v60 | buf_2 | A fall | 15 x 11 | 366 | 1.91 | 0.38 |
-| rc | tt_025C_0v60 | inv_4 | A rise | 13 x 12 | 315 | 1.86 | 0.37 |
-| rc | tt_025C_0v60 | inv_4 | A fall | 13 x 12 | 315 | 2.13 | 0.43 |
-| rc | tt_025C_0v60 | buf_8 | A rise | 9 x 10 | 183 | 2.43 | 0.49 |
-| rc | tt_025C_0v60 | buf_8 | A fall | 13 x 13 | 370 | 2.18 | 0.44 |
-| rc | tt_025C_0v60 | clkbuf_4 | A rise | 8 x 8 | 117 | 2.20 | 0.44 |
-| rc | tt_025C_0v60 | clkbuf_4 | A fall | 12 x 9 | 233 | 1.73 | 0.35 |
-| rc | tt_025C_0v60 | nand2_1 | A rise | 12 x 9 | 227 | 1.68 | 0.34 |
-| rc | tt_025C_0v60 | nand2_1 | A fall | 11 x 8 | 183 | 2.07 | 0.41 |
-| rc | tt_025C_0v60 | nand2_1 | B rise | 11 x 8 | 183 | 2.03 | 0.41 |
-| rc | tt_025C_0v60 | nand2_1 | B fall | 11 x 8 | 183 | 2.10 | 0.42 |
-| rc | tt_025C_1v80 | buf_2 | A rise | 11 x 9 | 205 | 2.21 | 0.44 |
-| rc | tt_025C_1v80 | buf_2 | A fall | 10 x 8 | 161 | 1.99 | 0.40 |
-| rc | tt_025C_1v80 | inv_4 | A rise | 10 x 10 | 205 | 2.44 | 0.49 |
-| rc | tt_025C_1v80 | inv_4 | A fall | 12 x 13 | 315 | 1.68 | 0.42 |
-| rc | tt_025C_1v80 | buf_8 | A rise | 19 x 18 | 800 | 2.13 | 0.47 |
-| rc | tt_025C_1v80 | buf_8 | A fall | 11 x 10 | 227 | 2.33 | 0.47 |
-| rc | tt_025C_1v80 | clkbuf_4 | A rise | 8 x 8 | 117 | 1.81 | 0.36 |
-| rc | tt_025C_1v80 | clkbuf_4 | A fall | 8 x 8 | 117 | 1.39 | 0.28 |
-| rc | tt_025C_1v80 | nand2_1 | A rise | 8 x 8 | 117 | 2.15 | 0.43 |
-| rc | tt_025C_1v80 | nand2_1 | A fall | 11 x 10 | 227 | 2.46 | 0.49 |
-| rc | tt_025C_1v80 | nand2_1 | B rise | 8 x 8 | 117 | 2.08 | 0.42 |
-| rc | tt_025C_1v80 | nand2_1 | B fall | 11 x 10 | 227 | 2.01 | 0.41 |
+| Variant | Corner | Extrapolated | Cell | Edge | Slews x loads | Transients | Worst midpoint (%) | Bound ratio |
+|---|---|---|---|---|---|---|---|---|
+| plain | ss_n40C_1v40 | no | buf_2 | A rise | 9 x 9 | 161 | 2.34 | 0.47 |
+| plain | ss_n40C_1v40 | no | buf_2 | A fall | 9 x 9 | 161 | 2.16 | 0.43 |
+| plain | tt_025C_1v80 | no | buf_2 | A rise | 13 x 11 | 311 | 2.37 | 0.47 |
+| plain | tt_025C_1v80 | no | buf_2 | A fall | 10 x 9 | 183 | 2.40 | 0.48 |
+| rc | ss_n40C_1v40 | no | buf_2 | A rise | 9 x 9 | 161 | 1.72 | 0.34 |
+| rc | ss_n40C_1v40 | no | buf_2 | A fall | 10 x 8 | 161 | 2.42 | 0.48 |
+| rc | ss_n40C_1v40 | no | inv_4 | A rise | 13 x 11 | 293 | 1.89 | 0.38 |
+| rc | ss_n40C_1v40 | no | inv_4 | A fall | 11 x 10 | 227 | 2.32 | 0.46 |
+| rc | ss_n40C_1v40 | no | buf_8 | A rise | 8 x 9 | 139 | 2.37 | 0.47 |
+| rc | ss_n40C_1v40 | no | buf_8 | A fall | 8 x 9 | 139 | 2.36 | 0.47 |
+| rc | ss_n40C_1v40 | no | clkbuf_4 | A rise | 8 x 8 | 117 | 0.89 | 0.24 |
+| rc | ss_n40C_1v40 | no | clkbuf_4 | A fall | 9 x 8 | 139 | 1.00 | 0.20 |
+| rc | ss_n40C_1v40 | no | nand2_1 | A rise | 9 x 8 | 139 | 2.50 | 0.50 |
+| rc | ss_n40C_1v40 | no | nand2_1 | A fall | 8 x 8 | 117 | 2.28 | 0.46 |
+| rc | ss_n40C_1v40 | no | nand2_1 | B rise | 11 x 8 | 183 | 1.44 | 0.29 |
+| rc | ss_n40C_1v40 | no | nand2_1 | B fall | 8 x 8 | 117 | 1.83 | 0.37 |
+| rc | tt_025C_0v60 | no | buf_2 | A rise | 10 x 9 | 183 | 2.32 | 0.46 |
+| rc | tt_025C_0v60 | no | buf_2 | A fall | 15 x 11 | 366 | 1.91 | 0.38 |
+| rc | tt_025C_0v60 | no | inv_4 | A rise | 13 x 12 | 315 | 1.86 | 0.37 |
+| rc | tt_025C_0v60 | no | inv_4 | A fall | 13 x 12 | 315 | 2.13 | 0.43 |
+| rc | tt_025C_0v60 | no | buf_8 | A rise | 9 x 10 | 183 | 2.43 | 0.49 |
+| rc | tt_025C_0v60 | no | buf_8 | A fall | 13 x 13 | 370 | 2.18 | 0.44 |
+| rc | tt_025C_0v60 | no | clkbuf_4 | A rise | 8 x 8 | 117 | 2.20 | 0.44 |
+| rc | tt_025C_0v60 | no | clkbuf_4 | A fall | 12 x 9 | 233 | 1.73 | 0.35 |
+| rc | tt_025C_0v60 | no | nand2_1 | A rise | 12 x 9 | 227 | 1.68 | 0.34 |
+| rc | tt_025C_0v60 | no | nand2_1 | A fall | 11 x 8 | 183 | 2.07 | 0.41 |
+| rc | tt_025C_0v60 | no | nand2_1 | B rise | 11 x 8 | 183 | 2.03 | 0.41 |
+| rc | tt_025C_0v60 | no | nand2_1 | B fall | 11 x 8 | 183 | 2.10 | 0.42 |
+| rc | tt_025C_1v80 | no | buf_2 | A rise | 11 x 9 | 205 | 2.21 | 0.44 |
+| rc | tt_025C_1v80 | no | buf_2 | A fall | 10 x 8 | 161 | 1.99 | 0.40 |
+| rc | tt_025C_1v80 | no | inv_4 | A rise | 10 x 10 | 205 | 2.44 | 0.49 |
+| rc | tt_025C_1v80 | no | inv_4 | A fall | 12 x 13 | 315 | 1.68 | 0.42 |
+| rc | tt_025C_1v80 | no | buf_8 | A rise | 19 x 18 | 800 | 2.13 | 0.47 |
+| rc | tt_025C_1v80 | no | buf_8 | A fall | 11 x 10 | 227 | 2.33 | 0.47 |
+| rc | tt_025C_1v80 | no | clkbuf_4 | A rise | 8 x 8 | 117 | 1.81 | 0.36 |
+| rc | tt_025C_1v80 | no | clkbuf_4 | A fall | 8 x 8 | 117 | 1.39 | 0.28 |
+| rc | tt_025C_1v80 | no | nand2_1 | A rise | 8 x 8 | 117 | 2.15 | 0.43 |
+| rc | tt_025C_1v80 | no | nand2_1 | A fall | 11 x 10 | 227 | 2.46 | 0.49 |
+| rc | tt_025C_1v80 | no | nand2_1 | B rise | 8 x 8 | 117 | 2.08 | 0.42 |
+| rc | tt_025C_1v80 | no | nand2_1 | B fall | 11 x 10 | 227 | 2.01 | 0.41 |
 
 | Configuration | Verdict | Kit median (%) | Worst arc | Error (%) |
 |---|---|---|---|---|
