@@ -1,4 +1,3 @@
-import resource
 import shutil
 import time
 from pathlib import Path
@@ -11,17 +10,6 @@ from .liberty import read_header
 CORNERS = ("tt_025C_0v60", "ss_100C_1v60")   # one ladder corner, one shipped corner
 GROUP = "tt_025C"                            # and every supply of one session, as the release runs them
 TARGET = 1.10
-
-
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def _own_cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return own.ru_utime + own.ru_stime
 
 
 def replay(session, journal):
@@ -58,10 +46,10 @@ def bench(build, cell, corner_names=CORNERS, group=GROUP):
         (folder / "extracted").symlink_to(Path(build).resolve() / "extracted")
 
         # WHOLE CHARACTERISATION, EMPTY CACHE
-        started, cpu, own = time.time(), _cpu(), _own_cpu()
+        started, cpu, own = time.time(), spice.process_cpu(), spice.process_cpu(children=False)
         outcomes = characterise_group(cell, "rc", corner_list, kit, header, bounds_table, folder,
                                       spice.Cache(folder / "cache"))
-        whole, wall, python = _cpu() - cpu, time.time() - started, _own_cpu() - own
+        whole, wall, python = spice.process_cpu() - cpu, time.time() - started, spice.process_cpu(children=False) - own
         load = sum(record["session_load_cpu_s"] for _, _, record in outcomes)
         in_run = sum(record["point_cpu_s"] for _, _, record in outcomes)
         left_out = [record["corner"] for _, model, record in outcomes if model is None]

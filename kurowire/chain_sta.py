@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .cells import cell_def
 from .rcnet import reduce
+from . import spef
 from .spef import NET
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,29 +36,12 @@ def write_chain_verilog(path, chain):
 
 
 def write_chain_spef(path, chain, networks, comment=""):
-    """One *D_NET a stage wire, named as the chain's Verilog, in ps, fF and ohm."""
+    """One *D_NET a stage wire, named as the chain's Verilog."""
     output = cell_def(chain.cell).output
-    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{chain.name}"', '*DATE "not recorded"', '*VENDOR "kurowire"',
-             '*PROGRAM "kurowire chains"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /",
-             "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
-             "*L_UNIT 1 HENRY", ""]
-    if comment:
-        lines[1:1] = [f"// {line}" for line in comment.splitlines()]
+    lines = spef.header(chain.name, "kurowire chains", comment)
     for index, network in enumerate(networks):
-        name = net(index)
-        driver = f"s{index}:{output}"
         receiver = "load:A" if index == chain.stages else f"s{index + 1}:A"
-        safe = {network.driver: driver, network.sink: receiver}
-        for node in network.nodes():
-            safe.setdefault(node, f"{name}:{len(safe) - 1}")
-        lines += [f"*D_NET {name} {network.total_capacitance * 1e15:.6g}", "*CONN", f"*I {driver} O",
-                  f"*I {receiver} I", "*CAP"]
-        caps = [(safe[node], farads) for node, farads in sorted(network.capacitance.items()) if farads > 0]
-        lines += [f"{k} {node} {farads * 1e15:.6g}" for k, (node, farads) in enumerate(caps, start=1)]
-        lines.append("*RES")
-        lines += [f"{k} {safe[first]} {safe[second]} {ohms:.6g}"
-                  for k, (first, second, ohms, _) in enumerate(network.resistors, start=1)]
-        lines += ["*END", ""]
+        lines += spef.net_lines(net(index), network, f"s{index}:{output}", receiver)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
     return path

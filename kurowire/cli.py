@@ -1,12 +1,11 @@
 import argparse
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
 
-from . import bounds, characterize, corners, grid
+from . import bounds, characterize, corners, grid, spice
 from .cells import CELLS
 from .kit import full_name, short_name
 from .pending import pending_rows
@@ -95,12 +94,6 @@ def check_left_out(config, records, rows):
     return problems
 
 
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def command_run(arguments):
     started = time.time()
     cells = sorted({full_name(cell) for _, names, _, _ in SAMPLE for cell in names})
@@ -122,20 +115,20 @@ def command_run(arguments):
 
 def command_library(arguments):
     """Every kit cell at every locked corner of both variants: the release build."""
-    started, cpu = time.time(), _cpu()
+    started, cpu = time.time(), spice.process_cpu()
     cells = list(CELLS)
     characterize.extract(cells, SAMPLE_CONFIG, arguments.build)
     rows = pending_rows()
     problems, summary = [], []
     for variant, config in RELEASE:
         corner_list = list(corners.variant_corners(variant))
-        variant_started, variant_cpu = time.time(), _cpu()
+        variant_started, variant_cpu = time.time(), spice.process_cpu()
         written, records = characterize.characterise(cells, variant, corner_list, build=arguments.build,
                                                      jobs=arguments.jobs, listed=listed_cells(config, rows))
         _summarise(written, records)
         problems += check_left_out(config, records, rows)
         summary.append(dict(variant=variant, config=config, corners=len(corner_list), libraries=len(written),
-                            seconds=round(time.time() - variant_started, 1), cpu_s=round(_cpu() - variant_cpu, 1),
+                            seconds=round(time.time() - variant_started, 1), cpu_s=round(spice.process_cpu() - variant_cpu, 1),
                             transients=sum(r["transients"] for r in records),
                             simulated=sum(r.get("simulated", 0) for r in records),
                             sessions=len({(r["cell"], r["corner"].rsplit("_", 1)[0]) for r in records}),
@@ -143,8 +136,10 @@ def command_library(arguments):
                             load_cpu_s=round(sum(r.get("session_load_cpu_s", 0.0) for r in records), 1),
                             left_out=[f"{short_name(r['cell'])}/{r['corner']}" for r in records
                                       if r["failures"] or r.get("listed")]))
-    outcome = dict(command="kurowire library", commit=_commit(), cores=arguments.jobs or len(os.sched_getaffinity(0)),
-                   seconds=round(time.time() - started, 1), cpu_s=round(_cpu() - cpu, 1), variants=summary)
+    from .report import commit
+
+    outcome = dict(command="kurowire library", commit=commit(), cores=arguments.jobs or len(os.sched_getaffinity(0)),
+                   seconds=round(time.time() - started, 1), cpu_s=round(spice.process_cpu() - cpu, 1), variants=summary)
     path = Path(arguments.build) / "lib" / "release.json"
     path.write_text(json.dumps(outcome, indent=2) + "\n")
     for problem in problems:
@@ -152,12 +147,6 @@ def command_library(arguments):
     print(f"release build in {outcome['seconds']:.0f} s on {outcome['cores']} cores, {outcome['cpu_s']:.0f} s of CPU; "
           f"record in {path}")
     return 1 if problems else 0
-
-
-def _commit():
-    from .report import commit
-
-    return commit()
 
 
 def command_configs(arguments):

@@ -5,27 +5,37 @@ from . import __version__
 NET = "w"
 
 
-def write_spef(path, design, network, pins=("drv:X", "rcv:A"), comment=""):
-    """IEEE 1481 SPEF of one wire net in ps, fF and ohm, named as the wire cell's Verilog."""
-    safe = {network.driver: pins[0], network.sink: pins[1]}
-    for node in network.nodes():
-        safe.setdefault(node, f"{NET}:{len(safe) - 1}")
+def header(design, program="kurowire reduce", comment=""):
+    """The SPEF header in ps, fF and ohm, with a comment line for each line of comment."""
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "not recorded"', '*VENDOR "kurowire"',
-             '*PROGRAM "kurowire reduce"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"',
+             f'*PROGRAM "{program}"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"',
              "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
     if comment:
         lines[1:1] = [f"// {line}" for line in comment.splitlines()]
+    return lines
+
+
+def net_lines(name, network, driver_pin, receiver_pin):
+    """One *D_NET from the driver's pin to the receiver's, its inner nodes named NAME:k."""
+    safe = {network.driver: driver_pin, network.sink: receiver_pin}
+    for node in network.nodes():
+        safe.setdefault(node, f"{name}:{len(safe) - 1}")
     total = network.total_capacitance * 1e15
-    lines += [f"*D_NET {NET} {total:.6g}", "*CONN", f"*I {pins[0]} O", f"*I {pins[1]} I", "*CAP"]
+    lines = [f"*D_NET {name} {total:.6g}", "*CONN", f"*I {driver_pin} O", f"*I {receiver_pin} I", "*CAP"]
     caps = [(safe[node], farads) for node, farads in sorted(network.capacitance.items(), key=lambda item: safe[item[0]])
             if farads > 0]
-    for index, (name, farads) in enumerate(caps, start=1):
-        lines.append(f"{index} {name} {farads * 1e15:.6g}")
+    for index, (node, farads) in enumerate(caps, start=1):
+        lines.append(f"{index} {node} {farads * 1e15:.6g}")
     lines.append("*RES")
     for index, (first, second, ohms, _) in enumerate(network.resistors, start=1):
         lines.append(f"{index} {safe[first]} {safe[second]} {ohms:.6g}")
-    lines += ["*END", ""]
+    return lines + ["*END", ""]
+
+
+def write_spef(path, design, network, pins=("drv:X", "rcv:A"), comment=""):
+    """IEEE 1481 SPEF of one wire net, named as the wire cell's Verilog."""
+    lines = header(design, comment=comment) + net_lines(NET, network, *pins)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
     return path

@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -247,6 +248,15 @@ _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _INTERRUPTED = re.compile(r"simulation interrupted")
 _TRAN_FAILED = re.compile(r"timestep too small|simulation\(s\) aborted|tran simulation failed", re.IGNORECASE)
 _ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|unknown subckt|no such file", re.IGNORECASE)
+
+
+def process_cpu(children=True):
+    """User and system time of this process, and of its children that have been waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN) if children else (resource.RUSAGE_SELF,):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def cpu_seconds(pid):
