@@ -340,11 +340,12 @@ until it lands with its test.
        (``make signoff``); the ss corner in ``signoff/sample_rc.toml`` and
        ``signoff/sample_plain.toml``.
    * - 25
-     - Found while building the index bounds at every locked corner. At
-       tt_025C_0v40 buf_2 takes about 20 us to switch into 10 fF, and at
-       tt_n40C_0v50 nand2_1's rising output takes about 1 ms, so a probe
-       whose longest window was 16 us found no edge and the bounds of those
-       corners could not be made.
+     - Found while building the index bounds at every locked corner. The
+       first ``kurowire bounds --corners all`` found no output edge of
+       buf_2 at tt_025C_0v40 within its longest probe window of 16 us (a
+       step into 10 fF), and with windows to 1 ms nand2_1's rising output at
+       tt_n40C_0v50 gave a delay of 535 us and no 80% crossing, so the
+       bounds of those corners could not be made.
      - medium
      - The probe's windows grow by four up to 1 s. A probe that finds no
        edge in the last window still fails by name.

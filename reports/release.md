@@ -122,4 +122,4 @@ The slew misses at 0.40 V are millions of picoseconds because the edges there la
 | every cell at tt_n40C_0v50 | worst midpoint over the bound after 1200 transients a table: buf_2 7.27, buf_8 4.66, clkbuf_4 4.25, inv_4 2.19 (each on its falling table), nand2_1 15.16 (B falling) | `chains:liberty:tt_n40C_0v50/present` |
 | the `rc` libraries of ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v44, ss_n40C_1v60 and ss_n40C_1v76 | kit median 10.06 to 14.57% (table above) | `chains:liberty:CORNER/present` |
 
-At tt_n40C_0v50 the index runs to input slews of 20 to 50 ms, far longer than each cell's own edge, so the output follows the input and the delay crosses zero diagonally across every table. There only the 2 ps floor applies to values of milliseconds, which no grid of 24 points an axis can meet. All five cells still switch to within 10% of their rails there, nand2_1's rising output in about 1 ms into 10 fF.
+At tt_n40C_0v50 the index runs to input slews of 20 to 50 ms, far longer than each cell's own edge, so the output follows the input and the delay crosses zero diagonally across every table. There only the 2 ps floor applies to values of milliseconds, which no grid of 24 points an axis can meet. The cells still switch there: every chain of run I1 (`reports/inversion.md`), built from buf_2, buf_8, clkbuf_4 and inv_4, settles within 10% of its rails at -40 C from 0.45 V up.

@@ -48,7 +48,7 @@ The wires are not rescaled to any of these sources. The timing stages use Magic'
 
 ## Temperature coefficients
 
-`kurowire.thermal` scales each R element with its own layer's resistor model card, R(T) = R (1 + tc1 (T - tref) + tc2 (T - tref)²), at the card's own tref of 30 C. No stage applies it to the wires yet, so the figures above are at the extraction's temperature. The table lists the cards of the layers that carry R in the wire cells, as `python -m kurowire.thermal` printed them from the kit's `models_resistors.spice`. The last row is the copper coefficient of the thesis "Global Interconnects in the Presence of Uncertainty" (section 3.2), and the last column is each tc1 over it.
+`kurowire.thermal` scales each R element with its own layer's resistor model card, R(T) = R (1 + tc1 (T - tref) + tc2 (T - tref)²), at the card's own tref of 30 C. The reduce stage applies it at every locked corner (`reports/reduce.md`), while the figures above are at the extraction's temperature. The table lists the cards of the layers that carry R in the wire cells, as `python -m kurowire.thermal` printed them from the kit's `models_resistors.spice`. The last row is the copper coefficient of the thesis "Global Interconnects in the Presence of Uncertainty" (section 3.2), and the last column is each tc1 over it.
 
 | Layer | Card | tc1 (1/C) | tc2 (1/C²) | tref (C) | tc1 over copper |
 |---|---|---|---|---|---|
