@@ -53,6 +53,7 @@ library: $(BIN)/kurowire
 signoff: $(BIN)/kurowire
 	signoff run signoff/chains.toml
 	signoff run signoff/chains_plain.toml
+	signoff run signoff/boost.toml
 	$(BIN)/kurowire report --release
 
 thermal: $(BIN)/kurowire

@@ -17,7 +17,7 @@ SAMPLE = (
     ("plain", ("buf_2",), corners.SAMPLE_PLAIN, "sample_plain"),
     ("boost", ("kurowire__boost_drv", "kurowire__conv_drv", "nand2_1", "inv_4"), corners.SAMPLE_BOOST, "sample_boost"),
 )
-RELEASE = (("rc", "chains"), ("plain", "chains_plain"))
+RELEASE = (("rc", "chains"), ("plain", "chains_plain"), ("boost", "boost"))
 
 
 def _corners(text, variant):
@@ -127,18 +127,40 @@ def command_run(arguments):
     return status
 
 
+def release_corners(variant, config, rows, build, jobs):
+    """The variant's corners that the release characterises; the boost window keeps those inside the driver's
+    measured range, and a corner outside must stand on the list by signoff's key."""
+    corner_list = list(corners.variant_corners(variant))
+    if variant != "boost":
+        return corner_list, []
+    from . import boost
+
+    figures, _ = boost.run(build, corner_list, jobs)
+    outside = {row["corner"]: row["outside"] for row in figures if row["outside"]}
+    problems = [f"{config}:liberty:{name}/present is outside the working range ({'; '.join(failed)}) and not on "
+                f"signoff/pending" for name, failed in outside.items() if f"{config}:liberty:{name}/present" not in rows]
+    return [corner for corner in corner_list if corner.name not in outside], problems
+
+
 def command_library(arguments):
-    """Every kit cell at every locked corner of both variants: the release build."""
+    """Every cell of each variant at its release corners: the release build."""
     started, cpu = time.time(), spice.process_cpu()
-    cells = list(CELLS)
+    release = [(variant, config) for variant, config in RELEASE if variant in arguments.variants.split(",")]
+    unknown = set(arguments.variants.split(",")) - {variant for variant, _ in RELEASE}
+    if unknown:
+        raise corners.CornerError(f"unknown variant {', '.join(sorted(unknown))}; expected "
+                                  f"{', '.join(variant for variant, _ in RELEASE)}")
+    cells = sorted({cell for variant, _ in release for cell in VARIANT_CELLS[variant] if cell in CELLS})
     characterize.extract(cells, SAMPLE_CONFIG, arguments.build)
     rows = pending_rows()
     problems, summary = [], []
-    for variant, config in RELEASE:
-        corner_list = list(corners.variant_corners(variant))
+    for variant, config in release:
         variant_started, variant_cpu = time.time(), spice.process_cpu()
-        written, records = characterize.characterise(cells, variant, corner_list, build=arguments.build,
-                                                     jobs=arguments.jobs, listed=listed_cells(config, rows))
+        corner_list, outside = release_corners(variant, config, rows, arguments.build, arguments.jobs)
+        problems += outside
+        written, records = characterize.characterise(list(VARIANT_CELLS[variant]), variant, corner_list,
+                                                     build=arguments.build, jobs=arguments.jobs,
+                                                     listed=listed_cells(config, rows))
         _summarise(written, records)
         problems += check_left_out(config, records, rows)
         summary.append(dict(variant=variant, config=config, corners=len(corner_list), libraries=len(written),
@@ -152,15 +174,18 @@ def command_library(arguments):
                                       if r["failures"] or r.get("listed")]))
     from .report import commit
 
-    outcome = dict(command="kurowire library", commit=commit(), cores=arguments.jobs or len(os.sched_getaffinity(0)),
+    outcome = dict(command=f"kurowire library --variants {arguments.variants}", commit=commit(),
+                   cores=arguments.jobs or len(os.sched_getaffinity(0)),
                    seconds=round(time.time() - started, 1), cpu_s=round(spice.process_cpu() - cpu, 1), variants=summary)
-    path = Path(arguments.build) / "lib" / "release.json"
+    everything = [variant for variant, _ in release] == [variant for variant, _ in RELEASE]
+    path = Path(arguments.build) / "lib" / ("release.json" if everything else
+                                            f"release_{'_'.join(variant for variant, _ in release)}.json")
     path.write_text(json.dumps(outcome, indent=2) + "\n")
     for problem in problems:
         print(f"kurowire: {problem}", file=sys.stderr)
     libraries = sum(entry["libraries"] for entry in summary)
     print(f"release build in {outcome['seconds']:.0f} s on {outcome['cores']} cores, {outcome['cpu_s']:.0f} s of CPU; "
-          f"{_libraries_written(arguments.build, [variant for variant, _ in RELEASE], libraries)}; "
+          f"{_libraries_written(arguments.build, [variant for variant, _ in release], libraries)}; "
           f"record of the build in {path}")
     return 1 if problems else 0
 
@@ -209,7 +234,7 @@ def command_report(arguments):
 
     from . import histograms
 
-    configurations = (("chains", "rc"), ("chains_plain", "plain")) if arguments.release else \
+    configurations = (("chains", "rc"), ("chains_plain", "plain"), ("boost", "boost")) if arguments.release else \
         (("sample_rc", "rc"), ("sample_plain", "plain"), ("sample_boost", "boost"))
     rows = histograms.write(arguments.build, configurations)
     path = Path(arguments.build) / "report" / ("histograms_release.csv" if arguments.release else "histograms.csv")
@@ -355,10 +380,12 @@ def main(argv=None):
     run = sub.add_parser("run", help="characterise the built-in sample")
     run.set_defaults(handler=command_run)
 
-    library = sub.add_parser("library", help="every kit cell at every locked corner of both variants")
+    library = sub.add_parser("library", help="every cell of each variant at its release corners")
+    library.add_argument("--variants", default=",".join(variant for variant, _ in RELEASE),
+                         help="rc, plain and boost by default; the boost window keeps the corners inside the range")
     library.set_defaults(handler=command_library)
 
-    configs = sub.add_parser("configs", help="write signoff/chains.toml and signoff/chains_plain.toml")
+    configs = sub.add_parser("configs", help="write signoff/chains.toml, chains_plain.toml and boost.toml")
     configs.set_defaults(handler=command_configs)
 
     benchmark = sub.add_parser("bench", help="CPU time of a characterisation over that of its transients alone")

@@ -72,7 +72,7 @@ def _arc_errors(report):
     return worst
 
 
-def release(build="build", configs=("chains", "chains_plain")):
+def release(build="build", configs=("chains", "chains_plain", "boost")):
     run = json.loads((Path(build) / "lib" / "release.json").read_text())
     lines = [f"Run: `{run['command']}` on commit {run['commit']}, {run['cores']} cores, "
              f"{run['seconds'] / 60:.1f} min of wall time and {run['cpu_s']:.0f} s of CPU.", "",

@@ -107,16 +107,41 @@ def test_run_characterises_both_variants(tools, tmp_path, monkeypatch):
 
 def test_library_writes_the_release_record(tools, tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "CELLS", {BUF_2: CELLS[BUF_2]})
+    monkeypatch.setattr(cli, "VARIANT_CELLS", {"rc": (BUF_2,), "plain": (BUF_2,)})
     for variant in ("rc", "plain"):
         monkeypatch.setitem(corners.LOCKED, variant, CASES / "locked_one_corner.toml")
     build = tmp_path / "build"
-    assert kurowire(build, "library") == 0
-    record = json.loads((build / "lib" / "release.json").read_text())
-    assert record["cores"] == 2
+    assert kurowire(build, "library", "--variants", "rc,plain") == 0
+    record = json.loads((build / "lib" / "release_rc_plain.json").read_text())
+    assert record["cores"] == 2 and record["command"] == "kurowire library --variants rc,plain"
     variants = [(found["variant"], found["corners"], found["libraries"], found["left_out"])
                 for found in record["variants"]]
     assert variants == [("rc", 1, 1, []), ("plain", 1, 1, [])]
     assert all(found["transients"] > 0 for found in record["variants"])
+
+
+def test_library_of_an_unknown_variant_exits_2(tmp_path, capsys):
+    assert kurowire(tmp_path / "build", "library", "--variants", "rc,nokit") == 2
+    assert "unknown variant nokit" in capsys.readouterr().err
+
+
+def test_boost_release_keeps_the_corners_inside_the_range(monkeypatch):
+    from kurowire import boost
+
+    window = corners.variant_corners("boost")
+    outside = {window[0].name: ["idle low output at 11.9% of VDD"], window[-1].name: ["P2 d-g sees 2.250 V"]}
+    monkeypatch.setattr(boost, "run", lambda build, corner_list, jobs: (
+        [dict(corner=corner.name, outside=outside.get(corner.name, [])) for corner in corner_list], {}))
+    rows = {f"boost:liberty:{window[0].name}/present": "outside the range"}
+    kept, problems = cli.release_corners("boost", "boost", rows, "build", 1)
+    assert [corner.name for corner in kept] == [corner.name for corner in window[1:-1]]
+    assert problems == [f"boost:liberty:{window[-1].name}/present is outside the working range (P2 d-g sees 2.250 V) "
+                        f"and not on signoff/pending"]
+
+
+def test_release_corners_of_the_ladder_are_the_locked_ones():
+    kept, problems = cli.release_corners("rc", "chains", {}, "build", 1)
+    assert kept == list(corners.variant_corners("rc")) and problems == []
 
 
 # CONFIGS
