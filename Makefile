@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit cells sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion clean
+.PHONY: run test unit cells sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion boost spread clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -61,6 +61,9 @@ thermal: $(BIN)/kurowire
 
 boost: $(BIN)/kurowire
 	$(BIN)/kurowire boost
+
+spread: $(BIN)/kurowire
+	$(BIN)/kurowire spread --plot
 
 inversion: $(BIN)/kurowire
 	$(BIN)/kurowire inversion

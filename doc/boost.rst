@@ -151,3 +151,36 @@ runs ``kurowire boost --bench`` on the netlist that signoff hands over. As a
 second computation, C1 and C2 at 1.8 V across them and 25 C are held within
 25% of the design table's W x L x Cox, with Cox from the kit's ``toxe`` and
 ``epsrox`` of each device (``tests/test_boost.py``).
+
+Delay spread
+------------
+
+``kurowire spread`` times one stage of each driver at the nine window corners
+(``reports/boost.md``). A driver of the same kind shapes the input edge; then
+come the driver under test, the wire-only RC of ``w_met4_10mm`` with every R
+scaled at the corner temperature, and the input of a third driver of the same
+kind as the far-end load. The stage starts from the preset state with A high,
+and A falls, rises and falls again with the probe run's timing, in windows
+that grow by four until the far end follows both later edges within a quarter
+of the hold. The delay is 50% at the driver's input to 50% at the far end,
+taken at the second (rising) and third (falling) edges, so every measured
+edge comes after a switch out of the preset state.
+
+The spread is the greatest less the least delay over 0.38 and 0.42 V at 0 and
+40 C, rise and fall apart, for the boosted driver and for
+``kurowire__conv_drv``, whose output devices are the same N5 and P5 driven
+straight from V_IN_BAR. The speed-up at a corner is the conventional delay
+over the boosted one. The paper's figures (167.5 ns to 50.2 ns rise spread,
+161.2 ns to 45.1 ns fall spread, 2.6 times speed-up at 0.4 V) are printed
+beside them and are not limits.
+
+As a second computation, OpenSTA times the same stage at tt_025C_0v40 with
+the boost variant's Liberty and the wire in its 5-pi form at 25 C (the same
+reduction that the reduce stage writes into SPEF), from the driver's input
+pin to the far-end pin, with the shaping driver's input transition set to the
+ngspice ramp's 20 to 80% time. The figure is printed beside ngspice's with
+the error; a miss of 10% is said, and the gate on timed paths is the rings'.
+A driver left out of that Liberty has no OpenSTA figure, and the table says
+so. ``tests/test_spread.py`` holds OpenSTA's stage delay on a lumped wire to
+the driver's own tables, looked up by hand at the shaping driver's output
+slew, within 1% on each edge.

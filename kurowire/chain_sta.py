@@ -72,8 +72,12 @@ def parse_report(text, first, last):
 
 def chain_sta_delay(chain, networks, liberty, folder, input_transition, form="npi5"):
     """Chain delay in seconds from OpenSTA with each wire in its reduced form."""
+    return sta_delay(chain, [reduce(network, form) for network in networks], liberty, folder, input_transition, form)
+
+
+def sta_delay(chain, reduced, liberty, folder, input_transition, form):
+    """Delay in seconds from the first stage's input to the last wire's far end, each net as given."""
     folder = Path(folder)
-    reduced = [reduce(network, form) for network in networks]
     verilog = write_chain_verilog(folder / f"{chain.name}.v", chain)
     spef = write_chain_spef(folder / f"{chain.name}.{form}.spef", chain, reduced, f"{chain.name}, form {form}")
     first, last = "s1/A", "load/A"

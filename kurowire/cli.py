@@ -312,6 +312,18 @@ def command_boost(arguments):
     return 0
 
 
+def command_spread(arguments):
+    from . import spread
+
+    names = arguments.corners.split(",") if arguments.corners != "all" else None
+    outcome = spread.run(arguments.build, spread.window_corners(names), arguments.jobs, arguments.liberty)
+    print(spread.table(outcome), end="")
+    if arguments.plot:
+        print(f"plot in {spread.plot(outcome['rows'], Path(arguments.build) / 'report')}")
+    print(f"wrote {arguments.build}/spread/spread.json and {arguments.build}/spread/spread.csv")
+    return 0
+
+
 def command_cells(arguments):
     from . import owncells
 
@@ -416,6 +428,14 @@ def main(argv=None):
     boosting.add_argument("--corners", default="all", help="all, ladder, window, or corner names")
     boosting.add_argument("--bench", action="store_true", help="one corner for signoff's [[bench]], from its environment")
     boosting.set_defaults(handler=command_boost)
+
+    spreading = sub.add_parser("spread", help="delay spread of the boosted and the conventional driver over the "
+                                              "boost window, one stage into the 10 mm met4 run")
+    spreading.add_argument("--corners", default="all", help="all, or window corners by name")
+    spreading.add_argument("--liberty", default=None,
+                           help="Liberty for OpenSTA's stage delay at tt_025C_0v40 (default: the build's boost library)")
+    spreading.add_argument("--plot", action="store_true", help="delay against supply at 0 and 40 C, into build/report")
+    spreading.set_defaults(handler=command_spread)
 
     own = sub.add_parser("cells", help="regenerate the own cells' netlists from their design table")
     own.add_argument("--check", action="store_true",

@@ -144,6 +144,36 @@ def test_release_corners_of_the_ladder_are_the_locked_ones():
     assert kept == list(corners.variant_corners("rc")) and problems == []
 
 
+# SPREAD
+def test_spread_writes_the_table_and_the_plot(tmp_path, monkeypatch, capsys):
+    from kurowire import spread
+
+    build = tmp_path / "build"
+    write_wire(build, "w_met4_10mm", "met4")
+    delays = {"kurowire__boost_drv": (2e-6, 1.5e-6), "kurowire__conv_drv": (15e-6, 120e-6)}
+
+    def stage(cell, netlist, wire, corner, kit, folder, cache):
+        assert Path(wire).is_file() and Path(netlist).name == f"{cell}.sp"
+        rise, fall = delays[cell]
+        return dict(delay_rise_s=rise * (1 + corner.temp / 100), delay_fall_s=fall, ramp_s=1e-7, edge_s=1e-6,
+                    input_slew_rise_s=6e-8, input_slew_fall_s=6e-8, settled=True)
+
+    monkeypatch.setattr(spread, "stage", stage)
+    assert kurowire(build, "spread", "--plot") == 0
+    printed = capsys.readouterr().out
+    assert "| tt_025C_0v40 | centre | 2500 | 1500 | 1.875e+04 | 1.2e+05 | 7.50 | 80.00 |" in printed
+    assert "| boosted | 800 | 0 | 50.2 | 45.1 |" in printed
+    assert "| ratio, conventional over boosted | 7.50 | no boosted spread | 3.34 | 3.57 |" in printed
+    assert "not computed" in printed and (build / "report" / "boost_spread.png").is_file()
+    rows = read_rows(build / "spread" / "spread.csv")
+    assert len(rows) == 18
+
+
+def test_spread_at_a_corner_outside_the_window_exits_2(tmp_path, capsys):
+    assert kurowire(tmp_path / "build", "spread", "--corners", "tt_025C_1v80") == 2
+    assert "not a corner of the boost window" in capsys.readouterr().err
+
+
 # CONFIGS
 def test_configs_writes_both_release_configurations(tmp_path, monkeypatch, capsys):
     # into tmp_path, because the configurations under signoff/ are committed
@@ -371,11 +401,11 @@ def empty_figure(errors, key, title, path):
 # the figures are drawn as in the sample's report; only the configurations and the table differ
 def test_release_report_reads_the_release_configurations(tmp_path, monkeypatch):
     monkeypatch.setattr(histograms, "plot", empty_figure)
-    build = signed_off(tmp_path / "build", ("chains", "chains_plain"))
+    build = signed_off(tmp_path / "build", ("chains", "chains_plain", "boost"))
     assert kurowire(build, "report", "--release") == 0
     rows = read_rows(build / "report" / "histograms_release.csv")
     assert {(row["configuration"], row["source"]) for row in rows} == {
-        (name, source) for name in ("chains", "chains_plain") for source in histograms.SOURCES}
+        (name, source) for name in ("chains", "chains_plain", "boost") for source in histograms.SOURCES}
 
 
 # SUMMARY
@@ -388,14 +418,14 @@ def test_summary_prints_each_arc_and_verdict(tmp_path, capsys):
 
 def test_summary_release_prints_cost_and_verdicts(tmp_path, capsys):
     build = tmp_path / "build"
-    for name in ("chains", "chains_plain"):
+    for name in ("chains", "chains_plain", "boost"):
         write_signoff(build, name)
     variant = dict(corners=1, libraries=1, seconds=61.0, cpu_s=118.0, transients=950, sessions=1, point_cpu_s=90.0,
                    load_cpu_s=4.0)
     (build / "lib").mkdir(parents=True)
     (build / "lib" / "release.json").write_text(json.dumps(dict(
         command="kurowire library", commit="0000000", cores=2, seconds=130.0, cpu_s=240.0,
-        variants=[dict(variant, variant="rc"), dict(variant, variant="plain")])))
+        variants=[dict(variant, variant="rc"), dict(variant, variant="plain"), dict(variant, variant="boost")])))
     assert kurowire(build, "summary", "--release") == 0
     printed = capsys.readouterr().out
     assert "| rc | 1 | 1 | 61 | 118 | 950 | 1 | 90 | 4 |" in printed

@@ -50,7 +50,8 @@ The own cells have no layout: their netlists are generated from the design table
 | `kurowire boost` | the boosted driver's working range and its efficiency from the probe run and from capacitance at the 17 ladder corners and the nine boost window corners (`make boost`, `reports/boost.md`); `--bench` runs one corner for signoff's `[[bench]]` |
 | `kurowire summary` | prints table sizes, transients and sign-off verdicts of a build |
 | `kurowire run` | runs the main job on the built-in sample |
-| `kurowire library` | the release build: every kit cell at every locked corner of both variants (`make library`) |
+| `kurowire library` | the release build: every kit cell at every locked corner of variants `rc` and `plain`, and the four cells of variant `boost` at the window corners inside the boosted driver's measured range, which it measures first (`make library`); `--variants` takes some of them |
+| `kurowire spread` | delay of one stage of each driver into the 10 mm met4 run at the nine window corners, the spread over the four extreme corners, the speed-up, and OpenSTA's stage delay at tt_025C_0v40 beside ngspice's (`make spread`, `reports/boost.md`); `--plot` draws delay against supply into `build/report/` |
 | `kurowire configs` | writes `signoff/chains.toml` and `signoff/chains_plain.toml` from the locked corner table, less the corners on `signoff/pending` |
 | `kurowire bench` | CPU time of one cell's characterisation at a ladder and a shipped corner over that of its transients alone (`make bench`) |
 | `kurowire thermal` | delay of each chain under the stepped gradient beside the uniform base and mean temperatures (`make thermal`) |
@@ -59,7 +60,7 @@ The own cells have no layout: their netlists are generated from the design table
 
 ## Results
 
-`make signoff` runs `signoff run` on the two release configurations after `make library`. Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORNER.lib`, with VARIANT `rc`, `plain` or `boost`. Beside it, `record.json` names every netlist file used and its SHA-256. Simulation results are cached per point under `build/cache/`. The sample libraries are committed under `lib/`, and `signoff` compares them with the ones just built. Run costs and sign-off verdicts are kept in `reports/characterisation.md`.
+`make signoff` runs `signoff run` on the three release configurations after `make library`: `chains`, `chains_plain` and `boost` (written by `kurowire configs`; the boost window's cells, bench and `[[spec]]` rows are shared with the sample in `signoff/boost_cells.toml`). Each Liberty file is written to `build/lib/VARIANT/CORNER/kurowire_VARIANT__CORNER.lib`, with VARIANT `rc`, `plain` or `boost`. Beside it, `record.json` names every netlist file used and its SHA-256. Simulation results are cached per point under `build/cache/`. The sample libraries are committed under `lib/`, and `signoff` compares them with the ones just built. Run costs and sign-off verdicts are kept in `reports/characterisation.md`.
 
 ## Repository
 
