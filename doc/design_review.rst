@@ -11,9 +11,9 @@ the session runner, the locked corner table and the temperature scaling, and
 rows 25 and 27 were found while building the bounds and the playback at
 every locked corner. Rows 28 to 31 come from the review of the boosted driver
 and the rings, which reran one of the sign-off's own decks and built a boosted
-driver of its own. Rows 32 to 36 were found while the boosted driver was
-built, each by a simulation named in ``doc/boost.rst`` or
-``reports/boost.md``. The figures of rows 1 to 27 are hand estimates, not
+driver of its own. Rows 32 to 35 were found while the boosted driver was
+built, and rows 36 and 37 while the boost window was characterised, each by a
+simulation named in ``doc/boost.rst`` or ``reports/boost.md``. The figures of rows 1 to 27 are hand estimates, not
 simulations, and each case holds for the plan as it was written.
 
 A part marked "not built yet" stands on the pending list, which CI prints,
@@ -470,12 +470,44 @@ until it lands with its test.
      - Design run D3 (``reports/boost.md``); the arcs check of
        ``sample_boost`` passes in CI, 46 of 46 items.
    * - 35
-     - ``kurowire__conv_drv`` at tt_025C_0v40: its index reaches 1 ms of input
-       slew (its own falling slew into 2 pF is 488 us), and above about 90 us
-       the falling delay crosses zero, where only the 2 ps floor applies.
+     - ``kurowire__conv_drv`` in the boost window: its index reaches 0.5 to
+       5 ms of input slew (its own falling slew into 2 pF is 488 us at
+       tt_025C_0v40), and there the falling delay crosses zero along a
+       diagonal of the table. Near zero the bound is 2 ps, while bilinear
+       interpolation between slews 8 us apart misses by about 6 ns where the
+       delay turns from positive to negative.
      - medium
-     - None in the design, as at tt_n40C_0v50. The table is left out and
-       listed with its miss, 7.64 times the bound after 1176 transients.
-     - ``signoff/pending`` (``sample_boost:liberty:kurowire__conv_drv/...``);
-       a listed miss in ``tests/test_boost_variant.py``.
-
+     - None in the design, as at tt_n40C_0v50: one edge crosses zero at any
+       trip point once the input edge outlasts the cell's own, and the
+       specification allows a wider bound of at most twice its own. The table
+       is left out at all nine corners and listed with its miss, 1.78 to
+       34.21 times the bound after 1396 to 1467 transients.
+     - ``signoff/pending`` (``boost:liberty:kurowire__conv_drv/...`` and
+       ``sample_boost:...``); run W1 (``reports/boost.md``); a listed miss in
+       ``tests/test_boost_variant.py``.
+   * - 36
+     - ``kurowire__boost_drv`` at 0 C and at tt_040C_0v38 holds X low with A
+       low only while V_BOOST_N stays boosted, because P5's gate is preset to
+       0 and P5 conducts, as in the paper. At tt_000C_0v38 V_BOOST_N falls
+       from 0.656 V at 100 us to 0.472 V at 4 ms and X rises from 0.3 mV to
+       88 mV. The characteriser holds each state for four times the largest
+       slew index, 1 ms there (the enable NAND's 491 us slew into the
+       driver), so the held state fails its settling check.
+     - high
+     - None yet. The cell is left out at those four corners and listed;
+       the ring's row at those corners will carry the ngspice period only. A
+       hold tied to the cell's own edge would read the leakage before the
+       decay, but the slowest points of the table would still wait as long
+       as their edges last.
+     - Run W1 and hand run D4 (``reports/boost.md``); ``signoff/pending``
+       (``boost:liberty:kurowire__boost_drv/...``).
+   * - 37
+     - Signoff's ``start`` key takes one expression for every corner, so
+       ``signoff/boost.toml`` starts the cell with V_BOOST_N at 1.72 VDD at
+       all nine window corners, where the A-low state holds 1.717 to 1.730
+       VDD (run E1).
+     - low
+     - Kept: the start level is at most 0.01 VDD from the state the cell
+       holds, and the first edge of every run boosts the node afresh.
+     - Run W2 (``reports/boost.md``), the logic and arcs checks at each
+       corner.

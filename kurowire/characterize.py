@@ -310,7 +310,9 @@ def characterise_arc(job, related_pin, out_edge, bounds):
         return point.params["tslew"] / context["ramp_fraction"]
 
     def make(s, c):
-        settle = opposite[0].window(s, c, opposite[1])[0] if opposite else None
+        # a boosted node decays while it holds, so the measured edge follows the first switch as soon as that
+        # switch's own edge, at its slew and this load, has settled (design review row 38)
+        settle = opposite[0].window(job.first_slew or s, c, opposite[1])[0] if opposite else None
         return job.arc_point(context, _tag("p", s, c), s, c, *estimator.window(s, c, context["ramp_fraction"]),
                              settle=settle)
 
@@ -443,15 +445,14 @@ def leakage(job):
     return found
 
 
-def held_leakage(job, bounds):
+def held_leakage(job, bounds, wait):
     """An own cell's leakage in each input state: the mean supply power over a hold, after the input has
     switched into that state from the preset state and the output has settled. An operating point would
-    give the contended preset state instead. The wait and the hold are each four times the largest slew
-    index, as a corner probe's window is."""
+    give the contended preset state instead. The wait and the hold are each the window of the cell's own
+    edge at the fastest slew and the smallest load, because a boosted node decays while it holds."""
     definition = cell_def(job.cell)
     vdd = job.corner.vdd
-    slew_min, slew_max, load_min, _ = bounds
-    wait = 4 * slew_max
+    slew_min, _, load_min, _ = bounds
     found = []
     for n, state in enumerate(definition.states()):
         switched = []
@@ -469,6 +470,19 @@ def held_leakage(job, bounds):
         job.transients += 1
         found.append((definition.when(state), points[0].values["power"]))
     return found
+
+
+def fastest_window(measured, ramp_fraction):
+    """The longest window of any measured edge at its table's fastest slew and smallest load: the ramp and
+    three times the delay and slew."""
+    windows = []
+    for result in measured:
+        slew, load = result["slews"][0], result["loads"][0]
+        found = result["results"][(slew, load)]
+        windows.append(slew / ramp_fraction + WINDOW_MARGIN * (abs(found["delay"]) + abs(found["slew"])))
+    if not windows:
+        raise CharacterisationError("no arc measured to time the held states")
+    return max(windows)
 
 
 # ENERGY
@@ -493,15 +507,14 @@ def characterise_cell(job, bounds):
         # measured edge from its most strongly boosted state, as signoff's runs do
         job.first_slew = bounds[0]
     try:
-        leak = held_leakage(job, bounds) if job.own else leakage(job)
+        leak = [] if job.own else leakage(job)
         inputs = [pin_capacitance(job, pin, bounds) for pin in definition.inputs]
     except PointFailed as error:
-        leak, inputs = [], []
+        leak, inputs = None, []
         failures.append(f"leakage or pin capacitance: {error}")
 
-    arcs, record_arcs = [], []
+    measured, record_arcs = [], []
     for arc_def in definition.arcs:
-        tables, power = {}, {}
         for out_edge in ("rise", "fall"):
             arc_job = Job(cell, job.variant, corner, job.netlist, job.kit, job.header, job.session,
                           first_slew=job.first_slew)
@@ -524,7 +537,25 @@ def characterise_cell(job, bounds):
                                 f"{result['worst_bound_ratio']:.2f} times after refinement "
                                 f"(worst midpoint {100 * result['worst_midpoint']:.2f}%)")
                 continue
-            if not leak:
+            measured.append((arc_def, out_edge, result))
+
+    # an own cell's held states come after its arcs, whose fastest edges time the hold
+    if job.own and leak is not None:
+        try:
+            if len(measured) != 2 * len(definition.arcs):
+                raise PointFailed("not every arc was measured, so the held states have no wait")
+            wait = fastest_window([result for _, _, result in measured],
+                                  job.context(definition.arcs[0].related_pin, "rise")["ramp_fraction"])
+            leak = held_leakage(job, bounds, wait)
+        except PointFailed as error:
+            leak = None
+            failures.append(f"leakage: {error}")
+
+    arcs = []
+    for arc_def in definition.arcs:
+        tables, power = {}, {}
+        for found_def, out_edge, result in measured:
+            if found_def is not arc_def or not leak:
                 continue
             leak_of = dict(leak)
             tables[f"cell_{out_edge}"] = result["delay"]

@@ -133,22 +133,40 @@ def constant(value):
 
 
 def accepted_arc(job, pin, edge, bounds):
-    return dict(slews=[1e-9, 2e-9], loads=[1e-15, 2e-15], converged=True, worst_midpoint=0.001, midpoints={},
+    return dict(slews=[1e-9, 2e-9], loads=[1e-15, 2e-15], results={(1e-9, 1e-15): dict(delay=1e-9, slew=1e-9)},
+                converged=True, worst_midpoint=0.001, midpoints={},
                 worst_bound_ratio=0.1, accepted=True, delay=constant(1e-9), transition=constant(1e-9),
                 charge=constant(-1e-15), stop=constant(5e-9), tswitch=constant(1e-9))
 
 
 @pytest.mark.parametrize("cell, key", [(BOOST, "boost_um2"), (CONV, "conv_um2")])
-def test_characterised_own_cell_takes_the_design_table_area(cell, key, monkeypatch):
-    monkeypatch.setattr(characterize, "held_leakage", lambda job, bounds: [("!A", 1e-9), ("A", 2e-9)])
+def test_characterised_own_cell_takes_the_design_table_area(cell, key, monkeypatch, header):
+    monkeypatch.setattr(characterize, "held_leakage", lambda job, bounds, wait: [("!A", 1e-9), ("A", 2e-9)])
     monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: liberty.InputPin(pin, 1e-15, 1e-15))
     monkeypatch.setattr(characterize, "characterise_arc", accepted_arc)
-    job = Job(cell, "boost", CORNER, owncells.netlist_path(cell), None, None, None)
+    job = Job(cell, "boost", CORNER, owncells.netlist_path(cell), None, header, None)
 
     model, record = characterize.characterise_cell(job, BOUNDS)
     assert record["failures"] == []
     assert model.area == owncells.areas(owncells.read_table())[key]
     assert record["netlist"] == str(owncells.netlist_path(cell))
+
+
+def test_own_cell_with_a_failed_arc_has_no_held_states(monkeypatch, header):
+    def one_edge(job, pin, edge, bounds):
+        if edge == "fall":
+            raise PointFailed("no output edge")
+        return accepted_arc(job, pin, edge, bounds)
+
+    held = []
+    monkeypatch.setattr(characterize, "held_leakage", lambda job, bounds, wait: held.append(wait) or [])
+    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: liberty.InputPin(pin, 1e-15, 1e-15))
+    monkeypatch.setattr(characterize, "characterise_arc", one_edge)
+    job = Job(BOOST, "boost", CORNER, owncells.netlist_path(BOOST), None, header, None)
+    model, record = characterize.characterise_cell(job, BOUNDS)
+    assert model is None and held == []
+    assert record["failures"] == ["A fall: no output edge",
+                                  "leakage: not every arc was measured, so the held states have no wait"]
 
 
 # BENCH
@@ -317,19 +335,22 @@ class EdgeSession:
 @pytest.mark.parametrize("timing", [{"rise": (1e-6, 2e-6), "fall": (5e-6, 7e-6)},
                                     {"rise": (5e-6, 7e-6), "fall": (1e-6, 2e-6)}])
 @pytest.mark.parametrize("out_edge, opposite", [("rise", "fall"), ("fall", "rise")])
-def test_own_point_waits_the_opposite_edge_window(timing, out_edge, opposite, header):
+@pytest.mark.parametrize("first_slew", [0.0, BOUNDS[0]])
+def test_own_point_waits_the_first_switch_window(timing, out_edge, opposite, first_slew, header):
+    """With a first switch at the fastest slew, every grid point waits that switch's window; with none, the
+    measured slew's."""
     session = EdgeSession(timing)
-    job = Job(BOOST, "boost", CORNER, None, None, header, session)
+    job = Job(BOOST, "boost", CORNER, None, None, header, session, first_slew=first_slew)
     result = characterize.characterise_arc(job, "A", out_edge, BOUNDS)
     assert result["accepted"]
 
     fraction = job.context("A", opposite)["ramp_fraction"]
     delay, slew = timing[opposite]
     grid_points = [point for _, edge, point in session.sent if edge == out_edge and point.tag.startswith("p")]
-    assert grid_points
+    assert len({point.params["tslew"] for point in grid_points}) > 1
     for point in grid_points:
         wait = point.params["tstart"] - point.params["tfirst"]
-        expected = point.params["tslew"] / fraction + characterize.WINDOW_MARGIN * (delay + slew)
+        expected = (first_slew or point.params["tslew"]) / fraction + characterize.WINDOW_MARGIN * (delay + slew)
         assert wait == near(expected, 1e-9)
 
     # the opposite edge's corner probes belong to its own arc
@@ -360,9 +381,9 @@ class HoldSession:
 def test_own_leakage_holds_after_switching_into_each_state(header):
     session = HoldSession({"h0": 3e-9, "h1": 1e-9})
     job = Job(BOOST, "boost", CORNER, None, None, header, session)
-    assert characterize.held_leakage(job, BOUNDS) == [("!A", 3e-9), ("A", 1e-9)]
+    wait = 37e-6
+    assert characterize.held_leakage(job, BOUNDS, wait) == [("!A", 3e-9), ("A", 1e-9)]
 
-    wait = 4 * BOUNDS[1]
     for (template, context, point), level in zip(session.sent, (0.0, VDD)):
         assert template == "leakage_switched.cmd.j2"
         commands = spice.render(template, context, [point])
@@ -372,8 +393,26 @@ def test_own_leakage_holds_after_switching_into_each_state(header):
         assert point.params["tstart"] - point.params["tfirst"] == near(wait, 1e-12)
         assert point.stop - point.params["tstart"] == near(wait, 1e-12)
         assert measure_option(commands, "current", "from") == near([point.params["tstart"]], 1e-9)
+        # the held level is read one step inside the run, which ngspice may end a rounding short of its stop
+        assert measure_option(commands, "held", "at") == near([point.stop - point.tmax], 1e-9)
         assert (point.rest, point.watched) == (level, ("settled", "held"))
         assert "\nop\n" not in commands
+
+
+def measured(slew, load, delay, out_slew):
+    return dict(slews=[slew, 2 * slew], loads=[load, 2 * load], results={(slew, load): dict(delay=delay, slew=out_slew)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_state_wait_is_the_longest_fastest_edge_window(order):
+    # 1 us of ramp at a fraction of 0.6 and three times (2 + 3) us, against 1 us and three times (-4 + 1) us
+    found = [measured(0.6e-6, 1e-15, 2e-6, 3e-6), measured(0.6e-6, 1e-15, -4e-6, 1e-6)][::order]
+    assert characterize.fastest_window(found, 0.6) == near(1e-6 + 15e-6, 1e-12)
+
+
+def test_held_state_wait_without_an_arc_fails():
+    with pytest.raises(CharacterisationError, match="no arc measured"):
+        characterize.fastest_window([], 0.6)
 
 
 def test_kit_leakage_stays_an_operating_point(header):
