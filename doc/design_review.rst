@@ -511,3 +511,19 @@ until it lands with its test.
        holds, and the first edge of every run boosts the node afresh.
      - Run W2 (``reports/boost.md``), the logic and arcs checks at each
        corner.
+   * - 38
+     - ``kurowire__boost_drv`` at tt_025C_0v38: every own-cell table point
+       waited the window of the opposite edge at its own slew before the
+       measured edge, up to about 1 ms for the slowest slews. V_BOOST_P
+       decays meanwhile, and signoff's run of the falling slew at 87.95 us
+       and 563 fF read 6.98 us against the table's 8.06 us (+15.5%), its
+       rising slew +6.2%. On signoff's own deck the falling slew reads
+       6.97, 8.37 and 10.96 us after holds of 92 us, 300 us and 1 ms.
+     - high
+     - Each point waits only the window of its first switch, which is made
+       at the fastest slew of the index, at the point's load; the held
+       states are taken after the arcs, over the window of the cell's
+       fastest edge at the smallest load, not four times the largest slew.
+     - Run W2 and hand run D5 (``reports/boost.md``); run W3 and W4 after
+       the change; ``tests/test_boost_variant.py`` (the wait of each grid
+       point and of the held states).

@@ -24,6 +24,7 @@ STEPS_PER_WINDOW = 400
 WINDOW_MARGIN = 3.0
 EDGE_STEPS = 20            # largest step is at most this fraction of the expected output slew
 SETTLED = 0.02             # an own cell's output lies this fraction of VDD from its level before it is measured
+FIRST_SWITCH_SHARE = 0.1   # an own cell's switch out of the preset state, as a share of the fastest slew index
 PRESET_RAILS = {"vdd": "vpwr", "0": "0"}
 ARC_EXPECTS = ("delay", "slew", "charge", "npts")
 
@@ -312,7 +313,8 @@ def characterise_arc(job, related_pin, out_edge, bounds):
     def make(s, c):
         # a boosted node decays while it holds, so the measured edge follows the first switch as soon as that
         # switch's own edge, at its slew and this load, has settled (design review row 38)
-        settle = opposite[0].window(job.first_slew or s, c, opposite[1])[0] if opposite else None
+        settle = opposite[0].window(max(job.first_slew, slews[0]) if job.first_slew else s, c,
+                                    opposite[1])[0] if opposite else None
         return job.arc_point(context, _tag("p", s, c), s, c, *estimator.window(s, c, context["ramp_fraction"]),
                              settle=settle)
 
@@ -503,9 +505,9 @@ def characterise_cell(job, bounds):
     started = time.time()
     failures = []
     if job.own:
-        # the switch out of the preset state takes the fastest edge of the index, so the cell starts each
-        # measured edge from its most strongly boosted state, as signoff's runs do
-        job.first_slew = bounds[0]
+        # the switch out of the preset state is ten times faster than the fastest edge of the index, so the
+        # cell starts each measured edge from its most strongly boosted state, as signoff's runs do
+        job.first_slew = FIRST_SWITCH_SHARE * bounds[0]
     try:
         leak = [] if job.own else leakage(job)
         inputs = [pin_capacitance(job, pin, bounds) for pin in definition.inputs]

@@ -152,6 +152,21 @@ def test_characterised_own_cell_takes_the_design_table_area(cell, key, monkeypat
     assert record["netlist"] == str(owncells.netlist_path(cell))
 
 
+def test_own_cell_switches_first_ten_times_faster_than_its_index(monkeypatch, header):
+    seen = []
+
+    def recording_arc(job, pin, edge, bounds):
+        seen.append(job.first_slew)
+        return accepted_arc(job, pin, edge, bounds)
+
+    monkeypatch.setattr(characterize, "held_leakage", lambda job, bounds, wait: [("!A", 1e-9), ("A", 2e-9)])
+    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: liberty.InputPin(pin, 1e-15, 1e-15))
+    monkeypatch.setattr(characterize, "characterise_arc", recording_arc)
+    job = Job(BOOST, "boost", CORNER, owncells.netlist_path(BOOST), None, header, None)
+    characterize.characterise_cell(job, BOUNDS)
+    assert seen == [near(0.1 * BOUNDS[0], 1e-15)] * 2
+
+
 def test_own_cell_with_a_failed_arc_has_no_held_states(monkeypatch, header):
     def one_edge(job, pin, edge, bounds):
         if edge == "fall":
@@ -335,10 +350,10 @@ class EdgeSession:
 @pytest.mark.parametrize("timing", [{"rise": (1e-6, 2e-6), "fall": (5e-6, 7e-6)},
                                     {"rise": (5e-6, 7e-6), "fall": (1e-6, 2e-6)}])
 @pytest.mark.parametrize("out_edge, opposite", [("rise", "fall"), ("fall", "rise")])
-@pytest.mark.parametrize("first_slew", [0.0, BOUNDS[0]])
+@pytest.mark.parametrize("first_slew", [0.0, 0.1 * BOUNDS[0]])
 def test_own_point_waits_the_first_switch_window(timing, out_edge, opposite, first_slew, header):
-    """With a first switch at the fastest slew, every grid point waits that switch's window; with none, the
-    measured slew's."""
+    """With a first switch faster than the index, every grid point waits the window of the fastest slew index;
+    with none, the measured slew's."""
     session = EdgeSession(timing)
     job = Job(BOOST, "boost", CORNER, None, None, header, session, first_slew=first_slew)
     result = characterize.characterise_arc(job, "A", out_edge, BOUNDS)
@@ -350,7 +365,8 @@ def test_own_point_waits_the_first_switch_window(timing, out_edge, opposite, fir
     assert len({point.params["tslew"] for point in grid_points}) > 1
     for point in grid_points:
         wait = point.params["tstart"] - point.params["tfirst"]
-        expected = (first_slew or point.params["tslew"]) / fraction + characterize.WINDOW_MARGIN * (delay + slew)
+        expected = (BOUNDS[0] if first_slew else point.params["tslew"]) / fraction \
+            + characterize.WINDOW_MARGIN * (delay + slew)
         assert wait == near(expected, 1e-9)
 
     # the opposite edge's corner probes belong to its own arc
