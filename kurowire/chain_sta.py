@@ -50,11 +50,13 @@ def write_chain_spef(path, chain, networks, comment=""):
 _TIME = re.compile(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+([v^])\s+(\S+)\s")  # slew, delay, time, edge, pin
 
 
-def parse_report(text, first, last):
+def parse_report(text, first, last, edges=("rise", "fall")):
     """Chain delay of each edge: the arrival at the last wire's far end less that at the first stage's input."""
     found = {}
     for block in text.split("kurowire edge ")[1:]:
         edge = block.split()[0]
+        if edge not in edges:
+            continue
         times = {}
         for line in block.splitlines():
             match = _TIME.match(line)
@@ -65,7 +67,7 @@ def parse_report(text, first, last):
         if times[first][1] != ("^" if edge == "rise" else "v"):
             raise ChainStaError(f"the {edge} path reaches {first} on the other edge")
         found[edge] = times[last][0] - times[first][0]
-    if set(found) != {"rise", "fall"}:
+    if set(found) != set(edges):
         raise ChainStaError(f"path reports for {sorted(found)} only")
     return found
 
@@ -75,7 +77,7 @@ def chain_sta_delay(chain, networks, liberty, folder, input_transition, form="np
     return sta_delay(chain, [reduce(network, form) for network in networks], liberty, folder, input_transition, form)
 
 
-def sta_delay(chain, reduced, liberty, folder, input_transition, form):
+def sta_delay(chain, reduced, liberty, folder, input_transition, form, edges=("rise", "fall")):
     """Delay in seconds from the first stage's input to the last wire's far end, each net as given."""
     folder = Path(folder)
     verilog = write_chain_verilog(folder / f"{chain.name}.v", chain)
@@ -104,5 +106,5 @@ def sta_delay(chain, reduced, liberty, folder, input_transition, form):
     stages = [driver for driver in listed if driver not in ("in", f"load/{cell_def(chain.cell).output}")]
     if stages:
         raise ChainStaError(f"OpenSTA on {spef}: stage wires driven by {', '.join(stages)} are not annotated")
-    delays = parse_report(text, first, last)
+    delays = parse_report(text, first, last, edges)
     return {edge: value * 1e-9 for edge, value in delays.items()}

@@ -498,6 +498,10 @@ def internal_energy(charge, stop, tswitch, vdd, out_edge, leak_before, leak_afte
 
 
 # ONE CELL AT ONE CORNER
+def arc_name(arc_def, definition, out_edge):
+    return f"{arc_def.related_pin}-{definition.output}/{out_edge}"
+
+
 def characterise_cell(job, bounds):
     """Leakage, pin capacitance and every arc of one cell at one corner, in the session of its group."""
     cell, corner = job.cell, job.corner
@@ -515,7 +519,7 @@ def characterise_cell(job, bounds):
         leak, inputs = None, []
         failures.append(f"leakage or pin capacitance: {error}")
 
-    measured, record_arcs = [], []
+    measured, record_arcs, left_out = [], [], []
     for arc_def in definition.arcs:
         for out_edge in ("rise", "fall"):
             arc_job = Job(cell, job.variant, corner, job.netlist, job.kit, job.header, job.session,
@@ -535,10 +539,11 @@ def characterise_cell(job, bounds):
                                     midpoint_errors_pct={key: [round(value, 4) for value in found]
                                                          for key, found in result["midpoints"].items()}))
             if not result["accepted"]:
-                failures.append(f"{arc_def.related_pin} {out_edge}: a midpoint misses the bound of 5% or 2 ps by "
-                                f"{result['worst_bound_ratio']:.2f} times after refinement "
-                                f"(worst midpoint {100 * result['worst_midpoint']:.2f}%)")
-                continue
+                # the edge is left out alone, and the cell keeps its other tables
+                left_out.append(dict(arc=arc_name(arc_def, definition, out_edge),
+                                     reason=f"a midpoint misses the bound of 5% or 2 ps by "
+                                            f"{result['worst_bound_ratio']:.2f} times after {arc_job.transients} "
+                                            f"transients (worst midpoint {100 * result['worst_midpoint']:.2f}%)"))
             measured.append((arc_def, out_edge, result))
 
     # an own cell's held states come after its arcs, whose fastest edges time the hold
@@ -554,10 +559,11 @@ def characterise_cell(job, bounds):
             failures.append(f"leakage: {error}")
 
     arcs = []
+    dropped = {entry["arc"] for entry in left_out}
     for arc_def in definition.arcs:
         tables, power = {}, {}
         for found_def, out_edge, result in measured:
-            if found_def is not arc_def or not leak:
+            if found_def is not arc_def or not leak or arc_name(arc_def, definition, out_edge) in dropped:
                 continue
             leak_of = dict(leak)
             tables[f"cell_{out_edge}"] = result["delay"]
@@ -565,12 +571,15 @@ def characterise_cell(job, bounds):
             before, after = _states_around(definition, arc_def, out_edge)
             power[f"{out_edge}_power"] = internal_energy(result["charge"], result["stop"], result["tswitch"],
                                                          corner.vdd, out_edge, leak_of[before], leak_of[after])
-        if len(tables) == 4:
+        if tables:
             arcs.append(Arc(arc_def.related_pin, arc_def.timing_sense, tables, power))
+        elif leak and all(arc_name(arc_def, definition, edge) in dropped for edge in ("rise", "fall")):
+            failures.append(f"{arc_def.related_pin}: both edges left out")
 
     record = dict(cell=cell, variant=job.variant, corner=corner.name, netlist=str(job.netlist),
                   netlist_sha256=file_digest(job.netlist), transients=job.transients,
-                  seconds=round(time.time() - started, 1), arcs=record_arcs, failures=failures, notes=job.notes)
+                  seconds=round(time.time() - started, 1), arcs=record_arcs, failures=failures, notes=job.notes,
+                  left_out_arcs=left_out)
     if failures or len(arcs) != len(definition.arcs):
         return None, record
     area = own_area(cell) if job.own else cell_area(job.kit.cell_lef, cell)

@@ -69,6 +69,8 @@ def _summarise(written, records):
               f"{record['transients']:4d} transients  {record['seconds']:7.1f} s")
         for failure in record["failures"]:
             print(f"    {failure}")
+        for entry in record.get("left_out_arcs", []):
+            print(f"    edge {entry['arc']} left out: {entry['reason']}")
     for path in written:
         print(f"liberty {path}")
 
@@ -95,14 +97,24 @@ def listed_corners(config, rows):
             if key.startswith(prefix) and key.endswith("/present") and key.count("/") == 1}
 
 
+def arc_key(record, entry):
+    return f"characterize:{record['cell']}/{record['corner']}/{entry['arc']}"
+
+
 def check_left_out(config, records, rows):
-    """A cell left out at a corner stands on the list under signoff's key, or its whole corner does."""
+    """A cell left out at a corner stands on the list under signoff's key, or its whole corner does; an edge
+    left out of a written cell stands under the project's own key."""
     problems = []
     for record in records:
         key = f"{config}:liberty:{record['cell']}/{record['corner']}/present"
         corner_key = f"{config}:liberty:{record['corner']}/present"
         if record["failures"] and key not in rows and corner_key not in rows:
             problems.append(f"{key} is left out ({'; '.join(record['failures'])}) and not on signoff/pending")
+        if record["failures"] or key in rows or corner_key in rows:
+            continue
+        for entry in record.get("left_out_arcs", []):
+            if arc_key(record, entry) not in rows:
+                problems.append(f"{arc_key(record, entry)} is left out ({entry['reason']}) and not on signoff/pending")
     return problems
 
 
@@ -171,7 +183,10 @@ def command_library(arguments):
                             point_cpu_s=round(sum(r.get("point_cpu_s", 0.0) for r in records), 1),
                             load_cpu_s=round(sum(r.get("session_load_cpu_s", 0.0) for r in records), 1),
                             left_out=[f"{short_name(r['cell'])}/{r['corner']}" for r in records
-                                      if r["failures"] or r.get("listed")]))
+                                      if r["failures"] or r.get("listed")],
+                            left_out_arcs=[f"{short_name(r['cell'])}/{r['corner']}/{entry['arc']}" for r in records
+                                           if not r["failures"] and not r.get("listed")
+                                           for entry in r.get("left_out_arcs", [])]))
     from .report import commit
 
     outcome = dict(command=f"kurowire library --variants {arguments.variants}", commit=commit(),

@@ -289,14 +289,17 @@ def write_library(path, header, corner, variant, cells, comments=()):
                     f'                related_pin : "{arc.related_pin}";',
                     f"                timing_sense : {arc.timing_sense};",
                     "                timing_type : combinational;"]
+            # an edge whose table missed is left out alone
             for table_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                out += _table_text(table_name, arc.tables[table_name], time_scale, cap_scale, time_scale, 16)
+                if table_name in arc.tables:
+                    out += _table_text(table_name, arc.tables[table_name], time_scale, cap_scale, time_scale, 16)
             out.append("            }")
             if arc.power:
                 out += ["            internal_power () {",
                         f'                related_pin : "{arc.related_pin}";']
                 for table_name in ("rise_power", "fall_power"):
-                    out += _table_text(table_name, arc.power[table_name], time_scale, cap_scale, energy_scale, 16)
+                    if table_name in arc.power:
+                        out += _table_text(table_name, arc.power[table_name], time_scale, cap_scale, energy_scale, 16)
                 out.append("            }")
         out += ["        }", "    }"]
     out.append("}")

@@ -152,11 +152,23 @@ def joint(cell):
     return Network(f"{cell}_joint", "d", "r", [("d", "r", JOINT_OHMS, "li1")], {})
 
 
-def sta_stage(cell, wire_network, liberty, folder, input_transition):
+def sta_stage(cell, wire_network, liberty, folder, input_transition, edges=EDGES):
     """Stage delay of each edge from OpenSTA: the Liberty of the boost variant and the wire in its 5-pi form."""
     chain = StageChain(f"stage_{short_name(cell)}", cell)
     return sta_delay(chain, [joint(cell), reduce(wire_network, STA_FORM)], liberty, folder, input_transition,
-                     STA_FORM)
+                     STA_FORM, edges)
+
+
+def written_edges(liberty, cell):
+    """The output edges whose tables the library holds for the cell, from the record beside it."""
+    record = Path(liberty).parent / "record.json"
+    if not record.is_file():
+        return EDGES
+    for entry in json.loads(record.read_text())["cells"]:
+        if entry["cell"] == cell:
+            dropped = {found["arc"].rsplit("/", 1)[1] for found in entry.get("left_out_arcs", [])}
+            return tuple(edge for edge in EDGES if edge not in dropped)
+    return EDGES
 
 
 # RUN
@@ -220,10 +232,12 @@ def second_computation(build, rows, liberty, coefficients, folder):
         else:
             # the ngspice ramp's 20 to 80% share of its full swing
             transition = 0.6 * row["ramp_s"] * 1e9
-            delays = sta_stage(cell, network, liberty, folder / cell, f"{transition:.6g}")
-            for edge in EDGES:
+            edges = written_edges(liberty, cell)
+            delays = sta_stage(cell, network, liberty, folder / cell, f"{transition:.6g}", edges)
+            for edge in edges:
                 entry[f"sta_{edge}_s"] = delays[edge]
                 entry[f"error_{edge}"] = delays[edge] / row[f"delay_{edge}_s"] - 1
+            entry["left_out"] = [edge for edge in EDGES if edge not in edges]
         found.append(entry)
     return found
 
@@ -275,6 +289,7 @@ def table(outcome):
         row = next(row for row in rows if row["cell"] == entry["cell"] and row["corner"] == CENTRE.name)
         parts = [f"{edge} {_ns(entry[f'sta_{edge}_s'])} ns against {_ns(row[f'delay_{edge}_s'])} ns "
                  f"({100 * entry[f'error_{edge}']:+.1f}%{'' if abs(entry[f'error_{edge}']) <= STA_BOUND else ', over 10%'})"
+                 if f"sta_{edge}_s" in entry else f"{edge} not timed, its tables are left out of the Liberty"
                  for edge in EDGES]
         lines += ["", f"OpenSTA at {CENTRE.name}, {entry['cell']} ({STA_FORM} wire): " + "; ".join(parts) + "."]
     return "\n".join(lines) + "\n"

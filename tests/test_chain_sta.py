@@ -32,6 +32,13 @@ def test_missing_pin_or_edge_fails(cases):
         chain_sta.parse_report(report_text(cases).replace("^ s1/A", "v s1/A", 1), "s1/A", "load/A")
 
 
+def test_one_edge_when_the_other_is_left_out(cases):
+    rise_only = (cases / "chain_sta_rise.txt").read_text()
+    assert set(chain_sta.parse_report(rise_only, "s1/A", "load/A", edges=("rise",))) == {"rise"}
+    with pytest.raises(ChainStaError, match="path reports for"):
+        chain_sta.parse_report(rise_only, "s1/A", "load/A")
+
+
 def toy_network():
     return Network("toy", "d", "s", [("d", "m", 100.0, "met2"), ("m", "s", 50.0, "met2")], {"m": 3e-15, "s": 1e-15})
 

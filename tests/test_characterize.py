@@ -1,9 +1,10 @@
+from argparse import Namespace
 import numpy as np
 import pytest
 
 from kurowire import characterize, corners, grid
 from kurowire.cells import cell_def
-from kurowire.liberty import Table
+from kurowire.liberty import InputPin, Table
 
 VDD = 1.8
 SLEWS = [100e-12, 200e-12]
@@ -119,25 +120,43 @@ BOUNDS = (20e-12, 5e-9, 1e-15, 0.5e-12)
 
 
 def arc_result(worst_midpoint, accepted):
-    return dict(slews=[1.0] * 8, loads=[1.0] * 9, converged=accepted, worst_midpoint=worst_midpoint,
+    table = Table([1e-9, 2e-9], [1e-15, 2e-15], [[1e-9, 2e-9], [3e-9, 4e-9]])
+    return dict(slews=[1e-9, 2e-9], loads=[1e-15, 2e-15], converged=accepted, worst_midpoint=worst_midpoint,
                 worst_bound_ratio=0.4 if accepted else 1.3, accepted=accepted,
-                midpoints={"delay": [0.5], "slew": [-0.25]})
+                midpoints={"delay": [0.5], "slew": [-0.25]}, delay=table, transition=table, charge=table,
+                stop=table, tswitch=table, results={(1e-9, 1e-15): dict(delay=1e-9, slew=1e-9)})
 
 
 def test_record_gives_the_worst_midpoint_in_percent(monkeypatch, tmp_path):
     results = iter([arc_result(0.005, True), arc_result(0.03, False)])
-    monkeypatch.setattr(characterize, "leakage", lambda job: [])
-    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: None)
+    monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
+    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
     monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
+    monkeypatch.setattr(characterize, "cell_area", lambda lef, cell: 3.75)
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* stand-in\n")
-    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), netlist, None, None, None)
+    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), netlist, Namespace(cell_lef=None), None, None)
 
     model, record = characterize.characterise_cell(job, BOUNDS)
-    assert model is None
     assert [arc["worst_midpoint_pct"] for arc in record["arcs"]] == [near(0.5, 1e-12), near(3.0, 1e-12)]
-    assert record["failures"] == ["A fall: a midpoint misses the bound of 5% or 2 ps by 1.30 times after "
-                                  "refinement (worst midpoint 3.00%)"]
+    # the falling edge that missed is left out alone, and the cell keeps its rising tables
+    assert record["failures"] == []
+    assert record["left_out_arcs"] == [dict(arc="A-X/fall", reason="a midpoint misses the bound of 5% or 2 ps by "
+                                                                   "1.30 times after 0 transients (worst midpoint 3.00%)")]
+    assert [sorted(arc.tables) for arc in model.arcs] == [["cell_rise", "rise_transition"]]
+    assert [sorted(arc.power) for arc in model.arcs] == [["rise_power"]]
+
+
+def test_cell_whose_both_edges_miss_is_left_out(monkeypatch, tmp_path):
+    results = iter([arc_result(0.03, False), arc_result(0.03, False)])
+    monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
+    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
+    monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
+    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), tmp_path / "cell.spice", None, None, None)
+    (tmp_path / "cell.spice").write_text("* stand-in\n")
+    model, record = characterize.characterise_cell(job, BOUNDS)
+    assert model is None and record["failures"] == ["A: both edges left out"]
+    assert [entry["arc"] for entry in record["left_out_arcs"]] == ["A-X/rise", "A-X/fall"]
 
 
 # PROBE

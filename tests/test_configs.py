@@ -115,6 +115,20 @@ def test_one_session_group_a_cell_process_and_temperature():
         assert len({(corner.process, corner.temp) for corner in found}) == 1
 
 
+def test_left_out_edge_must_be_listed_under_the_projects_key():
+    from kurowire.cli import check_left_out
+
+    entry = dict(arc="A-X/fall", reason="misses by 7.64 times")
+    records = [dict(cell="kurowire__conv_drv", corner="tt_025C_0v40", failures=[], left_out_arcs=[entry])]
+    key = "characterize:kurowire__conv_drv/tt_025C_0v40/A-X/fall"
+    assert check_left_out("boost", records, {}) == [
+        f"{key} is left out (misses by 7.64 times) and not on signoff/pending"]
+    assert check_left_out("boost", records, {key: "misses"}) == []
+    # a cell left out whole needs no row for its edges
+    records[0]["failures"] = ["leakage: held state decays"]
+    assert check_left_out("boost", records, {"boost:liberty:kurowire__conv_drv/tt_025C_0v40/present": "x"}) == []
+
+
 def test_left_out_corner_covers_its_cells():
     from kurowire.cli import check_left_out
 

@@ -147,6 +147,18 @@ def test_library_round_trip(tmp_path, header):
     assert pin["max_capacitance"] == pytest.approx(0.02)
 
 
+def test_edge_left_out_writes_no_table_of_it(tmp_path, header):
+    model = small_model()
+    for arc in model.arcs:
+        arc.tables = {name: table for name, table in arc.tables.items() if "fall" not in name}
+        arc.power = {name: table for name, table in arc.power.items() if "fall" not in name}
+    path = liberty.write_library(tmp_path / "rise.lib", header, corners.parse("tt_025C_0v60"), "rc", [model])
+    timing = output_pin(liberty.read_library(path)).get_groups("timing")[0]
+    assert timing.get_groups("cell_rise") and timing.get_groups("rise_transition")
+    assert not timing.get_groups("cell_fall") and not timing.get_groups("fall_transition")
+    assert "fall_power" not in path.read_text()
+
+
 @pytest.mark.parametrize("temp, extrapolated", [(150.0, True), (125.0, False)])
 def test_extrapolated_corner_is_flagged_in_comment(tmp_path, header, temp, extrapolated):
     corner = corners.Corner("tt", 1.8, temp)

@@ -182,3 +182,16 @@ def test_plot_draws_both_drivers_at_both_temperatures(tmp_path):
     path = spread.plot(rows, tmp_path / "report")
     assert path == tmp_path / "report" / "boost_spread.png"
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_written_edges_follow_the_record(tmp_path):
+    import json
+
+    liberty = tmp_path / "lib" / "x.lib"
+    liberty.parent.mkdir()
+    assert spread.written_edges(liberty, owncells.CONV) == ("rise", "fall")
+    (liberty.parent / "record.json").write_text(json.dumps(dict(cells=[
+        dict(cell=owncells.CONV, left_out_arcs=[dict(arc="A-X/fall", reason="misses")]),
+        dict(cell=owncells.BOOST, left_out_arcs=[])])))
+    assert spread.written_edges(liberty, owncells.CONV) == ("rise",)
+    assert spread.written_edges(liberty, owncells.BOOST) == ("rise", "fall")
