@@ -28,9 +28,9 @@ module kurowire__conv_drv (
 
     buf buf0 (X, A);
 
-    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns; SDF from the Liberty overrides it
+    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns (run SP1 of reports/boost.md); SDF from the Liberty overrides it
     specify
-        (A +=> X) = (18000, 1100000);
+        (A +=> X) = (14790, 126400);
     endspecify
 
 endmodule
@@ -56,9 +56,9 @@ module kurowire__conv_drv (
 
     buf buf0 (X, A);
 
-    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns; SDF from the Liberty overrides it
+    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns (run SP1 of reports/boost.md); SDF from the Liberty overrides it
     specify
-        (A +=> X) = (18000, 1100000);
+        (A +=> X) = (14790, 126400);
     endspecify
 
 endmodule

@@ -2,7 +2,10 @@
 .lib "{{ model_lib }}" {{ process }}
 {% for path in includes %}.include "{{ path }}"
 {% endfor %}.option scale=1e-6
-.temp {{ temp }}
+{% if own %}* Gear integration, because the trapezoidal rule rings on an input's current at 0.4 V and the pin's charge
+* over a slow edge moved by up to 40% with the time step
+.option method=gear
+{% endif %}.temp {{ temp }}
 
 * every level is set by each point with alter, so the deck opens unpowered
 VPWR vpwr 0 0

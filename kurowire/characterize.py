@@ -115,7 +115,7 @@ def bench_context(cell, variant, netlist, kit, process, temp):
     saved = [f"v({node})" for _, node in inputs] + ["v(out)", "vpwr#branch"] + [f"{source}#branch" for source, _ in inputs]
     return dict(cell=cell, variant=variant, process=process, temp=temp, model_lib=str(kit.model_lib),
                 includes=[str(netlist)], ports=[nodes[port] for port in ports], inputs=inputs, saved=saved,
-                preset=presets(cell), points_cap=spice.POINTS_CAP, control="")
+                preset=presets(cell), own=is_own(cell), points_cap=spice.POINTS_CAP, control="")
 
 
 def open_session(cell, variant, netlist, kit, process, temp, folder, cache):
@@ -269,6 +269,8 @@ def probe(job, context, pairs):
 def corner_probe(job, context, slews, loads):
     """The grid's four corners, in a window that the largest slew index bounds: it is 1.5 times the
     slowest edge met at this corner, rounded up."""
+    if job.own and job.first_slew:
+        return held_corner_probe(job, context, slews, loads)
     points = []
     for slew in (slews[0], slews[-1]):
         for load in (loads[0], loads[-1]):
@@ -277,6 +279,30 @@ def corner_probe(job, context, slews, loads):
     points, _ = job.session.run_with_retry(job.template("arc"), context, points, job.where(context))
     job.transients += len(points)
     return {(point.params["tslew"], point.params["cload"]): point.values for point in points}
+
+
+def held_corner_probe(job, context, slews, loads):
+    """An own cell's corner probes: the wait after the first switch grows by four from four times that switch's
+    slew until the output has settled, because a boosted node decays while it holds and a wait as long as
+    the window would measure a cell that has lost its state (design review row 36)."""
+    found = {}
+    for slew in (slews[0], slews[-1]):
+        for load in (loads[0], loads[-1]):
+            window = slew / context["ramp_fraction"] + 4 * slews[-1]
+            for k in range(PROBE_WINDOWS):
+                settle = 4 * job.first_slew * 4 ** k
+                point = job.arc_point(context, _tag(f"q{k}", slew, load), slew, load, window,
+                                      window / STEPS_PER_WINDOW, settle=settle)
+                job.session.run(job.template("arc"), context, [point], job.where(context))
+                job.transients += 1
+                if not point.error:
+                    found[(slew, load)] = point.values
+                    break
+            else:
+                raise PointFailed(f"{short_name(job.cell)} {job.where(context)}: the output did not settle after the "
+                                  f"first switch, or the measured edge was not found, at slew {slew:.4g} s and load "
+                                  f"{load:.4g} F within a wait of {4 * job.first_slew * 4 ** (PROBE_WINDOWS - 1):.3g} s")
+    return found
 
 
 class Estimator:
@@ -652,9 +678,20 @@ def session_groups(cells, corner_list):
                   key=lambda item: -weight[item[0]] * len(item[1]))
 
 
+def drop_edge(model, record, arc, reason):
+    """Leaves one edge of a written cell out, as a table that missed would be."""
+    pin, edge = arc.split("-", 1)[0], arc.rsplit("/", 1)[1]
+    for found in model.arcs:
+        if found.related_pin == pin:
+            found.tables = {name: table for name, table in found.tables.items() if edge not in name}
+            found.power = {name: table for name, table in found.power.items() if edge not in name}
+    model.arcs = [found for found in model.arcs if found.tables]
+    record.setdefault("left_out_arcs", []).append(dict(arc=arc, reason=reason))
+
+
 def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=None, kit=None, listed=None):
-    """listed: {(cell, corner name): reason} of cells that stand on the pending list and stay out of the library
-    even where the characteriser's own bound holds."""
+    """listed: {(cell, corner name): reason} of cells, and {(cell, corner name, arc): reason} of edges, that stand on
+    the pending list and stay out of the library even where the characteriser's own bound holds."""
     listed = listed or {}
     kit = kit or Kit.open()
     header = read_header(kit.shipped_liberty("tt_025C_1v80"))
@@ -682,6 +719,14 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
             record["listed"] = reason or ""
             if reason and model is not None:
                 outcome[(cell, corner)] = (None, record)
+            elif model is not None:
+                dropped = {entry["arc"] for entry in record.get("left_out_arcs", [])}
+                for key, why in listed.items():
+                    if len(key) == 3 and key[:2] == (cell, corner.name) and key[2] not in dropped:
+                        drop_edge(model, record, key[2], f"listed on signoff/pending ({why})")
+                if len(model.arcs) != len(cell_def(cell).arcs):
+                    record["failures"].append("every edge of an arc is left out")
+                    outcome[(cell, corner)] = (None, record)
         models = [outcome[(cell, corner)][0] for cell in cells if outcome[(cell, corner)][0] is not None]
         records = [outcome[(cell, corner)][1] for cell in cells]
         path = library_path(build, variant, corner)

@@ -81,13 +81,17 @@ def _libraries_written(build, variants, count):
 
 
 def listed_cells(config, rows):
-    """Cells that stand on the list under signoff's key, {(cell, corner): reason}."""
+    """Cells that stand on the list under signoff's key, {(cell, corner): reason}, and edges under the project's
+    characterize key, {(cell, corner, arc): reason}."""
     listed = {}
     prefix = f"{config}:liberty:"
     for key, reason in rows.items():
         if key.startswith(prefix) and key.endswith("/present") and key.count("/") == 2:
             cell, corner = key[len(prefix):-len("/present")].split("/")
             listed[(cell, corner)] = reason
+        elif key.startswith("characterize:") and key.count("/") == 3:
+            cell, corner, pins, edge = key[len("characterize:"):].split("/")
+            listed[(cell, corner, f"{pins}/{edge}")] = reason
     return listed
 
 

@@ -192,12 +192,14 @@ def test_own_bench_holds_the_dynamic_nodes_at_power_up(kit):
     assert "SPRESET_boost_n vpwr xdut.boost_n preset 0 kw_preset\n" in deck
     assert "SPRESET_boost_p 0 xdut.boost_p preset 0 kw_preset\n" in deck
     assert deck.index("XDUT ") < deck.index("SPRESET_") < deck.index(".end\n")
+    assert ".option method=gear\n" in deck
 
 
 def test_conventional_driver_has_no_preset(kit):
     deck = spice.render("bench.sp.j2", characterize.bench_context(
         CONV, "boost", owncells.netlist_path(CONV), kit, "tt", 25.0), [])
     assert "preset" not in deck.lower()
+    assert ".option method=gear\n" in deck
 
 
 def test_unknown_power_up_level_fails(monkeypatch):
@@ -379,6 +381,43 @@ def test_own_arc_fails_when_the_opposite_edge_is_not_found(header):
                                                                      failing=("fall",)))
     with pytest.raises(PointFailed, match="no output edge"):
         characterize.characterise_arc(job, "A", "rise", BOUNDS)
+
+
+class HoldingSession:
+    """Refuses a point whose wait after the first switch is shorter than needed, as an unsettled output is."""
+
+    def __init__(self, needed):
+        self.needed = needed
+        self.waits = []
+
+    def run(self, template, context, points, where=""):
+        for point in points:
+            wait = point.params["tstart"] - point.params["tfirst"]
+            self.waits.append(wait)
+            if wait < self.needed:
+                point.values, point.error = {}, "output at 0.4 V (settled), so the cell had not settled"
+            else:
+                point.values, point.error = dict(delay=1e-6, slew=2e-6, charge=-1e-15, npts=200.0,
+                                                 settled=point.rest), ""
+        return points, len(points)
+
+
+@pytest.mark.parametrize("needed, tries", [(3e-6, 2), (0.5e-6, 1), (10e-6, 3)])
+def test_own_corner_probe_waits_the_least_that_settles(needed, tries, header):
+    session = HoldingSession(needed)
+    job = Job(BOOST, "boost", CORNER, None, None, header, session, first_slew=0.25e-6)
+    found = characterize.corner_probe(job, job.context("A", "rise"), [1e-6, 1e-4], [1e-15, 1e-12])
+    assert set(found) == {(1e-6, 1e-15), (1e-6, 1e-12), (1e-4, 1e-15), (1e-4, 1e-12)}
+    # waits of 1, 4 and 16 us from four times the first switch's slew, for each of the four corners
+    assert session.waits[:tries] == [near(1e-6 * 4 ** k, 1e-9) for k in range(tries)]
+    assert len(session.waits) == 4 * tries and job.transients == 4 * tries
+
+
+def test_own_corner_probe_that_never_settles_fails(header):
+    session = HoldingSession(1e4)
+    job = Job(BOOST, "boost", CORNER, None, None, header, session, first_slew=0.25e-6)
+    with pytest.raises(PointFailed, match="did not settle after the first switch"):
+        characterize.held_corner_probe(job, job.context("A", "rise"), [1e-6, 1e-4], [1e-15, 1e-12])
 
 
 # LEAKAGE
@@ -582,14 +621,31 @@ SAMPLE_LIBRARY = ROOT / "lib" / "boost" / "tt_025C_0v40" / "kurowire_boost__tt_0
 
 @pytest.mark.parametrize("cell", [
     BOOST,
-    pytest.param(CONV, marks=pytest.mark.xfail(strict=True, reason=(
-        "the falling delay crosses zero across the slew index of 10 us to 1 ms, and a midpoint misses the bound "
-        "of 5% or 2 ps by 7.64 times (signoff/pending, sample_boost:liberty:kurowire__conv_drv/tt_025C_0v40)"))),
+    CONV,
     NAND,
     INV,
 ])
 def test_boost_sample_holds_each_cell_of_the_variant(cell):
     assert f'cell ("{cell}")' in SAMPLE_LIBRARY.read_text()
+
+
+def cell_block(text, cell):
+    start = text.index(f'cell ("{cell}")')
+    following = text.find("    cell (", start + 1)
+    return text[start:following if following > 0 else len(text)]
+
+
+@pytest.mark.parametrize("cell", [
+    BOOST,
+    pytest.param(CONV, marks=pytest.mark.xfail(strict=True, reason=(
+        "the falling delay crosses zero inside the slew index of 10 us to 1 ms, and a midpoint misses the bound "
+        "of 5% or 2 ps by 7.64 times (signoff/pending, characterize:kurowire__conv_drv/tt_025C_0v40/A-X/fall)"))),
+    NAND,
+    INV,
+])
+def test_boost_sample_holds_both_edges_of_each_cell(cell):
+    block = cell_block(SAMPLE_LIBRARY.read_text(), cell)
+    assert all(name in block for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
 
 
 def test_boost_sample_areas_come_from_the_design_table_and_the_kit(kit):

@@ -199,3 +199,21 @@ def test_probe_without_an_edge_in_any_window_fails():
     with pytest.raises(characterize.PointFailed, match="probe found no output edge at slew 1e-12 s and load 1e-14 F"):
         characterize.probe(job, PROBE_CONTEXT, [(1e-12, 10e-15)])
     assert job.transients == job.session.sent == characterize.PROBE_WINDOWS
+
+
+def test_listed_edge_leaves_only_its_tables(monkeypatch, tmp_path):
+    results = iter([arc_result(0.005, True), arc_result(0.005, True)])
+    monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
+    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
+    monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
+    monkeypatch.setattr(characterize, "cell_area", lambda lef, cell: 3.75)
+    (tmp_path / "cell.spice").write_text("* stand-in\n")
+    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), tmp_path / "cell.spice",
+                           Namespace(cell_lef=None), None, None)
+    model, record = characterize.characterise_cell(job, BOUNDS)
+    characterize.drop_edge(model, record, "A-X/rise", "listed")
+    assert [sorted(arc.tables) for arc in model.arcs] == [["cell_fall", "fall_transition"]]
+    assert [sorted(arc.power) for arc in model.arcs] == [["fall_power"]]
+    assert record["left_out_arcs"] == [dict(arc="A-X/rise", reason="listed")]
+    characterize.drop_edge(model, record, "A-X/fall", "listed")
+    assert model.arcs == []

@@ -86,8 +86,11 @@ def test_listed_cells_and_corners_are_read_by_key():
     rows = {"chains:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present": "misses by 2.1",
             "chains:liberty:ss_100C_1v40/present": "median 10.8%",
             "chains_plain:liberty:sky130_fd_sc_hd__buf_2/ss_100C_1v40/present": "another configuration",
-            "chains:arcs:something": "not a left-out part"}
-    assert listed_cells("chains", rows) == {("sky130_fd_sc_hd__buf_8", "tt_025C_1v80"): "misses by 2.1"}
+            "chains:arcs:something": "not a left-out part",
+            "characterize:kurowire__boost_drv/tt_025C_0v38/A-X/fall": "signoff reads 10.3% off",
+            "characterize:boost": "not an edge"}
+    assert listed_cells("chains", rows) == {("sky130_fd_sc_hd__buf_8", "tt_025C_1v80"): "misses by 2.1",
+                                            ("kurowire__boost_drv", "tt_025C_0v38", "A-X/fall"): "signoff reads 10.3% off"}
     assert listed_corners("chains", rows) == {"ss_100C_1v40": "median 10.8%"}
 
 
