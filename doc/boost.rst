@@ -103,12 +103,20 @@ the preset state, V_BOOST_N at VDD and V_BOOST_P at 0, both output devices
 conduct and fight; at 0.4 V the pfet wins, so X is undefined after power-up
 until the first input edge. Every bench of the project therefore starts the
 cell from the preset state and switches the input once before it measures.
-The characteriser makes that first switch at the fastest slew of the table's
-index. A slower first switch boosts the idle node less (V_BOOST_P at -0.285 V
-after a 5 us edge, -0.300 V after a 50 ns one at tt_025C_0v40), and the
-following edge's slew moves by up to 11%. An NLDM table cannot hold that
-history, and the table is of the cell after a fast edge, which is also how
-signoff's runs start it.
+The characteriser makes that first switch ten times faster than the fastest
+slew of the table's index. A slower first switch boosts the idle node less
+(V_BOOST_P at -0.285 V after a 5 us edge, -0.300 V after a 50 ns one at
+tt_025C_0v40), and the following edge's slew moves by up to 11%. The measured
+edge then follows as soon as the first switch has settled: each point waits
+the window of the first edge at the index's fastest slew and the point's load,
+its ramp and three times its delay and slew. A boosted node decays while it
+holds, so a longer wait gives another cell: on signoff's own deck at
+tt_025C_0v38 and 563 fF the falling slew reads 6.97, 8.37 and 10.96 us after
+holds of 92 us, 300 us and 1 ms (design review row 38). An NLDM table cannot
+hold that history, and the table is of the cell right after a fast edge, which
+is also how signoff's runs start it and how a ring drives it. The held states
+for leakage are taken after the arcs, each over the window of the cell's
+fastest edge at the smallest load.
 
 Signoff begins each run with A low, so ``signoff/sample_boost.toml`` starts
 the cell in the state it holds with A low: V_BOOST_N at 1.72 VDD (the probe

@@ -12,7 +12,7 @@ rows 25 and 27 were found while building the bounds and the playback at
 every locked corner. Rows 28 to 31 come from the review of the boosted driver
 and the rings, which reran one of the sign-off's own decks and built a boosted
 driver of its own. Rows 32 to 35 were found while the boosted driver was
-built, and rows 36 and 37 while the boost window was characterised, each by a
+built, and rows 36 to 39 while the boost window was characterised, each by a
 simulation named in ``doc/boost.rst`` or ``reports/boost.md``. The figures of rows 1 to 27 are hand estimates, not
 simulations, and each case holds for the plan as it was written.
 
@@ -479,28 +479,32 @@ until it lands with its test.
      - medium
      - None in the design, as at tt_n40C_0v50: one edge crosses zero at any
        trip point once the input edge outlasts the cell's own, and the
-       specification allows a wider bound of at most twice its own. The table
-       is left out at all nine corners and listed with its miss, 1.78 to
-       34.21 times the bound after 1396 to 1467 transients.
-     - ``signoff/pending`` (``boost:liberty:kurowire__conv_drv/...`` and
-       ``sample_boost:...``); run W1 (``reports/boost.md``); a listed miss in
+       specification allows a wider bound of at most twice its own. The
+       falling edge is left out alone at all nine corners and listed with
+       its miss, 2.45 to 27.87 times the bound after 1133 to 1192
+       transients; the rising edge is written. ``sample_boost`` cannot be
+       SIGNOFF PASS with the whole cell in it.
+     - ``signoff/pending`` (``characterize:kurowire__conv_drv/...``); runs W1
+       and W4 (``reports/boost.md``); a listed miss in
        ``tests/test_boost_variant.py``.
    * - 36
      - ``kurowire__boost_drv`` at 0 C and at tt_040C_0v38 holds X low with A
        low only while V_BOOST_N stays boosted, because P5's gate is preset to
        0 and P5 conducts, as in the paper. At tt_000C_0v38 V_BOOST_N falls
        from 0.656 V at 100 us to 0.472 V at 4 ms and X rises from 0.3 mV to
-       88 mV. The characteriser holds each state for four times the largest
+       88 mV. The characteriser held each state for four times the largest
        slew index, 1 ms there (the enable NAND's 491 us slew into the
-       driver), so the held state fails its settling check.
+       driver), and its corner probes waited their whole window after the
+       first switch, so the cell was left out at four corners in run W1.
      - high
-     - None yet. The cell is left out at those four corners and listed;
-       the ring's row at those corners will carry the ngspice period only. A
-       hold tied to the cell's own edge would read the leakage before the
-       decay, but the slowest points of the table would still wait as long
-       as their edges last.
-     - Run W1 and hand run D4 (``reports/boost.md``); ``signoff/pending``
-       (``boost:liberty:kurowire__boost_drv/...``).
+     - The held states come after the arcs, over the window of the cell's
+       fastest edge at the smallest load, and an own cell's corner probe
+       waits the least that settles after the first switch, from four times
+       that switch's slew up by fours. In run W4 the cell is written at all
+       nine corners; its falling table at tt_000C_0v38 still misses (8.82
+       times) and is left out alone.
+     - Runs W1 and W4 and hand run D4 (``reports/boost.md``);
+       ``tests/test_boost_variant.py`` (held-state wait, corner probe wait).
    * - 37
      - Signoff's ``start`` key takes one expression for every corner, so
        ``signoff/boost.toml`` starts the cell with V_BOOST_N at 1.72 VDD at
@@ -515,15 +519,32 @@ until it lands with its test.
      - ``kurowire__boost_drv`` at tt_025C_0v38: every own-cell table point
        waited the window of the opposite edge at its own slew before the
        measured edge, up to about 1 ms for the slowest slews. V_BOOST_P
-       decays meanwhile, and signoff's run of the falling slew at 87.95 us
-       and 563 fF read 6.98 us against the table's 8.06 us (+15.5%), its
-       rising slew +6.2%. On signoff's own deck the falling slew reads
-       6.97, 8.37 and 10.96 us after holds of 92 us, 300 us and 1 ms.
+       decays meanwhile (from -0.274 V after 92 us to -0.186 V after 1 ms),
+       and signoff's run of the falling slew at 87.95 us and 563 fF read
+       6.98 us against the table's 8.06 us (+15.5%, run W2). On signoff's
+       own deck the falling slew reads 6.97, 8.37 and 10.96 us after holds
+       of 92 us, 300 us and 1 ms (hand run D5).
      - high
-     - Each point waits only the window of its first switch, which is made
-       at the fastest slew of the index, at the point's load; the held
-       states are taken after the arcs, over the window of the cell's
-       fastest edge at the smallest load, not four times the largest slew.
-     - Run W2 and hand run D5 (``reports/boost.md``); run W3 and W4 after
-       the change; ``tests/test_boost_variant.py`` (the wait of each grid
-       point and of the held states).
+     - The first switch is ten times faster than the fastest slew of the
+       index, and each point waits only the window of the index's fastest
+       slew at the point's load. The falling edge still depends on the
+       hold: with the short wait the same item reads 6.254 us against
+       signoff's 6.979 us (-10.4%, run W5), and at tt_040C_0v42 a grid
+       point of the falling slew reads +7.0%. Those two falling edges are
+       left out and listed; no one hold fits every history.
+     - Runs W2, W4 and W5 and hand run D5 (``reports/boost.md``);
+       ``tests/test_boost_variant.py`` (the wait of each grid point, the
+       first switch); ``signoff/pending``.
+   * - 39
+     - ``kurowire__conv_drv``'s pin capacitance at tt_025C_0v40 read 8.32 fF
+       falling and 5.77 fF rising, against signoff's 5.99 fF (1.39 times).
+       The pin current of a 100 us edge at 0.4 V is a few picoamperes, and
+       the trapezoidal rule rings on it: a hand run of the same edge with
+       the step at a twelfth of the ramp read 5.6 to 8.3 fF as the ramp
+       went from 17 to 333 us, and 5.7 to 6.2 fF with Gear (hand run D7).
+     - medium
+     - The own cells' bench integrates by Gear, as the held-state deck
+       already did and as signoff's decks do. Kit cells keep their bench,
+       whose cache the release holds.
+     - Run W4, and ``sample_boost`` in CI (pin capacitance within 1.35
+       times for every cell).

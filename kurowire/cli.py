@@ -160,7 +160,10 @@ def release_corners(variant, config, rows, build, jobs):
 
 def command_library(arguments):
     """Every cell of each variant at its release corners: the release build."""
-    started, cpu = time.time(), spice.process_cpu()
+    from .report import commit
+
+    # the commit as the build starts, since the work tree may move on while it runs
+    started, cpu, built_from = time.time(), spice.process_cpu(), commit()
     release = [(variant, config) for variant, config in RELEASE if variant in arguments.variants.split(",")]
     unknown = set(arguments.variants.split(",")) - {variant for variant, _ in RELEASE}
     if unknown:
@@ -191,9 +194,7 @@ def command_library(arguments):
                             left_out_arcs=[f"{short_name(r['cell'])}/{r['corner']}/{entry['arc']}" for r in records
                                            if not r["failures"] and not r.get("listed")
                                            for entry in r.get("left_out_arcs", [])]))
-    from .report import commit
-
-    outcome = dict(command=f"kurowire library --variants {arguments.variants}", commit=commit(),
+    outcome = dict(command=f"kurowire library --variants {arguments.variants}", commit=built_from,
                    cores=arguments.jobs or len(os.sched_getaffinity(0)),
                    seconds=round(time.time() - started, 1), cpu_s=round(spice.process_cpu() - cpu, 1), variants=summary)
     everything = [variant for variant, _ in release] == [variant for variant, _ in RELEASE]
