@@ -11,10 +11,12 @@ the session runner, the locked corner table and the temperature scaling, and
 rows 25 and 27 were found while building the bounds and the playback at
 every locked corner. Rows 28 to 31 come from the review of the boosted driver
 and the rings, which reran one of the sign-off's own decks and built a boosted
-driver of its own. Rows 32 to 35 were found while the boosted driver was
-built, and rows 36 to 39 while the boost window was characterised, each by a
-simulation named in ``doc/boost.rst`` or ``reports/boost.md``. The figures of rows 1 to 27 are hand estimates, not
-simulations, and each case holds for the plan as it was written.
+driver of its own; rows 29, 30 and 31 are rows 21, 22 and 26 of the plan's
+design review. Rows 32 to 35 were found while the boosted driver was built,
+and rows 36 to 39 while the boost window was characterised, each by a
+simulation named in ``doc/boost.rst`` or ``reports/boost.md``. The figures of
+rows 1 to 27 are hand estimates, not simulations, and each case holds for the
+plan as it was written.
 
 A part marked "not built yet" stands on the pending list, which CI prints,
 until it lands with its test.
@@ -423,7 +425,8 @@ until it lands with its test.
      - Every library of variant ``boost`` holds nand2_1 and inv_4, the sample
        too. The mapping itself comes with the rings.
      - ``tests/test_boost_variant.py`` (each cell of the variant in the
-       committed sample); Yosys mapping stands on the pending list.
+       committed sample); run W6 (``reports/boost.md``), every cell at every
+       window corner; Yosys mapping stands on the pending list.
    * - 31
      - The boosted driver holds only one DC state: with A low, V_BOOST_N has no
        DC path once P4 is off, so a bench that starts from an operating point
@@ -436,7 +439,8 @@ until it lands with its test.
        the state it holds with A low (V_BOOST_N at 1.72 VDD, V_BOOST_P at 0),
        because signoff begins each run with A low.
      - ``tests/test_boost_variant.py`` (the preset start and single switch);
-       ``sample_boost``'s logic and arcs checks pass in CI.
+       ``sample_boost``'s logic and arcs checks pass in CI, and run W6 passes
+       the logic check at all nine window corners.
    * - 32
      - The kit's parasitic diode cards carry a series resistance of about
        1e-9 ohm on the anode. A pw2dn whose p-well is fed from 0.4 V through

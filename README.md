@@ -35,7 +35,7 @@ We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tec
 
 ## Own cells
 
-The own cells have no layout: their netlists are generated from the design table by `kurowire/owncells.py`, and their Liberty area is the table's estimate. The boosted driver holds two nodes, boost_n and boost_p, only dynamically, so an operating point leaves one of them at a level that leakage sets. Every own-cell point therefore starts the cell from its power-up state, boost_n at VDD and boost_p at 0, held by switches from the rails that the point releases before its first input edge. The switches tie the nodes to the supply node itself, so one session still serves every supply of a temperature. The input then switches once, at the fastest slew of the index, the cell settles for a window that the probes of that first edge give, and only then does the point make and measure its edge. Leakage is the mean supply power over a hold after such a switch into each input state. A point whose output has not settled within 2% of VDD of its level fails and is rerun with a longer wait.
+The own cells have no layout: their netlists are generated from the design table by `kurowire/owncells.py`, and their Liberty area is the table's estimate. The boosted driver holds two nodes, boost_n and boost_p, only dynamically, so an operating point leaves one of them at a level that leakage sets. Every own-cell point therefore starts the cell from its power-up state, boost_n at VDD and boost_p at 0, held by switches from the rails that the point releases before its first input edge. The switches tie the nodes to the supply node itself, so one session still serves every supply of a temperature. The input then switches once, ten times faster than the fastest slew of the index, the cell settles for the window of the index's fastest edge at the point's load, and only then does the point make and measure its edge; a boosted node decays while it holds, so a longer wait would measure another cell (design review rows 36 and 38). An own cell's corner probes wait the least that settles, from four times the first switch's slew up by fours. Leakage is the mean supply power over a hold after such a switch into each input state, taken after the arcs over the window of the cell's fastest edge at the smallest load. A point whose output has not settled within 2% of VDD of its level fails and is rerun with a longer wait. The own cells' bench integrates by Gear (design review row 39). A table that misses is left out alone: the cell keeps its other edge, and the edge stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/EDGE`, as does an edge that signoff's run disagrees with.
 
 ## Commands
 

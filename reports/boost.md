@@ -1,6 +1,6 @@
-# Boosted driver: working range and efficiency
+# Boosted driver: working range, efficiency, window libraries and delay spread
 
-`kurowire__boost_drv` is the capacitively boosted wire driver of `doc/boost.rst`. This report gives its working range and its boosting efficiency at the 17 tt ladder corners (0.40 to 1.80 V at 25 and 125 C, from 0.50 V at -40 C) and the nine boost window corners (0.38, 0.40 and 0.42 V at 0, 25 and 40 C), 25 corners in all because tt_025C_0v40 is in both sets.
+`kurowire__boost_drv` is the capacitively boosted wire driver of `doc/boost.rst`. This report gives its working range and its boosting efficiency at the 17 tt ladder corners (0.40 to 1.80 V at 25 and 125 C, from 0.50 V at -40 C) and the nine boost window corners (0.38, 0.40 and 0.42 V at 0, 25 and 40 C), 25 corners in all because tt_025C_0v40 is in both sets; the Liberty of the boost variant at the nine window corners and its sign-off; and the delay spread of one stage over the window beside the conventional driver `kurowire__conv_drv`.
 
 ## Runs
 
@@ -8,11 +8,25 @@
 |---|---|
 | E1 | `kurowire --jobs 4 boost` on 3c0c32b, after `kurowire wires` in the same build, with every bench simulated afresh but those of tt_025C_0v40, which S3 had left in the cache: 4 min 25 s on 4 workers and 16 min 47 s of CPU |
 | S3 | `signoff run signoff/sample_boost.toml` on the work tree of 3c0c32b, after `kurowire characterize --variant boost` at tt_025C_0v40: SIGNOFF OPEN, every check passing but the liberty item of `kurowire__conv_drv`, which stands on `signoff/pending`; the `boost_width` fault caught by `spec:eta_probe_n` at 0.155 |
+| S4 | `signoff run signoff/sample_boost.toml` on cfa754f with W4's library at tt_025C_0v40 (the committed sample): SIGNOFF PASS; liberty 18 of 18 with conv_drv's falling edge left out and noted, logic 6 of 6, arcs 54 of 54, spec 6 of 6 (probe efficiency 0.727 and 0.750), the `boost_width` fault caught in 101 s |
 | D1 | a hand run with the design table of 466d788 (N4 0.42 um, C2 8.4 um wide), at tt_025C_0v40: the cell alone into 26 fF, started from the preset state with A high, A falling at 1 us in 50 ns and rising after a hold T with a 7.39 us ramp |
 | D2 | D1 with the committed table (N4 2.1 um, C2 12.6 um), and its mirror for the falling edge |
 | D3 | signoff's own deck for `kurowire__boost_drv/tt_025C_0v40/slew/A-X/fall` (input slew 5.273 us, 51.48 fF), run again at a 10 ns step, and with the cell started from the preset state and its first rise made in 50 ns, 1 us and 8.79 us |
+| W1 | `kurowire --build /work/relb --jobs 5 library --variants boost` on 92f49ee (the work tree also held the spread stage, not yet committed, which this command does not run), into a build folder with the wires and extracted netlists copied and an empty cache: 14 min 23 s on 5 workers, 3486 s of CPU, 31,066 transients in 12 sessions |
+| W2 | `signoff run signoff/boost.toml` on W1's libraries: SIGNOFF FAIL, arcs 373 of 376 |
+| W3 | W1 with the own cells' first switch ten times faster and the short waits, started on 44320dc (its record names 5d8ee2c, the commit at its end): 9 min 21 s on 5 workers; the held-state change let boost_drv in at tt_000C_0v40 and 0v42, while its corner probes at tt_000C_0v38 and tt_040C_0v38 still waited their whole window and failed |
+| W4 | W1 on ed4b1df (Gear in the own cells' bench, corner probes that wait the least that settles) into an empty cache: 9 min 24 s on 6 workers, 2534 s of CPU, 32,128 transients in 12 sessions, 9 libraries |
+| W4b | W4 again on cfa754f's list, from W4's cache, so that the edges listed after W5 stay out: 58 s |
+| W5 | `signoff run signoff/boost.toml` on W4's libraries: SIGNOFF FAIL, arcs 485 of 488 |
+| W6 | `signoff run signoff/boost.toml` on W4b's libraries (below) |
+| SP1 | `kurowire --jobs 1 spread --plot` on 3b8902c: 12 min 39 s on one worker while W2 ran |
+| SP2 | `kurowire --jobs 2 spread --plot` on ed4b1df with the sample Liberty of W4, the stages read back from SP1's cache: OpenSTA's figures only are new |
+| D4 | a hand run of the characteriser's held-state deck of W1 at tt_000C_0v38, with A falling at 40 us in 3.3 us and measures at 50 us, 100 us, 1 ms and 4 ms, at the deck's step and at a hundredth of it |
+| D5 | signoff's own deck of W2's item `kurowire__boost_drv/tt_025C_0v38/slew/A-X/fall/between`, with A rising at 19 us in 77 ns and falling after holds of 92 us, 300 us, 1 ms and 3 ms |
+| D6 | signoff's own deck of a `sample_boost` item at tt_025C_0v40 (falling slew at 16.53 us and 841 fF), with holds of 8 to 50 us and first rises of 48 ns to 0.83 us |
+| D7 | conv_drv alone at tt_025C_0v40 into 63 fF, A rising in 1.67 us and falling 3 ms later in 16.7 to 333 us, the input's charge integrated at steps of a twelfth and a hundredth of the ramp, by the trapezoidal rule and by Gear |
 
-The decks of D1 to D3 are not kept in the project; each was run through ngspice in the kit's mode with the netlist generated from the table named.
+The decks of D1 to D7 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D7 with the committed netlists.
 
 ## Range and efficiency (E1)
 
@@ -70,3 +84,57 @@ In operation at tt_025C_0v40 C1 gives 27.6 fF, 0.80 of its W x L x Cox, and C2 4
 With N4 at minimum width (D1), V_BOOST_P was still 0.165 V above 0 after a 4 us hold and 0.072 V after 10 us, and the following rising slew read 331, 298, 272 and 314 ns after holds of 4, 10, 50 and 300 us; after 300 us V_BOOST_N had leaked from 0.689 to 0.659 V. With the committed table (D2) V_BOOST_P is within 0.033 V of 0 after 4 us, the rising slew reads 304, 300 and 302 ns after 4, 10 and 50 us, and the falling slew after a rise 221, 215 and 221 ns.
 
 In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started from the preset state with a first rise of 50 ns, 1 us and 8.79 us the cell gives 305, 300 and 340 ns, with V_BOOST_P at -0.300, -0.303 and -0.285 V before the measured fall. The characteriser had made its first switch at the measured edge's slew and its table read 339 ns there; it now makes it at the fastest slew of the index, and S3's arcs check passes all 46 items.
+
+## Window libraries (W4, W4b)
+
+`kurowire library --variants boost` measures the range at the nine window corners first (all inside in every run, as in E1), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W5 disagreed with it is "listed".
+
+| Corner | boost_drv | conv_drv | nand2_1 | inv_4 |
+|---|---|---|---|---|
+| tt_000C_0v38 | 1512, fall left out (miss, 8.82) | 1427, fall left out (miss, 4.68) | 1149, 0.49 | 370, 0.49 |
+| tt_000C_0v40 | 897, 0.49 | 1412, fall left out (miss, 27.87) | 954, 0.49 | 326, 0.45 |
+| tt_000C_0v42 | 894, 0.49 | 1375, fall left out (miss, 21.36) | 1067, 0.50 | 304, 0.36 |
+| tt_025C_0v38 | 831, fall left out (listed) | 1448, fall left out (miss, 2.96) | 724, 0.47 | 348, 0.40 |
+| tt_025C_0v40 | 773, 0.47 | 1440, fall left out (miss, 7.86) | 998, 0.48 | 722, 0.50 |
+| tt_025C_0v42 | 695, 0.48 | 1485, fall left out (miss, 2.45) | 718, 0.41 | 326, 0.39 |
+| tt_040C_0v38 | 879, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
+| tt_040C_0v40 | 749, 0.42 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
+| tt_040C_0v42 | 712, fall left out (listed) | 1467, fall left out (miss, 4.49) | 762, 0.45 | 304, 0.41 |
+
+Every cell is written at every corner, and each edge left out stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/fall` with its figure. conv_drv's falling delay crosses zero inside its index, whose slews reach 0.5 to 5 ms (design review row 35). In W1, with the characteriser's former waits, boost_drv was left out whole at tt_000C_0v38, 0v40, 0v42 and tt_040C_0v38, because its held state decays within four times the largest slew index (X at 0.397 V of 0.40 V after 8 ms at tt_000C_0v40), and conv_drv was left out whole at all nine; D4 shows the decay: V_BOOST_N falls from 0.656 V at 100 us to 0.472 V at 4 ms with A low, and X rises from 0.3 mV to 88 mV (design review row 36).
+
+## Sign-off of the window (W5, W6)
+
+| Run | Verdict | lock | liberty | logic | spec | arcs |
+|---|---|---|---|---|---|---|
+| W2 (W1's libraries) | SIGNOFF FAIL | pass | open, 106 of 119 (13 cells left out) | 28 of 28 | 6 of 6 | fail, 373 of 376 |
+| W5 (W4's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 6 of 6 | fail, 485 of 488 |
+| W6 (W4b's libraries) | SIGNOFF OPEN | pass | 146 of 146 | 54 of 54 | 6 of 6 | open, 477 of 478 |
+
+W2 failed on boost_drv's falling and rising slews at tt_025C_0v38 (+15.5% and +6.2% between grid points) and its energy at tt_040C_0v42; D5 traced the slews to the wait before the measured edge (design review row 38). W5 failed on boost_drv's falling slew at tt_025C_0v38 (-10.4% between grid points, now the other way) and at a grid point of tt_040C_0v42 (+7.0%), and on its energy at tt_000C_0v42 (14.37 fJ in the table against 19.44 fJ, 1.353 times where 1.35 is allowed). The two falling edges are left out and listed, and W6 is open only on the energy item, which stands on the list with its figures; its cause is not found yet. The spec figures are the worst over the nine corners: probe efficiency 0.717 (N) and 0.740 (P), agreement 0.0065 and 0.0027, forward bias 0.111 V, device voltage 0.756 V. The greatest delay or slew miss that `report.json` of W6 holds is 7.71% (boost_drv's rising slew at tt_000C_0v42, against the ngspice value farthest from the table), an item that signoff passes. The kit ships no table in the window, so no kit median is compared.
+
+## Delay spread (SP1, SP2)
+
+One stage of each driver: a driver of the same kind shapes the input edge, then the driver under test, the wire-only RC of `w_met4_10mm` at the corner temperature and a third driver as the far-end load (`doc/boost.rst`). Delays are 50% at the driver's input to 50% at the far end, in ns.
+
+| Corner | Use | Boosted rise (ns) | Boosted fall (ns) | Conventional rise (ns) | Conventional fall (ns) | Speed-up rise | Speed-up fall |
+|---|---|---|---|---|---|---|---|
+| tt_000C_0v38 | extreme | 9661 | 7031 | 7.696e+04 | 6.196e+05 | 7.97 | 88.13 |
+| tt_000C_0v40 |  | 5767 | 4549 | 5.713e+04 | 3.567e+05 | 9.91 | 78.41 |
+| tt_000C_0v42 | extreme | 3448 | 2976 | 4.241e+04 | 2.055e+05 | 12.30 | 69.03 |
+| tt_025C_0v38 |  | 3273 | 2258 | 1.929e+04 | 2.086e+05 | 5.89 | 92.39 |
+| tt_025C_0v40 | centre | 2051 | 1529 | 1.479e+04 | 1.264e+05 | 7.21 | 82.66 |
+| tt_025C_0v42 |  | 1279 | 1046 | 1.13e+04 | 7.665e+04 | 8.83 | 73.27 |
+| tt_040C_0v38 | extreme | 1841 | 1272 | 9422 | 1.183e+05 | 5.12 | 93.00 |
+| tt_040C_0v40 |  | 1189 | 872.8 | 7249 | 7.355e+04 | 6.10 | 84.27 |
+| tt_040C_0v42 | extreme | 761.8 | 608.8 | 5636 | 4.582e+04 | 7.40 | 75.26 |
+
+| Spread over 0.38 and 0.42 V at 0 and 40 C | Rise (ns) | Fall (ns) | Paper rise (ns) | Paper fall (ns) |
+|---|---|---|---|---|
+| boosted | 8899 | 6422 | 50.2 | 45.1 |
+| conventional | 7.133e+04 | 5.738e+05 | 167.5 | 161.2 |
+| ratio, conventional over boosted | 8.01 | 89.35 | 3.34 | 3.57 |
+
+The paper's figures ("A High-Speed Variation-Tolerant Interconnect Technique for Sub-Threshold Circuits Using Capacitive Boosting", section 2.4 and Figure 7) are compared only. The spreads here are 140 to 3,600 times the paper's, whose process and wire differ, and the boost buys far more than the paper's 2.6 times: 5.1 to 12.3 on the rising edge and 69 to 93 on the falling one. The conventional driver's falling edge is the slow one, pulled down by N5 with its gate at V_IN_BAR, while the boosted driver's N5 sees V_BOOST_N at about 1.72 VDD. The spread shrinks by 8 times on the rising edge and 89 times on the falling edge against the paper's 3.3 and 3.6. `kurowire spread --plot` draws delay against supply at 0 and 40 C into `build/report/boost_spread.png`, which is not committed.
+
+Second computation at tt_025C_0v40 (SP2): OpenSTA with the boost Liberty of W4 and the wire in its 5-pi form at 25 C gives the boosted stage 1946 ns rising against ngspice's 2051 ns (-5.1%) and 1462 ns falling against 1529 ns (-4.4%), and the conventional stage 16,220 ns rising against 14,790 ns (+9.7%); the conventional falling edge is not timed, because its tables are left out. All three lie within the path bound of 10%, which gates the rings, not this stage.

@@ -2,6 +2,8 @@
 
 The release build characterises the five kit cells (buf_2, buf_8, clkbuf_4, inv_4 and nand2_1) at every corner of the locked corner table: the 33 `rc` corners on the `signoff extract` netlists and the 16 shipped corners on the kit's SPICE. `make library` runs it, and `make signoff` runs `signoff run` on `signoff/chains.toml` and `signoff/chains_plain.toml`. Both configurations include their locked limits and add only each corner's `lib`. `kurowire configs` writes them and leaves out every corner that stands on `signoff/pending`. The libraries stay in `build/`.
 
+Since cfa754f `make library` also builds variant `boost`, the four cells of the boost window at its nine corners, and `make signoff` runs `signoff/boost.toml`; that part of the build and its sign-off are runs W4 to W6 of `reports/boost.md`, made with `kurowire library --variants boost`. The runs below cover variants `rc` and `plain` only.
+
 Every ngspice run of the build reads the kit's compatibility mode (`set ngbehavior=hsa`) before its deck, as the sign-off does. Runs R1 to R6 were made in ngspice's default mode and are kept below for their cost and for comparison. Their libraries are superseded.
 
 ## Runs
