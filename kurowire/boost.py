@@ -371,6 +371,23 @@ def wire_subckt(build, corner, folder, coefficients):
                        f"R at {corner.temp:g} C by the kit's resistor cards").resolve()
 
 
+def cached_windows(session, cache, commands_of, analyse):
+    """Windows whose edge time grows by four from FIRST_EDGE, in one session that opens only for a window the cache
+    lacks; yields each window's timing and figures."""
+    for k in range(WINDOWS):
+        timing = Timing(FIRST_EDGE * 4 ** k)
+        commands = commands_of(k, timing)
+        key = session.key(commands)
+        figures = cache.get(key)
+        if figures is None:
+            if session.process is None:
+                session.open()
+            lines, _ = session.send(commands.splitlines())
+            figures = analyse(k, lines, timing)
+            cache.put(key, figures)
+        yield timing, figures
+
+
 def probe(netlist, wire, corner, kit, folder, cache):
     """The probe run in windows that grow by four, in one session, until the far end switches after both
     input edges; where it never does, the window in which V_IN_BAR completed both edges gives the figures."""
@@ -381,18 +398,9 @@ def probe(netlist, wire, corner, kit, folder, cache):
                             includes=[netlist, wire], saved=[f"v({vector})" for vector in SAVED],
                             label=f"boost probe {corner.name}", points_cap=POINTS_CAP)
     try:
-        for k in range(WINDOWS):
-            timing = Timing(FIRST_EDGE * 4 ** k)
-            name = f"probe{k}.txt"
-            commands = probe_commands(corner, timing, name)
-            key = session.key(commands)
-            figures = cache.get(key)
-            if figures is None:
-                if session.process is None:
-                    session.open()
-                lines, _ = session.send(commands.splitlines())
-                figures = _window(lines, folder / "probe" / name, elements, corner, timing)
-                cache.put(key, figures)
+        for timing, figures in cached_windows(
+                session, cache, lambda k, timing: probe_commands(corner, timing, f"probe{k}.txt"),
+                lambda k, lines, timing: _window(lines, folder / "probe" / f"probe{k}.txt", elements, corner, timing)):
             if figures["switched"]:
                 return figures
             if fallback is None and figures["in_bar_complete"]:

@@ -248,19 +248,25 @@ def _switched(tag, params, lead, settle, window, tmax, expects, rest, vdd, watch
 
 
 # PROBE
+def first_measured(job, context, points):
+    """Runs the points one at a time until one is measured, and gives its values; None when none is."""
+    for point in points:
+        job.session.run(job.template("arc"), context, [point], job.where(context))
+        job.transients += 1
+        if not point.error:
+            return point.values
+    return None
+
+
 def probe(job, context, pairs):
     """Delay and slew at each (slew, load), in windows that grow by four until the measures succeed."""
     found = {}
     for slew, load in pairs:
-        for k in range(PROBE_WINDOWS):
-            window = slew / context["ramp_fraction"] + PROBE_START * 4 ** k
-            point = job.arc_point(context, _tag(f"w{k}", slew, load), slew, load, window, window / STEPS_PER_WINDOW)
-            job.session.run(job.template("arc"), context, [point], job.where(context))
-            job.transients += 1
-            if not point.error:
-                found[(slew, load)] = point.values
-                break
-        else:
+        windows = (slew / context["ramp_fraction"] + PROBE_START * 4 ** k for k in range(PROBE_WINDOWS))
+        found[(slew, load)] = first_measured(job, context, (
+            job.arc_point(context, _tag(f"w{k}", slew, load), slew, load, window, window / STEPS_PER_WINDOW)
+            for k, window in enumerate(windows)))
+        if found[(slew, load)] is None:
             raise PointFailed(f"{short_name(job.cell)} {job.where(context)}: probe found no output edge at slew "
                               f"{slew:.4g} s and load {load:.4g} F within {PROBE_START * 4 ** (PROBE_WINDOWS - 1):.3g} s")
     return found
@@ -289,16 +295,10 @@ def held_corner_probe(job, context, slews, loads):
     for slew in (slews[0], slews[-1]):
         for load in (loads[0], loads[-1]):
             window = slew / context["ramp_fraction"] + 4 * slews[-1]
-            for k in range(PROBE_WINDOWS):
-                settle = 4 * job.first_slew * 4 ** k
-                point = job.arc_point(context, _tag(f"q{k}", slew, load), slew, load, window,
-                                      window / STEPS_PER_WINDOW, settle=settle)
-                job.session.run(job.template("arc"), context, [point], job.where(context))
-                job.transients += 1
-                if not point.error:
-                    found[(slew, load)] = point.values
-                    break
-            else:
+            found[(slew, load)] = first_measured(job, context, (
+                job.arc_point(context, _tag(f"q{k}", slew, load), slew, load, window, window / STEPS_PER_WINDOW,
+                              settle=4 * job.first_slew * 4 ** k) for k in range(PROBE_WINDOWS)))
+            if found[(slew, load)] is None:
                 raise PointFailed(f"{short_name(job.cell)} {job.where(context)}: the output did not settle after the "
                                   f"first switch, or the measured edge was not found, at slew {slew:.4g} s and load "
                                   f"{load:.4g} F within a wait of {4 * job.first_slew * 4 ** (PROBE_WINDOWS - 1):.3g} s")

@@ -69,20 +69,14 @@ def stage(cell, netlist, wire, corner, kit, folder, cache):
     session = spice.Session(stage_deck(cell, netlist, wire, corner, kit), folder, cache, kit.model_lib,
                             includes=[netlist, wire], saved=[f"v({vector})" for vector in SAVED],
                             label=f"spread {cell} {corner.name}", points_cap=boost.POINTS_CAP)
+    def commands_of(k, timing):
+        return spice.render("boost_probe.cmd.j2", dict(wave=boost.input_wave(corner.vdd, timing), timing=timing,
+                                                       name=f"stage{k}.txt", saved=SAVED), [])
+
     try:
-        for k in range(boost.WINDOWS):
-            timing = boost.Timing(boost.FIRST_EDGE * 4 ** k)
-            name = f"stage{k}.txt"
-            commands = spice.render("boost_probe.cmd.j2", dict(wave=boost.input_wave(corner.vdd, timing),
-                                                               timing=timing, name=name, saved=SAVED), [])
-            key = session.key(commands)
-            figures = cache.get(key)
-            if figures is None:
-                if session.process is None:
-                    session.open()
-                lines, _ = session.send(commands.splitlines())
-                figures = _window(lines, folder / name, corner, timing)
-                cache.put(key, figures)
+        for _, figures in boost.cached_windows(session, cache, commands_of,
+                                               lambda k, lines, timing: _window(lines, folder / f"stage{k}.txt",
+                                                                                corner, timing)):
             if figures["settled"]:
                 return figures
     finally:
