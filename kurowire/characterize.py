@@ -623,8 +623,8 @@ def characterise_group(cell, variant, corner_list, kit, header, bounds_table, bu
         raise CharacterisationError(f"{cell}: one session serves one process and temperature, not {corner_list}")
     for corner in corner_list:
         if (short_name(cell), corner.name) not in bounds_table:
-            raise CharacterisationError(f"lib/index_bounds.csv has no row for {short_name(cell)} at {corner.name}; "
-                                        f"run kurowire bounds")
+            raise CharacterisationError(f"{grid.bounds_path(variant).name} has no row for {short_name(cell)} at "
+                                        f"{corner.name}; run kurowire bounds --variant {variant}")
     outcomes = []
     session = open_session(cell, variant, netlist, kit, process, temp,
                            session_folder(build, variant, cell, process, temp), cache)
@@ -695,7 +695,7 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
     listed = listed or {}
     kit = kit or Kit.open()
     header = read_header(kit.shipped_liberty("tt_025C_1v80"))
-    bounds_table = grid.read_bounds(bounds_path or ROOT / "lib" / "index_bounds.csv")
+    bounds_table = grid.read_bounds(bounds_path or grid.bounds_path(variant))
     cache = spice.Cache(Path(build) / "cache")
     cells = [full_name(cell) for cell in cells]
     groups = session_groups(cells, corners)

@@ -40,12 +40,8 @@ def command_extract(arguments):
 
 def command_bounds(arguments):
     corner_list = _corners(arguments.corners, arguments.variant)
-    path, held = bounds.generate(corner_list, arguments.out, build=arguments.build, jobs=arguments.jobs,
-                                 variant=arguments.variant)
-    for row in held:
-        print(f"{row['cell']} at {row['corner']} keeps the rc release's row; the {arguments.variant} structures "
-              f"ask for slews {row['slew_min_ns']} to {row['slew_max_ns']} ns and loads {row['load_min_pf']} to "
-              f"{row['load_max_pf']} pF")
+    path = bounds.generate(corner_list, arguments.out, build=arguments.build, jobs=arguments.jobs,
+                           variant=arguments.variant)
     print(f"wrote {path} and {bounds.basis_path(path)}")
     return 0
 
@@ -395,11 +391,12 @@ def main(argv=None):
     extract.add_argument("--config", default=str(SAMPLE_CONFIG))
     extract.set_defaults(handler=command_extract)
 
-    bound = sub.add_parser("bounds", help="regenerate lib/index_bounds.csv from probes")
+    bound = sub.add_parser("bounds", help="regenerate lib/index_bounds.csv, or with --variant boost "
+                                          "lib/index_bounds_boost.csv, from probes")
     bound.add_argument("--variant", choices=("rc", "boost"), default="rc",
-                       help="whose structures and cells; rows of the other variant are kept")
+                       help="whose structures, cells and table; the rows of other cells and corners are kept")
     bound.add_argument("--corners", default="all")
-    bound.add_argument("--out", default=str(ROOT / "lib" / "index_bounds.csv"))
+    bound.add_argument("--out", default=None, help="the table to write (default: the variant's under lib/)")
     bound.set_defaults(handler=command_bounds)
 
     char = sub.add_parser("characterize", help="NLDM Liberty per corner")

@@ -43,6 +43,13 @@ def geometric(low, high, count=GRID_POINTS):
 
 # INDEX BOUNDS TABLE
 FIELDS = ("cell", "corner", "slew_min_ns", "slew_max_ns", "load_min_pf", "load_max_pf")
+LIB = Path(__file__).resolve().parent.parent / "lib"
+
+
+def bounds_path(variant):
+    """The index bounds of a variant's structures: the boost window has a table of its own, so a kit cell at a
+    corner of both tables keeps each variant's range."""
+    return LIB / ("index_bounds_boost.csv" if variant == "boost" else "index_bounds.csv")
 
 
 def read_bounds(path):

@@ -11,13 +11,13 @@ from kurowire import bounds, grid
 LIB = Path(__file__).resolve().parent.parent / "lib"
 
 
-def read_basis():
-    with open(LIB / "index_bounds_basis.csv", newline="") as handle:
-        return list(csv.DictReader(row for row in handle if not row.startswith("#")))
+def read_basis(variant):
+    with open(bounds.basis_path(grid.bounds_path(variant)), newline="") as handle:
+        return [dict(row, variant=variant) for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
 
 
-BASIS = read_basis()
-COMMITTED = grid.read_bounds(LIB / "index_bounds.csv")
+BASIS = read_basis("rc") + read_basis("boost")
+COMMITTED = {variant: grid.read_bounds(grid.bounds_path(variant)) for variant in ("rc", "boost")}
 
 # Listed misses of the bounds runs at every locked corner and at the boost window corners (signoff/pending,
 # bounds:layout_margin): the value met lies within 2% of a 1-2-5 step, so a 2% layout change would move the index.
@@ -38,11 +38,19 @@ def near(expected, rel):
 
 
 # COMMITTED BOUNDS
-def test_basis_covers_every_row():
-    assert {(row["cell"], row["corner"]) for row in BASIS} == set(COMMITTED)
+@pytest.mark.parametrize("variant", ["rc", "boost"])
+def test_basis_covers_every_row(variant):
+    assert {(row["cell"], row["corner"]) for row in BASIS if row["variant"] == variant} == set(COMMITTED[variant])
 
 
-@pytest.mark.parametrize("row", BASIS, ids=lambda row: f"{row['cell']}-{row['corner']}")
+def test_each_variant_has_its_own_table():
+    assert grid.bounds_path("rc") == grid.bounds_path("plain") == LIB / "index_bounds.csv"
+    assert grid.bounds_path("boost") == LIB / "index_bounds_boost.csv"
+    # a kit cell at a corner of both tables keeps each variant's own range
+    assert COMMITTED["rc"][("inv_4", "tt_025C_0v40")] != COMMITTED["boost"][("inv_4", "tt_025C_0v40")]
+
+
+@pytest.mark.parametrize("row", BASIS, ids=lambda row: f"{row['variant']}-{row['cell']}-{row['corner']}")
 @pytest.mark.parametrize("quantity, column, scale, position", [
     ("load", "load_met_pf", 1e-12, 3),
     ("slew", "slew_met_ns", 1e-9, 1),
@@ -51,7 +59,7 @@ def test_layout_change_leaves_bounds(row, quantity, column, scale, position, req
     if (quantity, row["cell"], row["corner"]) in NEAR_STEP:
         request.applymarker(pytest.mark.xfail(strict=True, reason="listed: within 2% of a 1-2-5 step"))
     met = float(row[column]) * scale
-    committed = COMMITTED[(row["cell"], row["corner"])][position]
+    committed = COMMITTED[row["variant"]][(row["cell"], row["corner"])][position]
     for shift in (1.02, 0.98):
         assert grid.round_up_125(met * shift) == near(committed, 1e-9), f"{quantity} met {met:.6g} x {shift}"
 
