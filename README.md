@@ -42,7 +42,7 @@ The own cells have no layout: their netlists are generated from the design table
 | Command | What it does |
 |---|---|
 | `kurowire characterize` | characterises cells into Liberty at the corners of a variant |
-| `kurowire bounds` | regenerates the rows of `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes of the structures of variant `rc` or, with `--variant boost`, of variant `boost`, and keeps every other row |
+| `kurowire bounds` | regenerates the rows of `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes of the structures of variant `rc`, or with `--variant boost` those of `lib/index_bounds_boost.csv` from the boost structures, and keeps every other row of the table |
 | `kurowire extract` | writes the extracted cell netlists with `signoff extract` |
 | `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`) |
 | `kurowire reduce` | reduces every built wire, plays the forms back, writes SPEF and has OpenSTA read it |

@@ -9,6 +9,7 @@
 | E1 | `kurowire --jobs 4 boost` on 3c0c32b, after `kurowire wires` in the same build, with every bench simulated afresh but those of tt_025C_0v40, which S3 had left in the cache: 4 min 25 s on 4 workers and 16 min 47 s of CPU |
 | S3 | `signoff run signoff/sample_boost.toml` on the work tree of 3c0c32b, after `kurowire characterize --variant boost` at tt_025C_0v40: SIGNOFF OPEN, every check passing but the liberty item of `kurowire__conv_drv`, which stands on `signoff/pending`; the `boost_width` fault caught by `spec:eta_probe_n` at 0.155 |
 | S4 | `signoff run signoff/sample_boost.toml` on cfa754f with W4's library at tt_025C_0v40 (the committed sample): SIGNOFF PASS; liberty 18 of 18 with conv_drv's falling edge left out and noted, logic 6 of 6, arcs 54 of 54, spec 6 of 6 (probe efficiency 0.727 and 0.750), the `boost_width` fault caught in 101 s |
+| S5 | S4 on 0692dbb with W7's library at tt_025C_0v40 (the committed sample): SIGNOFF PASS; liberty 18 of 18, logic 6 of 6, arcs 54 of 54, spec 6 of 6, the `boost_width` fault caught in 89 s |
 | D1 | a hand run with the design table of 466d788 (N4 0.42 um, C2 8.4 um wide), at tt_025C_0v40: the cell alone into 26 fF, started from the preset state with A high, A falling at 1 us in 50 ns and rising after a hold T with a 7.39 us ramp |
 | D2 | D1 with the committed table (N4 2.1 um, C2 12.6 um), and its mirror for the falling edge |
 | D3 | signoff's own deck for `kurowire__boost_drv/tt_025C_0v40/slew/A-X/fall` (input slew 5.273 us, 51.48 fF), run again at a 10 ns step, and with the cell started from the preset state and its first rise made in 50 ns, 1 us and 8.79 us |
@@ -19,6 +20,8 @@
 | W4b | W4 again on cfa754f's list, from W4's cache, so that the edges listed after W5 stay out: 58 s |
 | W5 | `signoff run signoff/boost.toml` on W4's libraries: SIGNOFF FAIL, arcs 485 of 488 |
 | W6 | `signoff run signoff/boost.toml` on W4b's libraries (below) |
+| W7 | W4b again on 0692dbb, with the boost window's own index bounds table (nand2_1 and inv_4 at tt_025C_0v40 now take the boost structures' range, 0.5 to 100 us and 0.2 to 20 us of slew, 0.1 to 10 fF), from W4's cache: 66 s on 6 workers; only those two tables were simulated afresh |
+| W8 | `signoff run signoff/boost.toml` on W7's libraries (below) |
 | SP1 | `kurowire --jobs 1 spread --plot` on 3b8902c: 12 min 39 s on one worker while W2 ran |
 | SP2 | `kurowire --jobs 2 spread --plot` on ed4b1df with the sample Liberty of W4, the stages read back from SP1's cache: OpenSTA's figures only are new |
 | D4 | a hand run of the characteriser's held-state deck of W1 at tt_000C_0v38, with A falling at 40 us in 3.3 us and measures at 50 us, 100 us, 1 ms and 4 ms, at the deck's step and at a hundredth of it |
@@ -85,7 +88,7 @@ With N4 at minimum width (D1), V_BOOST_P was still 0.165 V above 0 after a 4 us 
 
 In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started from the preset state with a first rise of 50 ns, 1 us and 8.79 us the cell gives 305, 300 and 340 ns, with V_BOOST_P at -0.300, -0.303 and -0.285 V before the measured fall. The characteriser had made its first switch at the measured edge's slew and its table read 339 ns there; it now makes it at the fastest slew of the index, and S3's arcs check passes all 46 items.
 
-## Window libraries (W4, W4b)
+## Window libraries (W4, W4b, W7)
 
 `kurowire library --variants boost` measures the range at the nine window corners first (all inside in every run, as in E1), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W5 disagreed with it is "listed".
 
@@ -95,7 +98,7 @@ In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started f
 | tt_000C_0v40 | 897, 0.49 | 1412, fall left out (miss, 27.87) | 954, 0.49 | 326, 0.45 |
 | tt_000C_0v42 | 894, 0.49 | 1375, fall left out (miss, 21.36) | 1067, 0.50 | 304, 0.36 |
 | tt_025C_0v38 | 831, fall left out (listed) | 1448, fall left out (miss, 2.96) | 724, 0.47 | 348, 0.40 |
-| tt_025C_0v40 | 773, 0.47 | 1440, fall left out (miss, 7.86) | 998, 0.48 | 722, 0.50 |
+| tt_025C_0v40 | 773, 0.47 | 1440, fall left out (miss, 7.86) | 836, 0.49 (W7) | 326, 0.43 (W7) |
 | tt_025C_0v42 | 695, 0.48 | 1485, fall left out (miss, 2.45) | 718, 0.41 | 326, 0.39 |
 | tt_040C_0v38 | 879, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
 | tt_040C_0v40 | 749, 0.42 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
@@ -103,15 +106,16 @@ In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started f
 
 Every cell is written at every corner, and each edge left out stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/fall` with its figure. conv_drv's falling delay crosses zero inside its index, whose slews reach 0.5 to 5 ms (design review row 35). In W1, with the characteriser's former waits, boost_drv was left out whole at tt_000C_0v38, 0v40, 0v42 and tt_040C_0v38, because its held state decays within four times the largest slew index (X at 0.397 V of 0.40 V after 8 ms at tt_000C_0v40), and conv_drv was left out whole at all nine; D4 shows the decay: V_BOOST_N falls from 0.656 V at 100 us to 0.472 V at 4 ms with A low, and X rises from 0.3 mV to 88 mV (design review row 36).
 
-## Sign-off of the window (W5, W6)
+## Sign-off of the window (W5, W6, W8)
 
 | Run | Verdict | lock | liberty | logic | spec | arcs |
 |---|---|---|---|---|---|---|
 | W2 (W1's libraries) | SIGNOFF FAIL | pass | open, 106 of 119 (13 cells left out) | 28 of 28 | 6 of 6 | fail, 373 of 376 |
 | W5 (W4's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 6 of 6 | fail, 485 of 488 |
 | W6 (W4b's libraries) | SIGNOFF OPEN | pass | 146 of 146 | 54 of 54 | 6 of 6 | open, 477 of 478 |
+| W8 (W7's libraries) | SIGNOFF OPEN | pass | 146 of 146 | 54 of 54 | 6 of 6 | open, 477 of 478 |
 
-W2 failed on boost_drv's falling and rising slews at tt_025C_0v38 (+15.5% and +6.2% between grid points) and its energy at tt_040C_0v42; D5 traced the slews to the wait before the measured edge (design review row 38). W5 failed on boost_drv's falling slew at tt_025C_0v38 (-10.4% between grid points, now the other way) and at a grid point of tt_040C_0v42 (+7.0%), and on its energy at tt_000C_0v42 (14.37 fJ in the table against 19.44 fJ, 1.353 times where 1.35 is allowed). The two falling edges are left out and listed, and W6 is open only on the energy item, which stands on the list with its figures; its cause is not found yet. The spec figures are the worst over the nine corners: probe efficiency 0.717 (N) and 0.740 (P), agreement 0.0065 and 0.0027, forward bias 0.111 V, device voltage 0.756 V. The greatest delay or slew miss that `report.json` of W6 holds is 7.71% (boost_drv's rising slew at tt_000C_0v42, against the ngspice value farthest from the table), an item that signoff passes. The kit ships no table in the window, so no kit median is compared.
+W2 failed on boost_drv's falling and rising slews at tt_025C_0v38 (+15.5% and +6.2% between grid points) and its energy at tt_040C_0v42; D5 traced the slews to the wait before the measured edge (design review row 38). W5 failed on boost_drv's falling slew at tt_025C_0v38 (-10.4% between grid points, now the other way) and at a grid point of tt_040C_0v42 (+7.0%), and on its energy at tt_000C_0v42 (14.37 fJ in the table against 19.44 fJ, 1.353 times where 1.35 is allowed). The two falling edges are left out and listed, and W6 and W8 are open only on the energy item, which stands on the list with its figures; its cause is not found yet. The spec figures are the worst over the nine corners: probe efficiency 0.717 (N) and 0.740 (P), agreement 0.0065 and 0.0027, forward bias 0.111 V, device voltage 0.756 V. The greatest delay or slew miss that `report.json` of W8 holds, as of W6, is 7.71% (boost_drv's rising slew at tt_000C_0v42, against the ngspice value farthest from the table), an item that signoff passes. The kit ships no table in the window, so no kit median is compared.
 
 ## Delay spread (SP1, SP2)
 

@@ -4,7 +4,7 @@ We characterise sky130_fd_sc_hd__buf_2, buf_8, clkbuf_4, inv_4 and nand2_1 on th
 
 Each cell, variant, process and temperature gets one ngspice session (`ngspice -p` under `stdbuf -oL`). The session sources a bench deck once, in which every input is a PWL source and the supply starts at 0 V. Each point then sets the supply, every held input, the input ramp and the load with `alter`, runs `tran` and its `meas` lines, and ends with an `echo` marker that the reader waits for. No `reset` is sent. `stop after` is set once, so ngspice itself stops a transient at the cap of time points. One session serves every supply of its temperature and every arc, edge, pin capacitance and leakage state of its cell.
 
-Each arc and output edge starts on an 8 by 8 geometric grid between the bounds of `lib/index_bounds.csv`. After each pass the midpoint of every table cell is simulated, and a cell whose bilinear value misses it by more than 2.5% (or 1 ps) splits the axis whose predicted miss is larger, or both when the two lie within a factor of two. Splits are taken worst first, ranked by the miss over the specification's bound, and a pass spends at most half of the transients left. A table is written only when every simulated midpoint lies within the specification's bound of 5% or 2 ps. The caps are 1200 transients a table and 24 points an axis. buf_8's rising table at tt_025C_1v80, whose delay crosses zero at the largest input slews, needs 800 transients and 19 by 18 points. With the former caps of 300 and 16 it missed a midpoint by 2.08 times the bound and was left out.
+Each arc and output edge starts on an 8 by 8 geometric grid between the bounds of `lib/index_bounds.csv` (variant `boost`: `lib/index_bounds_boost.csv`, since 0692dbb). After each pass the midpoint of every table cell is simulated, and a cell whose bilinear value misses it by more than 2.5% (or 1 ps) splits the axis whose predicted miss is larger, or both when the two lie within a factor of two. Splits are taken worst first, ranked by the miss over the specification's bound, and a pass spends at most half of the transients left. A table is written only when every simulated midpoint lies within the specification's bound of 5% or 2 ps. The caps are 1200 transients a table and 24 points an axis. buf_8's rising table at tt_025C_1v80, whose delay crosses zero at the largest input slews, needs 800 transients and 19 by 18 points. With the former caps of 300 and 16 it missed a midpoint by 2.08 times the bound and was left out.
 
 Variant `boost` has a sample of its own: kurowire__boost_drv, kurowire__conv_drv, nand2_1 and inv_4 at tt_025C_0v40, the kit cells on their extracted netlists. Each own-cell point starts the cell from its preset state, switches the input once, waits for the window of the index's fastest edge at its load and then makes its measured edge (README, Own cells; until cfa754f it waited the window of the measured slew, which runs S2, K1 and K2 below used). The preset is held by a switch from the supply or ground node at the top level to the node inside the cell (`xdut.boost_n`, `xdut.boost_p`), which ngspice connects, and the point releases it before its first edge. Against `.ic` at the same supply the switch gives the same rising and falling delay, slew and supply charge to within 5 parts in a million (rising delay 2.421093 against 2.421095 us at a 1 us slew into 1 pF, `tests/test_boost.py::test_switch_preset_matches_an_initial_condition`), and since the switched node follows each point's supply, one session still serves every supply of a temperature. With no preset the same rising delay comes out 0.5% longer. The longest own-cell transient in S2 took 3666 time points (conv_drv, whose first edge falls for up to a millisecond before its rising edge is measured), under the cap of 5000.
 
