@@ -118,9 +118,11 @@ is also how signoff's runs start it and how a ring drives it. The held states
 for leakage are taken after the arcs, each over the window of the cell's
 fastest edge at the smallest load.
 
-Signoff begins each run with A low, so ``signoff/sample_boost.toml`` starts
-the cell in the state it holds with A low: V_BOOST_N at 1.72 VDD (the probe
-run's boosted level at the sample corner) and V_BOOST_P at 0. From the preset
+Signoff begins each run with A low, so ``signoff/boost_cells.toml``, which
+``signoff/sample_boost.toml`` and the release configuration
+``signoff/boost.toml`` include, starts the cell in the state it holds with A
+low: V_BOOST_N at 1.72 VDD (the probe run's boosted level at tt_025C_0v40; the
+window's corners hold 1.717 to 1.730 VDD) and V_BOOST_P at 0. From the preset
 levels themselves its logic check read X at 0.393 V with A low.
 
 Working range and efficiency
@@ -154,8 +156,9 @@ The efficiency is taken two ways at every corner inside the range:
   path, charge over the node's swing; efficiency is C_boost over their sum.
 
 The two must agree within 0.03, and the probe efficiency must be at least
-0.50; both are ``[[spec]]`` rows of ``signoff/sample_boost.toml``, whose bench
-runs ``kurowire boost --bench`` on the netlist that signoff hands over. As a
+0.50; both are ``[[spec]]`` rows of ``signoff/boost_cells.toml``, whose bench
+runs ``kurowire boost --bench`` on the netlist that signoff hands over, at
+the sample's corner in CI and at every window corner in ``make signoff``. As a
 second computation, C1 and C2 at 1.8 V across them and 25 C are held within
 25% of the design table's W x L x Cox, with Cox from the kit's ``toxe`` and
 ``epsrox`` of each device (``tests/test_boost.py``).

@@ -2,7 +2,7 @@
 
 kurowire predicts how sky130 long-wire repeater chains and their ring oscillators behave over supply and temperature, so that a shuttle's ring-oscillator test structures can be set against model predictions before any measured data exist. Every figure it publishes comes from its own ngspice 45 runs on the sky130A models. We characterise the drivers into NLDM Liberty, one file per corner and variant, and hold each written library against the kit's tables and against direct transistor-level runs with `signoff`. We draw and extract the wires with Magic, and later stages reduce them to Elmore, two-moment and 5-pi forms and time the rings with OpenSTA.
 
-The characterisation covers sky130_fd_sc_hd__buf_2, buf_8, clkbuf_4, inv_4 and nand2_1 at every corner of the locked corner table: 33 corners on the `signoff extract` netlists (variant `rc`) and the 16 shipped corners on the kit's SPICE (variant `plain`). Variant `boost` characterises kurowire's own drivers, the boosted kurowire__boost_drv and the conventional kurowire__conv_drv, with the extracted nand2_1 and inv_4 at the nine corners of the boost window (tt at 0, 25 and 40 C, 0.38 to 0.42 V). Each cell, variant, process and temperature gets one ngspice session, which loads the models once and then takes every point of every supply as `alter`, `tran` and `meas` commands. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). The boost stage measures the boosted driver's working range and efficiency (`doc/boost.rst`, `reports/boost.md`). Every part that is not built yet stands on `signoff/pending`.
+The characterisation covers sky130_fd_sc_hd__buf_2, buf_8, clkbuf_4, inv_4 and nand2_1 at every corner of the locked corner table: 33 corners on the `signoff extract` netlists (variant `rc`) and the 16 shipped corners on the kit's SPICE (variant `plain`). Variant `boost` characterises kurowire's own drivers, the boosted kurowire__boost_drv and the conventional kurowire__conv_drv, with the extracted nand2_1 and inv_4 at the nine corners of the boost window (tt at 0, 25 and 40 C, 0.38 to 0.42 V). Each cell, variant, process and temperature gets one ngspice session, which loads the models once and then takes every point of every supply as `alter`, `tran` and `meas` commands. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). The boost stage measures the boosted driver's working range and efficiency, and the spread stage the delay of one stage of each driver over the boost window (`doc/boost.rst`, `reports/boost.md`). Every part that is not built yet stands on `signoff/pending`.
 
 ## Set-up
 
