@@ -412,17 +412,22 @@ def probe(netlist, wire, corner, kit, folder, cache):
     raise BoostError(f"{corner.name}: V_IN_BAR did not complete both edges within {FIRST_EDGE * 4 ** (WINDOWS - 1):.3g} s")
 
 
-def _window(lines, path, elements, corner, timing):
-    text = "\n".join(lines)
+def window_waves(lines, path, names=SAVED):
+    """The waveforms of one window that ngspice ran in full: an error line, a missing point count or a run at the
+    cap of time points fails by the file's name."""
     errors = [line for line in lines if re.search(r"\berror\b|timestep too small|simulation interrupted", line, re.I)]
     if errors:
         raise BoostError(f"{path}: {errors[0].strip()}")
-    npts = _values(text, path).get("npts")
+    npts = _values("\n".join(lines), path).get("npts")
     if npts is None:
         raise BoostError(f"{path}: no point count printed")
     if npts >= POINTS_CAP:
         raise BoostError(f"{path}: {int(npts)} time points, at the cap of {POINTS_CAP}")
-    waves = read_waves(path)
+    return read_waves(path, names)
+
+
+def _window(lines, path, elements, corner, timing):
+    waves = window_waves(lines, path)
     figures = analyse(waves, elements, corner, timing)
     figures["switched"] = switched(figures, timing)
     figures["in_bar_complete"] = min(figures["in_bar_swing_n_v"], figures["in_bar_swing_p_v"]) > 0.9 * corner.vdd

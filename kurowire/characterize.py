@@ -528,8 +528,10 @@ def arc_name(arc_def, definition, out_edge):
     return f"{arc_def.related_pin}-{definition.output}/{out_edge}"
 
 
-def characterise_cell(job, bounds):
-    """Leakage, pin capacitance and every arc of one cell at one corner, in the session of its group."""
+def characterise_cell(job, bounds, listed_edges=None):
+    """Leakage, pin capacitance and every arc of one cell at one corner, in the session of its group.
+    listed_edges: {arc: reason} of edges that stand on the pending list and stay out even where they pass."""
+    listed_edges = listed_edges or {}
     cell, corner = job.cell, job.corner
     definition = cell_def(cell)
     started = time.time()
@@ -564,12 +566,15 @@ def characterise_cell(job, bounds):
                                     worst_bound_ratio=result["worst_bound_ratio"],
                                     midpoint_errors_pct={key: [round(value, 4) for value in found]
                                                          for key, found in result["midpoints"].items()}))
+            # an edge that misses, or that the list holds, is left out alone, and the cell keeps its other tables
+            name = arc_name(arc_def, definition, out_edge)
             if not result["accepted"]:
-                # the edge is left out alone, and the cell keeps its other tables
-                left_out.append(dict(arc=arc_name(arc_def, definition, out_edge),
-                                     reason=f"a midpoint misses the bound of 5% or 2 ps by "
-                                            f"{result['worst_bound_ratio']:.2f} times after {arc_job.transients} "
-                                            f"transients (worst midpoint {100 * result['worst_midpoint']:.2f}%)"))
+                left_out.append(dict(arc=name, reason=f"a midpoint misses the bound of 5% or 2 ps by "
+                                                      f"{result['worst_bound_ratio']:.2f} times after "
+                                                      f"{arc_job.transients} transients (worst midpoint "
+                                                      f"{100 * result['worst_midpoint']:.2f}%)"))
+            elif name in listed_edges:
+                left_out.append(dict(arc=name, reason=f"listed on signoff/pending ({listed_edges[name]})"))
             measured.append((arc_def, out_edge, result))
 
     # an own cell's held states come after its arcs, whose fastest edges time the hold
@@ -614,8 +619,14 @@ def characterise_cell(job, bounds):
     return model, record
 
 
-def characterise_group(cell, variant, corner_list, kit, header, bounds_table, build, cache):
-    """Every corner of one cell at one process and temperature, in one ngspice session."""
+def listed_edges(listed, cell, corner_name):
+    """{arc: reason} of the cell's edges at the corner that stand on the list."""
+    return {key[2]: reason for key, reason in listed.items() if len(key) == 3 and key[:2] == (cell, corner_name)}
+
+
+def characterise_group(cell, variant, corner_list, kit, header, bounds_table, build, cache, listed=None):
+    """Every corner of one cell at one process and temperature, in one ngspice session. listed: as characterise's."""
+    listed = listed or {}
     cell = full_name(cell)
     netlist = Path(netlist_for(cell, variant, kit, build)).resolve()
     process, temp = corner_list[0].process, corner_list[0].temp
@@ -633,7 +644,8 @@ def characterise_group(cell, variant, corner_list, kit, header, bounds_table, bu
             job = Job(cell, variant, corner, netlist, kit, header, session)
             sent, point_cpu = session.simulated, session.point_cpu
             try:
-                model, record = characterise_cell(job, bounds_table[(short_name(cell), corner.name)])
+                model, record = characterise_cell(job, bounds_table[(short_name(cell), corner.name)],
+                                                  listed_edges(listed, cell, corner.name))
             except SpiceError as error:
                 model, record = None, dict(cell=cell, variant=variant, corner=corner.name, netlist=str(netlist),
                                            netlist_sha256=file_digest(netlist), transients=job.transients,
@@ -678,17 +690,6 @@ def session_groups(cells, corner_list):
                   key=lambda item: -weight[item[0]] * len(item[1]))
 
 
-def drop_edge(model, record, arc, reason):
-    """Leaves one edge of a written cell out, as a table that missed would be."""
-    pin, edge = arc.split("-", 1)[0], arc.rsplit("/", 1)[1]
-    for found in model.arcs:
-        if found.related_pin == pin:
-            found.tables = {name: table for name, table in found.tables.items() if edge not in name}
-            found.power = {name: table for name, table in found.power.items() if edge not in name}
-    model.arcs = [found for found in model.arcs if found.tables]
-    record.setdefault("left_out_arcs", []).append(dict(arc=arc, reason=reason))
-
-
 def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=None, kit=None, listed=None):
     """listed: {(cell, corner name): reason} of cells, and {(cell, corner name, arc): reason} of edges, that stand on
     the pending list and stay out of the library even where the characteriser's own bound holds."""
@@ -702,7 +703,7 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
     progress = Progress(f"characterize {variant}", len(groups), "sessions")
 
     def run_group(group):
-        return characterise_group(group[0], variant, list(group[1]), kit, header, bounds_table, build, cache)
+        return characterise_group(group[0], variant, list(group[1]), kit, header, bounds_table, build, cache, listed)
 
     def group_name(group):
         return f"{short_name(group[0])} {group[1][0].process} {group[1][0].temp:g} C"
@@ -719,14 +720,6 @@ def characterise(cells, variant, corners, build="build", bounds_path=None, jobs=
             record["listed"] = reason or ""
             if reason and model is not None:
                 outcome[(cell, corner)] = (None, record)
-            elif model is not None:
-                dropped = {entry["arc"] for entry in record.get("left_out_arcs", [])}
-                for key, why in listed.items():
-                    if len(key) == 3 and key[:2] == (cell, corner.name) and key[2] not in dropped:
-                        drop_edge(model, record, key[2], f"listed on signoff/pending ({why})")
-                if len(model.arcs) != len(cell_def(cell).arcs):
-                    record["failures"].append("every edge of an arc is left out")
-                    outcome[(cell, corner)] = (None, record)
         models = [outcome[(cell, corner)][0] for cell in cells if outcome[(cell, corner)][0] is not None]
         records = [outcome[(cell, corner)][1] for cell in cells]
         path = library_path(build, variant, corner)

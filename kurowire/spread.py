@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 from . import boost, corners, owncells, spice, thermal
 from .chain_sta import sta_delay
 from .kit import Kit, short_name
+from .liberty import read_library
 from .progress import Progress
 from .rcnet import Network, reduce
 from .reduce import load_network
@@ -86,15 +86,7 @@ def stage(cell, netlist, wire, corner, kit, folder, cache):
 
 
 def _window(lines, path, corner, timing):
-    errors = [line for line in lines if re.search(r"\berror\b|timestep too small|simulation interrupted", line, re.I)]
-    if errors:
-        raise SpreadError(f"{path}: {errors[0].strip()}")
-    npts = boost._values("\n".join(lines), path).get("npts")
-    if npts is None:
-        raise SpreadError(f"{path}: no point count printed")
-    if npts >= boost.POINTS_CAP:
-        raise SpreadError(f"{path}: {int(npts)} time points, at the cap of {boost.POINTS_CAP}")
-    figures = stage_delays(boost.read_waves(path, SAVED), corner, timing)
+    figures = stage_delays(boost.window_waves(lines, path, SAVED), corner, timing)
     figures.update(edge_s=timing.edge, ramp_s=timing.ramp, settled=settled(figures, timing))
     return figures
 
@@ -154,15 +146,13 @@ def sta_stage(cell, wire_network, liberty, folder, input_transition, edges=EDGES
 
 
 def written_edges(liberty, cell):
-    """The output edges whose tables the library holds for the cell, from the record beside it."""
-    record = Path(liberty).parent / "record.json"
-    if not record.is_file():
-        return EDGES
-    for entry in json.loads(record.read_text())["cells"]:
-        if entry["cell"] == cell:
-            dropped = {found["arc"].rsplit("/", 1)[1] for found in entry.get("left_out_arcs", [])}
-            return tuple(edge for edge in EDGES if edge not in dropped)
-    return EDGES
+    """The output edges whose delay tables the library holds for the cell; none when the cell is not in it."""
+    for group in read_library(liberty).get_groups("cell"):
+        if group.args[0] == cell:
+            names = {table.group_name for pin in group.get_groups("pin") for timing in pin.get_groups("timing")
+                     for table in timing.groups}
+            return tuple(edge for edge in EDGES if f"cell_{edge}" in names)
+    return ()
 
 
 # RUN
@@ -219,14 +209,14 @@ def second_computation(build, rows, liberty, coefficients, folder):
     for cell in DRIVERS:
         row = next(row for row in rows if row["cell"] == cell and row["corner"] == CENTRE.name)
         entry = dict(cell=cell, liberty=str(liberty))
+        edges = written_edges(liberty, cell) if liberty.is_file() else ()
         if not liberty.is_file():
             entry["missing"] = f"{liberty} is not built"
-        elif f'cell ("{cell}")' not in liberty.read_text():
+        elif not edges:
             entry["missing"] = f"{cell} is left out of {liberty}"
         else:
             # the ngspice ramp's 20 to 80% share of its full swing
             transition = 0.6 * row["ramp_s"] * 1e9
-            edges = written_edges(liberty, cell)
             delays = sta_stage(cell, network, liberty, folder / cell, f"{transition:.6g}", edges)
             for edge in edges:
                 entry[f"sta_{edge}_s"] = delays[edge]

@@ -210,10 +210,15 @@ def test_listed_edge_leaves_only_its_tables(monkeypatch, tmp_path):
     (tmp_path / "cell.spice").write_text("* stand-in\n")
     job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), tmp_path / "cell.spice",
                            Namespace(cell_lef=None), None, None)
-    model, record = characterize.characterise_cell(job, BOUNDS)
-    characterize.drop_edge(model, record, "A-X/rise", "listed")
+    model, record = characterize.characterise_cell(job, BOUNDS, {"A-X/rise": "signoff reads 7% off"})
     assert [sorted(arc.tables) for arc in model.arcs] == [["cell_fall", "fall_transition"]]
     assert [sorted(arc.power) for arc in model.arcs] == [["fall_power"]]
-    assert record["left_out_arcs"] == [dict(arc="A-X/rise", reason="listed")]
-    characterize.drop_edge(model, record, "A-X/fall", "listed")
-    assert model.arcs == []
+    assert record["failures"] == []
+    assert record["left_out_arcs"] == [dict(arc="A-X/rise", reason="listed on signoff/pending (signoff reads 7% off)")]
+
+
+def test_listed_edges_of_one_cell_and_corner():
+    listed = {(CELL, "tt_025C_1v80", "A-X/fall"): "off", (CELL, "tt_025C_0v60", "A-X/rise"): "other corner",
+              ("sky130_fd_sc_hd__buf_8", "tt_025C_1v80", "A-X/rise"): "other cell", (CELL, "tt_025C_1v80"): "whole cell"}
+    assert characterize.listed_edges(listed, CELL, "tt_025C_1v80") == {"A-X/fall": "off"}
+    assert characterize.listed_edges({}, CELL, "tt_025C_1v80") == {}

@@ -184,14 +184,17 @@ def test_plot_draws_both_drivers_at_both_temperatures(tmp_path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_written_edges_follow_the_record(tmp_path):
-    import json
+def test_written_edges_come_from_the_liberty():
+    # the committed sample holds conv_drv's rising tables only, its falling edge left out and listed
+    assert spread.written_edges(SAMPLE_LIBERTY, owncells.CONV) == ("rise",)
+    assert spread.written_edges(SAMPLE_LIBERTY, owncells.BOOST) == ("rise", "fall")
+    assert spread.written_edges(SAMPLE_LIBERTY, "nokit__buf_1") == ()
 
-    liberty = tmp_path / "lib" / "x.lib"
-    liberty.parent.mkdir()
-    assert spread.written_edges(liberty, owncells.CONV) == ("rise", "fall")
-    (liberty.parent / "record.json").write_text(json.dumps(dict(cells=[
-        dict(cell=owncells.CONV, left_out_arcs=[dict(arc="A-X/fall", reason="misses")]),
-        dict(cell=owncells.BOOST, left_out_arcs=[])])))
-    assert spread.written_edges(liberty, owncells.CONV) == ("rise",)
-    assert spread.written_edges(liberty, owncells.BOOST) == ("rise", "fall")
+
+def test_garbled_liberty_fails(tmp_path):
+    from kurowire.liberty import LibertyError
+
+    path = tmp_path / "x.lib"
+    path.write_text("library (x) { cell (")
+    with pytest.raises(LibertyError, match="does not parse"):
+        spread.written_edges(path, owncells.CONV)
