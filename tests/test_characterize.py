@@ -127,15 +127,20 @@ def arc_result(worst_midpoint, accepted):
                 stop=table, tswitch=table, results={(1e-9, 1e-15): dict(delay=1e-9, slew=1e-9)})
 
 
-def test_record_gives_the_worst_midpoint_in_percent(monkeypatch, tmp_path):
-    results = iter([arc_result(0.005, True), arc_result(0.03, False)])
+def stub_cell(monkeypatch, tmp_path, results):
+    """buf_2 at tt_025C_1v80 with leakage, pin capacitance and arcs stood in; the arcs take results in order."""
+    results = iter(results)
     monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
     monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
     monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
     monkeypatch.setattr(characterize, "cell_area", lambda lef, cell: 3.75)
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* stand-in\n")
-    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), netlist, Namespace(cell_lef=None), None, None)
+    return characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), netlist, Namespace(cell_lef=None), None, None)
+
+
+def test_record_gives_the_worst_midpoint_in_percent(monkeypatch, tmp_path):
+    job = stub_cell(monkeypatch, tmp_path, [arc_result(0.005, True), arc_result(0.03, False)])
 
     model, record = characterize.characterise_cell(job, BOUNDS)
     assert [arc["worst_midpoint_pct"] for arc in record["arcs"]] == [near(0.5, 1e-12), near(3.0, 1e-12)]
@@ -148,12 +153,7 @@ def test_record_gives_the_worst_midpoint_in_percent(monkeypatch, tmp_path):
 
 
 def test_cell_whose_both_edges_miss_is_left_out(monkeypatch, tmp_path):
-    results = iter([arc_result(0.03, False), arc_result(0.03, False)])
-    monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
-    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
-    monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
-    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), tmp_path / "cell.spice", None, None, None)
-    (tmp_path / "cell.spice").write_text("* stand-in\n")
+    job = stub_cell(monkeypatch, tmp_path, [arc_result(0.03, False), arc_result(0.03, False)])
     model, record = characterize.characterise_cell(job, BOUNDS)
     assert model is None and record["failures"] == ["A: both edges left out"]
     assert [entry["arc"] for entry in record["left_out_arcs"]] == ["A-X/rise", "A-X/fall"]
@@ -202,14 +202,7 @@ def test_probe_without_an_edge_in_any_window_fails():
 
 
 def test_listed_edge_leaves_only_its_tables(monkeypatch, tmp_path):
-    results = iter([arc_result(0.005, True), arc_result(0.005, True)])
-    monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
-    monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
-    monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
-    monkeypatch.setattr(characterize, "cell_area", lambda lef, cell: 3.75)
-    (tmp_path / "cell.spice").write_text("* stand-in\n")
-    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), tmp_path / "cell.spice",
-                           Namespace(cell_lef=None), None, None)
+    job = stub_cell(monkeypatch, tmp_path, [arc_result(0.005, True), arc_result(0.005, True)])
     model, record = characterize.characterise_cell(job, BOUNDS, {"A-X/rise": "signoff reads 7% off"})
     assert [sorted(arc.tables) for arc in model.arcs] == [["cell_fall", "fall_transition"]]
     assert [sorted(arc.power) for arc in model.arcs] == [["fall_power"]]
