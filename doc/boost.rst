@@ -112,7 +112,7 @@ the window of the first edge at the index's fastest slew and the point's load,
 its ramp and three times its delay and slew. A boosted node decays while it
 holds, so a longer wait gives another cell: on signoff's own deck at
 tt_025C_0v38 and 563 fF the falling slew reads 6.97, 8.37 and 10.96 us after
-holds of 92 us, 300 us and 1 ms (design review row 38). An NLDM table cannot
+holds of 92 us, 300 us and 1 ms (hand run D5 of ``reports/boost.md``, design review row 38). An NLDM table cannot
 hold that history, and the table is of the cell right after a fast edge, which
 is also how signoff's runs start it and how a ring drives it. The held states
 for leakage are taken after the arcs, each over the window of the cell's

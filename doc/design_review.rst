@@ -476,9 +476,11 @@ until it lands with its test.
    * - 35
      - ``kurowire__conv_drv`` in the boost window: its index reaches 0.5 to
        5 ms of input slew (its own falling slew into 2 pF is 488 us at
-       tt_025C_0v40), and there the falling delay crosses zero along a
-       diagonal of the table. Near zero the bound is 2 ps, while bilinear
-       interpolation between slews 8 us apart misses by about 6 ns where the
+       tt_025C_0v40, ``lib/index_bounds_boost_basis.csv``), and there the
+       falling delay crosses zero along a diagonal of the table. Near zero
+       the bound is 2 ps, while a hand estimate from the curvature of run
+       W1's final falling table at tt_025C_0v40, read back from its cache,
+       gives a bilinear miss of about 6 ns between slews 8 us apart where the
        delay turns from positive to negative.
      - medium
      - None in the design, as at tt_n40C_0v50: one edge crosses zero at any
@@ -541,7 +543,8 @@ until it lands with its test.
        first switch); ``signoff/pending``.
    * - 39
      - ``kurowire__conv_drv``'s pin capacitance at tt_025C_0v40 read 8.32 fF
-       falling and 5.77 fF rising, against signoff's 5.99 fF (1.39 times).
+       falling and 5.77 fF rising (run K3), against signoff's 5.99 fF (run
+       S6, 1.39 times).
        The pin current of a 100 us edge at 0.4 V is a few picoamperes, and
        the trapezoidal rule rings on it: a hand run of the same edge with
        the step at a twelfth of the ramp read 5.6 to 8.3 fF as the ramp
@@ -550,5 +553,5 @@ until it lands with its test.
      - The own cells' bench integrates by Gear, as the held-state deck
        already did and as signoff's decks do. Kit cells keep their bench,
        whose cache the release holds.
-     - Run W4, and ``sample_boost`` in CI (pin capacitance within 1.35
-       times for every cell).
+     - Runs K3, S6 and W4 (``reports/boost.md``), and ``sample_boost`` in CI
+       (pin capacitance within 1.35 times for every cell).
