@@ -22,7 +22,7 @@
 | W6 | `signoff run signoff/boost.toml` on W4b's libraries (below) |
 | W7 | W4b again on 0692dbb, with the boost window's own index bounds table (nand2_1 and inv_4 at tt_025C_0v40 now take the boost structures' range, 0.5 to 100 us and 0.2 to 20 us of slew, 0.1 to 10 fF), from W4's cache: 66 s on 6 workers; only those two tables were simulated afresh |
 | W8 | `signoff run signoff/boost.toml` on W7's libraries (below) |
-| K3 | `kurowire --build /tmp/s2 --jobs 3 characterize --variant boost --cells all --corners tt_025C_0v40,tt_025C_0v38` on 44320dc (first switch ten times faster, short waits, trapezoidal integration), into a build with the wires and extracted netlists copied; its libraries are not kept: conv_drv's pin capacitance read 8.32 fF falling and 5.77 fF rising at tt_025C_0v40 |
+| K3 | `kurowire --build /tmp/s2 --jobs 3 characterize --variant boost --cells all --corners tt_025C_0v40,tt_025C_0v38` on 44320dc, and again from its cache on 5d8ee2c so that the missed edge stayed out alone (first switch ten times faster, short waits, trapezoidal integration), into a build with the wires and extracted netlists copied; its libraries are not kept: conv_drv's pin capacitance read 8.32 fF falling and 5.77 fF rising at tt_025C_0v40 |
 | S6 | `signoff run signoff/sample_boost.toml` on K3's library at tt_025C_0v40: SIGNOFF FAIL on conv_drv's falling pin capacitance, 8.319 fF against charge over swing of 5.989 to 5.993 fF, and on its Verilog fall delay of 1.1 ms outside its tables; both mended before W4 |
 | SP1 | `kurowire --jobs 1 spread --plot` on 3b8902c: 12 min 39 s on one worker while W2 ran |
 | SP2 | `kurowire --jobs 2 spread --plot` on ed4b1df with the sample Liberty of W4, the stages read back from SP1's cache: OpenSTA's figures only are new |
