@@ -276,11 +276,25 @@ def command_wires(arguments):
         print(f"{row['name']:14} {row['segments']:3d} segments  r {row['r_ohm_per_um']:.5f} ohm/um  "
               f"c {row['c_ff_per_um']:.5f} fF/um  {row['seconds']:5.2f} s")
     print(f"{len(found)} findings in {arguments.build}/wires/wire_findings.csv")
+    status = 0
+    if arguments.rings != "none":
+        records = wires.run_rings(arguments.build, arguments.rings.split(",") if arguments.rings != "all" else None,
+                                  jobs=arguments.jobs)
+        for record in records:
+            worst = max(record["coupling"][1:], key=lambda row: row["share"])
+            print(f"{record['ring']:16} {len(record['nets'])} stage wires  worst coupling {worst['share']:.3%} "
+                  f"({worst['wire']} to {worst['nearest']}) with a {record['halo_um']:g} um halo  {record['seconds']:5.1f} s")
+            over = [row for row in record["coupling"][1:] if row["share"] >= wires.COUPLING_LIMIT]
+            for row in over:
+                print(f"kurowire: {record['ring']} {row['wire']} couples {row['share']:.3%} of its capacitance to the "
+                      f"ring's other wires, at least {wires.COUPLING_LIMIT:.0%}", file=sys.stderr)
+            status = status or (1 if over else 0)
+        print(f"ring wires and coupling in {arguments.build}/wires/RING and {arguments.build}/wires/ring_coupling.csv")
     if arguments.report:
         for name in ("wire_findings.csv", "wire_table.csv"):
             (ROOT / "reports" / name).write_text((Path(arguments.build) / "wires" / name).read_text())
             print(f"wrote reports/{name}")
-    return 0
+    return status
 
 
 def command_reduce(arguments):
@@ -423,6 +437,7 @@ def main(argv=None):
 
     wire = sub.add_parser("wires", help="draw and extract the wire cells, and compare r and c with the kit")
     wire.add_argument("--cells", default="", help="wire cells by name (default: the whole table)")
+    wire.add_argument("--rings", default="all", help="rings by name to draw and extract, all, or none")
     wire.add_argument("--report", action="store_true", help="copy the findings and the table into reports/")
     wire.set_defaults(handler=command_wires)
 

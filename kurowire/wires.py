@@ -130,3 +130,129 @@ def run(build="build", names=None, jobs=None, kit=None):
     write_csv(folder / "wire_findings.csv", found, FINDING_FIELDS)
     (folder / "sources.json").write_text(json.dumps(sources, indent=1) + "\n")
     return rows, found, sources
+
+
+# RINGS
+COUPLING_LIMIT = 0.01        # a wire's coupling to the ring's other wires over its capacitance
+COUPLING = "coupling"        # folder of the second extraction, with the wide halo
+
+
+def read_ext_caps(path):
+    """Ground capacitance of each node and the coupling capacitance of each node pair of a top cell's .ext, in F."""
+    path = Path(path)
+    if not path.is_file():
+        raise WireError(f"{path} is missing; the coupling extraction wrote nothing")
+    cscale, ground, coupling = None, {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            if words[:1] == ["scale"]:
+                cscale = float(words[2])
+            elif words[:1] in (["node"], ["cap"]):
+                if cscale is None:
+                    raise ValueError("no scale line before it")
+                names = extract._QUOTED.findall(line)
+                if words[0] == "node":
+                    ground[names[0]] = float(line.rsplit('"', 1)[1].split()[1]) * cscale * 1e-18
+                else:
+                    pair = tuple(sorted(names[:2]))
+                    coupling[pair] = coupling.get(pair, 0.0) + float(line.rsplit('"', 1)[1]) * cscale * 1e-18
+        except (IndexError, ValueError) as error:
+            raise WireError(f"{path}:{number}: unparsed line {line.strip()!r} ({error})") from None
+    if cscale is None or not ground:
+        raise WireError(f"{path}: no scale line or no node")
+    return ground, coupling
+
+
+def coupling_shares(ground, coupling, wires):
+    """Each wire's coupling to the ring's other wires over its whole capacitance (ground and every coupling),
+    with the neighbour it couples to most."""
+    rows = []
+    for wire in wires:
+        node = f"{wire}_0"
+        if node not in ground:
+            raise WireError(f"the coupling extraction has no node {node}")
+        mine = {pair: value for pair, value in coupling.items() if node in pair}
+        neighbours = {}
+        for pair, value in mine.items():
+            other = pair[0] if pair[1] == node else pair[1]
+            owner = other.rsplit("_", 1)[0]
+            if owner in wires and owner != wire:
+                neighbours[owner] = neighbours.get(owner, 0.0) + value
+        total = ground[node] + sum(mine.values())
+        coupled = sum(neighbours.values())
+        nearest = max(neighbours, key=neighbours.get) if neighbours else ""
+        rows.append(dict(wire=wire, farads=total, coupled_farads=coupled, share=coupled / total, nearest=nearest,
+                         nearest_farads=neighbours.get(nearest, 0.0)))
+    return rows
+
+
+def build_ring(kit, ring, folder, contacts):
+    """Draws one ring, keeps each stage wire's RC as a wire cell's, and extracts it again with a wide halo."""
+    started = time.time()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    context = layout.ring_geometry(kit, ring)
+    layout.run_magic(kit, layout.render_ring(context), folder)
+    nets = []
+    for wire in context["nets"][1:]:
+        name = f"{ring.name}_{wire.name}"
+        net = extract.build_net(name, ring.layer, folder / f"{ring.name}.res.ext", folder / f"{ring.name}.ext",
+                                f"{wire.name}_0", wire.driver, wire.receiver, contacts, wire.points[0], wire.points[-1])
+        write_spice(folder / f"{name}.rc.sp", Network.from_wire(net), name)
+        extract.write_json(net, folder / f"{name}.rc.json")
+        nets.append(dict(wire=wire.name, driver=wire.driver, receiver=wire.receiver, length_um=wire.length_um,
+                         run_ohms=net.total_ohms([ring.layer]), path_ohms=net.total_ohms(), farads=net.total_farads,
+                         segments=sum(1 for e in net.elements if e.layer == ring.layer)))
+    strap = extract.read_net_capacitance(folder / f"{ring.name}.ext", "s0_0")
+
+    (folder / COUPLING).mkdir(exist_ok=True)
+    layout.run_magic(kit, layout.render_coupling(context, COUPLING), folder, "coupling.log")
+    ground, coupling = read_ext_caps(folder / COUPLING / f"{ring.name}.ext")
+    shares = coupling_shares(ground, coupling, [wire.name for wire in context["nets"]])
+    record = dict(ring=ring.name, chain=ring.chain, layer=ring.layer, stage_mm=ring.stage_mm, stages=ring.stages,
+                  variant=ring.variant, halo_um=context["halo"], strap=dict(driver="nand/Y", receiver="c1/A",
+                                                                            farads=strap),
+                  nets=nets, coupling=shares, seconds=round(time.time() - started, 2))
+    (folder / "ring.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+RING_FIELDS = ("ring", "wire", "farads", "coupled_farads", "share", "nearest", "nearest_farads")
+
+
+def run_rings(build="build", names=None, jobs=None, kit=None):
+    """Draws and extracts the rings by name (default every ring); the coupling rows of all in one table."""
+    from .progress import Progress
+    from .structures import RINGS
+
+    kit = kit or Kit.open()
+    known = {ring.name: ring for ring in RINGS}
+    unknown = sorted(set(names or ()) - set(known))
+    if unknown:
+        raise WireError(f"no ring named {', '.join(unknown)}; rings: {', '.join(known)}")
+    chosen = [known[name] for name in names] if names else list(RINGS)
+    folder = Path(build) / "wires"
+    contacts = extract.tech_contacts(kit.base / "libs.tech" / "magic" / f"{kit.name}.tech")
+    progress = Progress("ring layouts", len(chosen), "rings")
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        records = list(pool.map(progress.each(lambda ring: build_ring(kit, ring, (folder / ring.name).resolve(), contacts),
+                                              lambda ring: ring.name), chosen))
+    rows = [dict(ring=record["ring"], **row) for record in records for row in record["coupling"]]
+    write_csv(folder / "ring_coupling.csv", [{k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()}
+                                             for row in rows], RING_FIELDS)
+    return records
+
+
+def load_ring(build, name):
+    """The record and the stage wires' networks of a drawn ring."""
+    folder = Path(build) / "wires" / name
+    path = folder / "ring.json"
+    if not path.is_file():
+        raise WireError(f"{path} is missing; run kurowire wires --rings {name} first")
+    record = json.loads(path.read_text())
+    networks = []
+    for net in record["nets"]:
+        data = json.loads((folder / f"{name}_{net['wire']}.rc.json").read_text())
+        networks.append(Network.from_wire(extract.WireNet.from_json(data)))
+    return record, networks
