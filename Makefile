@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit cells sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion boost spread clean
+.PHONY: run test unit cells sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion boost spread rings clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,9 +20,10 @@ unit: $(BIN)/kurowire
 # CI sweeps one chain at 0.1 V steps; make inversion sweeps every chain at 25 mV
 sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
-	$(BIN)/kurowire wires
+	$(BIN)/kurowire wires --rings r_buf2_m2
 	$(BIN)/kurowire reduce
 	$(BIN)/kurowire inversion --chains c_buf8_m4_10mm --step 0.1
+	$(BIN)/kurowire rings --rings r_buf2_m2 --corners tt_025C_1v80,tt_025C_0v60
 
 signoff-sample:
 	signoff run signoff/sample_rc.toml
@@ -67,6 +68,10 @@ spread: $(BIN)/kurowire
 
 inversion: $(BIN)/kurowire
 	$(BIN)/kurowire inversion
+
+rings: $(BIN)/kurowire
+	$(BIN)/kurowire wires --rings all
+	$(BIN)/kurowire rings --report
 
 bench: $(BIN)/kurowire
 	$(BIN)/kurowire extract

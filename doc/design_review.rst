@@ -14,7 +14,9 @@ and the rings, which reran one of the sign-off's own decks and built a boosted
 driver of its own; rows 29, 30 and 31 are rows 21, 22 and 26 of the plan's
 design review. Rows 32 to 35 were found while the boosted driver was built,
 and rows 36 to 39 while the boost window was characterised, each by a
-simulation named in ``doc/boost.rst`` or ``reports/boost.md``. The figures of
+simulation named in ``doc/boost.rst`` or ``reports/boost.md``. Row 40 is row
+24 of the plan's design review, and row 41 was found while the rings were
+drawn. The figures of
 rows 1 to 27 are hand estimates, not simulations, and each case holds for the
 plan as it was written.
 
@@ -39,10 +41,15 @@ until it lands with its test.
      - high
      - A cell has one netlist in every characterisation, playback, ring and
        sweep. Magic contributes only the wire-only RC between cell pins.
-     - Partly built. Every characterisation record
+     - Every characterisation record
        (``build/lib/VARIANT/CORNER/record.json``) names each netlist file and
-       its SHA-256. The test that the ring deck instantiates the same files
-       comes with the rings stage, which is not built yet.
+       its SHA-256. The rings stage holds each ring deck's netlist paths equal
+       to the record's wherever one exists, and fails otherwise
+       (``tests/test_rings.py::test_deck_netlists_equal_to_the_record``,
+       ``test_deck_netlist_other_than_the_record_is_named`` and
+       ``test_ring_takes_the_characterisation_netlists``); in CI the sample
+       ring r_buf2_m2 is checked against the sample records at tt_025C_1v80
+       and tt_025C_0v60.
    * - 2
      - r_inv4_m2. The receiver's pin capacitance was fitted into the reduced
        forms and then added a second time by OpenSTA and by the playback
@@ -158,9 +165,16 @@ until it lands with its test.
      - medium
      - Parallel runs are at least 40 um apart on met4 and 20 um on met2. Each
        ring is extracted a second time with a halo wider than the spacing,
-       and coupling must stay below 1% of a run's capacitance.
-     - The ring layouts, not drawn yet (pending row ``wires:coupling``). The
-       wires stage draws single runs only, so no run has a neighbour yet.
+       and coupling must stay below 1% of a run's capacitance. Magic's
+       sidewall law falls only as 1/s, and at 25 um on met2 it gave 2.5% a
+       wire, so runs of two different wires are 80 um (met2) and 150 um
+       (met4) apart, centre to centre; a wire's own two runs keep 25 and
+       45 um.
+     - Run L1 (``reports/rings.md``): every stage wire of the ten rings under
+       1%, worst 0.864%. ``tests/test_rings_layout.py`` (spacing of every
+       facing run, the shares and their limit, and the image-method second
+       computation, whose miss stands on ``signoff/pending`` as
+       ``wires:coupling_image``).
    * - 12
      - tt_025C_0v40 is a corner of both the ladder and the boost window, and
        both wrote the same Liberty path with different cells in it.
@@ -175,8 +189,10 @@ until it lands with its test.
      - A ring is timed at a corner only when all of its cells and its 5-pi
        form are written. Otherwise its row carries the ngspice period and the
        pending row that explains the gap.
-     - Rings stage, not built yet. It brings a test of this rule with one
-       cell missing.
+     - The rings stage gives every ring an ngspice period at every corner
+       of its set whether or not a Liberty exists (run G1). The rule itself
+       and its test with one cell missing come with the ring timing, which is
+       not built yet (pending rows ``rings:RING``).
    * - 14
      - The li1, met1 and met3 resistors of the via stacks had no temperature
        coefficient, so a run at 125 C would scale them wrongly or stop.
@@ -555,3 +571,25 @@ until it lands with its test.
        whose cache the release holds.
      - Runs K3, S6 and W4 (``reports/boost.md``), and ``sample_boost`` in CI
        (pin capacitance within 1.35 times for every cell).
+   * - 40
+     - Ring stop time and step were to come from the direct chain runs. Those
+       are the inversion sweep's tt ladder corners only, so 16 of the 33
+       ``rc`` corners and 8 of the 9 boost window corners had no source, and
+       kurowire__boost_drv had none at all.
+     - medium
+     - The rings stage makes its own one-stage runs at every ring corner, in
+       the ring's variant, and takes the stop time and step from them.
+     - Run G1 (``reports/rings.md``): the ring table has an ngspice period or
+       a named working-range failure at every corner of each ring's set.
+       ``tests/test_rings.py`` (stop time and step, the doubling of a short
+       run and its limit).
+   * - 41
+     - clkbuf_4's A input in a ring: the mcon landed on li1 two .mag units
+       from the pin's poly contact, and extresist merged it with the li1 into
+       one 10.4 ohm resistor (9.3 ohm expected), so the stack's layers could
+       not be told and the ring did not extract.
+     - low
+     - A stage's input takes its mcon at least 12 .mag units from any contact
+       under the pin's li1. The wire cells keep their landings.
+     - Run L1; ``tests/test_rings_layout.py`` (R of every stage wire against
+       the hand value).

@@ -354,6 +354,35 @@ def command_spread(arguments):
     return 0
 
 
+def command_rings(arguments):
+    from . import lab, rings
+    from .report import commit
+
+    started, cpu, built_from = time.time(), spice.process_cpu(), commit()
+    names = arguments.rings.split(",") if arguments.rings != "all" else None
+    corner_names = arguments.corners.split(",") if arguments.corners != "all" else None
+    rows = rings.run(arguments.build, names, corner_names, arguments.jobs)
+    print(rings.table(rows), end="")
+    folder = Path(arguments.build) / "rings"
+    path = folder / "rings_lab.csv"
+    lab.write_lab_csv(path, lab.lab_rows(rings.lab_results(rows)))
+    problems = rings.problems(rows)
+    for problem in problems:
+        print(f"kurowire: {problem}", file=sys.stderr)
+    if arguments.report:
+        (ROOT / "reports" / "rings_lab.csv").write_text(path.read_text())
+        print("wrote reports/rings_lab.csv")
+    outcome = dict(command="kurowire rings" + (f" --rings {arguments.rings}" if names else "") +
+                   (f" --corners {arguments.corners}" if corner_names else ""), commit=built_from,
+                   cores=arguments.jobs or len(os.sched_getaffinity(0)), seconds=round(time.time() - started, 1),
+                   cpu_s=round(spice.process_cpu() - cpu, 1), rows=len(rows),
+                   measured=sum(1 for row in rows if row["status"] == "measured"))
+    (folder / "run.json").write_text(json.dumps(outcome, indent=2) + "\n")
+    print(f"rings in {outcome['seconds']:.0f} s on {outcome['cores']} cores, {outcome['cpu_s']:.0f} s of CPU; "
+          f"rows in {folder / 'rings.json'} and {path}")
+    return 1 if problems else 0
+
+
 def command_cells(arguments):
     from . import owncells
 
@@ -468,6 +497,12 @@ def main(argv=None):
                            help="Liberty for OpenSTA's stage delay at tt_025C_0v40 (default: the build's boost library)")
     spreading.add_argument("--plot", action="store_true", help="delay against supply at 0 and 40 C, into build/report")
     spreading.set_defaults(handler=command_spread)
+
+    ringing = sub.add_parser("rings", help="period of each ring at every corner of its set, in ngspice")
+    ringing.add_argument("--rings", default="all", help="all, or rings by name")
+    ringing.add_argument("--corners", default="all", help="all, or corner names")
+    ringing.add_argument("--report", action="store_true", help="copy the lab CSV into reports/")
+    ringing.set_defaults(handler=command_rings)
 
     own = sub.add_parser("cells", help="regenerate the own cells' netlists from their design table")
     own.add_argument("--check", action="store_true",

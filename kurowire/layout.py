@@ -413,7 +413,7 @@ def facing_runs(nets, width):
                 facing, spacing = min(xb, xd) - max(xa, xc), abs(ya - yc) - width
             else:
                 facing, spacing = min(yb, yd) - max(ya, yc), abs(xa - xc) - width
-            if facing > 0 and spacing > -width / 2:
+            if facing > 0:
                 found.append((spacing, facing, name_1, name_2))
     return found
 

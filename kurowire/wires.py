@@ -138,30 +138,51 @@ COUPLING = "coupling"        # folder of the second extraction, with the wide ha
 
 
 def read_ext_caps(path):
-    """Ground capacitance of each node and the coupling capacitance of each node pair of a top cell's .ext, in F."""
+    """Ground capacitance of each net and the coupling capacitance of each pair of nets of a top cell's .ext,
+    in F. A merge line joins two node names into one net, and its capacitance adjusts the net's ground
+    capacitance; a net takes the name of a wire's port label where it holds one."""
     path = Path(path)
     if not path.is_file():
         raise WireError(f"{path} is missing; the coupling extraction wrote nothing")
-    cscale, ground, coupling = None, {}, {}
+    cscale, ground, pairs, merges = None, {}, [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         try:
             if words[:1] == ["scale"]:
                 cscale = float(words[2])
-            elif words[:1] in (["node"], ["cap"]):
+            elif words[:1] in (["node"], ["cap"], ["merge"]):
                 if cscale is None:
                     raise ValueError("no scale line before it")
                 names = extract._QUOTED.findall(line)
+                tail = line.rsplit('"', 1)[1].split()
                 if words[0] == "node":
-                    ground[names[0]] = float(line.rsplit('"', 1)[1].split()[1]) * cscale * 1e-18
+                    ground[names[0]] = ground.get(names[0], 0.0) + float(tail[1]) * cscale * 1e-18
+                elif words[0] == "cap":
+                    pairs.append((names[0], names[1], float(tail[0]) * cscale * 1e-18))
                 else:
-                    pair = tuple(sorted(names[:2]))
-                    coupling[pair] = coupling.get(pair, 0.0) + float(line.rsplit('"', 1)[1]) * cscale * 1e-18
+                    merges.append((names[0], names[1], float(tail[0]) * cscale * 1e-18 if tail else 0.0))
         except (IndexError, ValueError) as error:
             raise WireError(f"{path}:{number}: unparsed line {line.strip()!r} ({error})") from None
     if cscale is None or not ground:
         raise WireError(f"{path}: no scale line or no node")
-    return ground, coupling
+
+    union = extract._Union()
+    labels = {name for name in ground if name.endswith("_0")}
+    for first, second, _ in merges:
+        union.join(first, second, labels)
+    for first, second, _ in pairs:
+        union.find(first), union.find(second)
+    nets = {}
+    for name, farads in ground.items():
+        nets[union.find(name)] = nets.get(union.find(name), 0.0) + farads
+    for first, _, farads in merges:
+        nets[union.find(first)] = nets.get(union.find(first), 0.0) + farads
+    coupling = {}
+    for first, second, farads in pairs:
+        pair = tuple(sorted((union.find(first), union.find(second))))
+        if pair[0] != pair[1]:
+            coupling[pair] = coupling.get(pair, 0.0) + farads
+    return nets, coupling
 
 
 def coupling_shares(ground, coupling, wires):
@@ -256,3 +277,14 @@ def load_ring(build, name):
         data = json.loads((folder / f"{name}_{net['wire']}.rc.json").read_text())
         networks.append(Network.from_wire(extract.WireNet.from_json(data)))
     return record, networks
+
+
+def coupling_table(records):
+    """Each ring's worst stage wire, with its nearest neighbour, and the strap beside it."""
+    lines = ["| Ring | Halo (um) | Worst wire | Coupling | Nearest | Strap's coupling (fF) |", "|---|---|---|---|---|---|"]
+    for record in records:
+        worst = max(record["coupling"][1:], key=lambda row: row["share"])
+        strap = record["coupling"][0]
+        lines.append(f"| {record['ring']} | {record['halo_um']:g} | {worst['wire']} | {worst['share']:.3%} | "
+                     f"{worst['nearest']} | {strap['coupled_farads'] * 1e15:.4f} to {strap['nearest']} |")
+    return "\n".join(lines) + "\n"
