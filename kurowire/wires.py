@@ -139,8 +139,9 @@ COUPLING = "coupling"        # folder of the second extraction, with the wide ha
 
 def read_ext_caps(path):
     """Ground capacitance of each net and the coupling capacitance of each pair of nets of a top cell's .ext,
-    in F. A merge line joins two node names into one net, and its capacitance adjusts the net's ground
-    capacitance; a net takes the name of a wire's port label where it holds one."""
+    in F. A merge line joins two node names into one net, which takes the name of a wire's port label where
+    it holds one. The capacitance on a merge line corrects what the cells' own .ext files count, which this
+    reading leaves out, so it is not added."""
     path = Path(path)
     if not path.is_file():
         raise WireError(f"{path} is missing; the coupling extraction wrote nothing")
@@ -160,7 +161,7 @@ def read_ext_caps(path):
                 elif words[0] == "cap":
                     pairs.append((names[0], names[1], float(tail[0]) * cscale * 1e-18))
                 else:
-                    merges.append((names[0], names[1], float(tail[0]) * cscale * 1e-18 if tail else 0.0))
+                    merges.append((names[0], names[1]))
         except (IndexError, ValueError) as error:
             raise WireError(f"{path}:{number}: unparsed line {line.strip()!r} ({error})") from None
     if cscale is None or not ground:
@@ -168,15 +169,13 @@ def read_ext_caps(path):
 
     union = extract._Union()
     labels = {name for name in ground if name.endswith("_0")}
-    for first, second, _ in merges:
+    for first, second in merges:
         union.join(first, second, labels)
     for first, second, _ in pairs:
         union.find(first), union.find(second)
     nets = {}
     for name, farads in ground.items():
         nets[union.find(name)] = nets.get(union.find(name), 0.0) + farads
-    for first, _, farads in merges:
-        nets[union.find(first)] = nets.get(union.find(first), 0.0) + farads
     coupling = {}
     for first, second, farads in pairs:
         pair = tuple(sorted((union.find(first), union.find(second))))

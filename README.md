@@ -2,7 +2,7 @@
 
 kurowire predicts how sky130 long-wire repeater chains and their ring oscillators behave over supply and temperature, so that a shuttle's ring-oscillator test structures can be set against model predictions before any measured data exist. Every figure it publishes comes from its own ngspice 45 runs on the sky130A models. We characterise the drivers into NLDM Liberty, one file per corner and variant, and hold each written library against the kit's tables and against direct transistor-level runs with `signoff`. We draw and extract the wires with Magic, and later stages reduce them to Elmore, two-moment and 5-pi forms and time the rings with OpenSTA.
 
-The characterisation covers sky130_fd_sc_hd__buf_2, buf_8, clkbuf_4, inv_4 and nand2_1 at every corner of the locked corner table: 33 corners on the `signoff extract` netlists (variant `rc`) and the 16 shipped corners on the kit's SPICE (variant `plain`). Variant `boost` characterises kurowire's own drivers, the boosted kurowire__boost_drv and the conventional kurowire__conv_drv, with the extracted nand2_1 and inv_4 at the nine corners of the boost window (tt at 0, 25 and 40 C, 0.38 to 0.42 V). Each cell, variant, process and temperature gets one ngspice session, which loads the models once and then takes every point of every supply as `alter`, `tran` and `meas` commands. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). The boost stage measures the boosted driver's working range and efficiency, and the spread stage the delay of one stage of each driver over the boost window (`doc/boost.rst`, `reports/boost.md`). Every part that is not built yet stands on `signoff/pending`.
+The characterisation covers sky130_fd_sc_hd__buf_2, buf_8, clkbuf_4, inv_4 and nand2_1 at every corner of the locked corner table: 33 corners on the `signoff extract` netlists (variant `rc`) and the 16 shipped corners on the kit's SPICE (variant `plain`). Variant `boost` characterises kurowire's own drivers, the boosted kurowire__boost_drv and the conventional kurowire__conv_drv, with the extracted nand2_1 and inv_4 at the nine corners of the boost window (tt at 0, 25 and 40 C, 0.38 to 0.42 V). Each cell, variant, process and temperature gets one ngspice session, which loads the models once and then takes every point of every supply as `alter`, `tran` and `meas` commands. The wires stage draws and extracts every met2 and met4 wire cell and compares it with the kit's tech data (`doc/wires.rst`, `reports/wires.md`). It also draws the ten rings, each as one Magic cell, keeps each stage wire's RC and extracts the ring again with a wide halo to hold every wire's coupling under 1%. The rings stage simulates every ring at transistor level at every corner of its set and writes the lab CSV `reports/rings_lab.csv` (`doc/rings.rst`, `reports/rings.md`). The reduce stage fits the Elmore, two-moment and 5-pi forms, writes SPEF that OpenSTA reads and plays every form back in ngspice against the full RC (`doc/reduce.rst`, `reports/reduce.md`). The boost stage measures the boosted driver's working range and efficiency, and the spread stage the delay of one stage of each driver over the boost window (`doc/boost.rst`, `reports/boost.md`). Every part that is not built yet stands on `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, buf_2 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40, and the four cells of variant `boost` at tt_025C_0v40) and prints where the Liberty files went. `kurowire run`, `library`, `bounds`, `reduce` and `inversion` print one line on stderr as each session, cell or wire finishes, with the count done out of the total, and end with a line that says what they wrote and where. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell, the reduced forms with their playback and SPEF reading, and the inversion sweep of the 10 mm met4 chain at 0.1 V steps), `signoff run` on `signoff/sample_rc.toml`, `signoff/sample_plain.toml` and `signoff/sample_boost.toml` (whose benches run the boosted driver's range and efficiency at tt_025C_0v40, and whose `boost_width` fault divides the boost capacitors' width by ten) and the error histograms of all three, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, buf_2 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40, and the four cells of variant `boost` at tt_025C_0v40) and prints where the Liberty files went. `kurowire run`, `library`, `bounds`, `reduce`, `inversion`, `wires --rings` and `rings` print one line on stderr as each session, cell or wire finishes, with the count done out of the total, and end with a line that says what they wrote and where. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell and the ring r_buf2_m2, the reduced forms with their playback and SPEF reading, the inversion sweep of the 10 mm met4 chain at 0.1 V steps, and r_buf2_m2's period in ngspice at tt_025C_1v80 and tt_025C_0v60), `signoff run` on `signoff/sample_rc.toml`, `signoff/sample_plain.toml` and `signoff/sample_boost.toml` (whose benches run the boosted driver's range and efficiency at tt_025C_0v40, and whose `boost_width` fault divides the boost capacitors' width by ten) and the error histograms of all three, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
@@ -22,7 +22,7 @@ No package had to be replaced by another so far.
 | Tool | Command | Used for |
 |---|---|---|
 | ngspice 45 | `ngspice` | every simulation: characterisation in pipe-mode sessions (`ngspice -p` under `stdbuf -oL`), playback and second computations in batch mode |
-| Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`) and the wire cells |
+| Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`), the wire cells and the rings |
 | OpenSTA | `sta` | reading every Liberty file (inside `signoff`) and every SPEF written, and later ring timing |
 | Yosys | `yosys` | reading every Liberty file (inside `signoff`), and later mapping |
 | signoff | `signoff` | the project's sign-off of the sample configurations |
@@ -44,7 +44,8 @@ The own cells have no layout: their netlists are generated from the design table
 | `kurowire characterize` | characterises cells into Liberty at the corners of a variant |
 | `kurowire bounds` | regenerates the rows of `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes of the structures of variant `rc`, or with `--variant boost` those of `lib/index_bounds_boost.csv` from the boost structures, and keeps every other row of the table |
 | `kurowire extract` | writes the extracted cell netlists with `signoff extract` |
-| `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`) |
+| `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`), and draws and extracts the rings named by `--rings` (default all) with their coupling |
+| `kurowire rings` | each ring's period in ngspice at every corner of its set, from its one-stage runs' stop time and step, with the second computation and the lab CSV (`make rings`, `--rings` and `--corners` take some of them, `--report` copies the CSV into `reports/`) |
 | `kurowire reduce` | reduces every built wire, plays the forms back, writes SPEF and has OpenSTA read it |
 | `kurowire cells` | regenerates the own cells' netlists `cells/kurowire__boost_drv.sp` and `cells/kurowire__conv_drv.sp` from the design table `cells/kurowire__boost_drv.csv` (`make cells`); with `--check` it writes nothing and exits 1 naming each committed netlist that differs |
 | `kurowire boost` | the boosted driver's working range and its efficiency from the probe run and from capacitance at the 17 ladder corners and the nine boost window corners (`make boost`, `reports/boost.md`); `--bench` runs one corner for signoff's `[[bench]]` |
