@@ -361,7 +361,7 @@ def command_rings(arguments):
     started, cpu, built_from = time.time(), spice.process_cpu(), commit()
     names = arguments.rings.split(",") if arguments.rings != "all" else None
     corner_names = arguments.corners.split(",") if arguments.corners != "all" else None
-    rows = rings.run(arguments.build, names, corner_names, arguments.jobs)
+    rows, kept = rings.run(arguments.build, names, corner_names, arguments.jobs)
     print(rings.table(rows), end="")
     folder = Path(arguments.build) / "rings"
     path = folder / "rings_lab.csv"
@@ -375,7 +375,7 @@ def command_rings(arguments):
     outcome = dict(command="kurowire rings" + (f" --rings {arguments.rings}" if names else "") +
                    (f" --corners {arguments.corners}" if corner_names else ""), commit=built_from,
                    cores=arguments.jobs or len(os.sched_getaffinity(0)), seconds=round(time.time() - started, 1),
-                   cpu_s=round(spice.process_cpu() - cpu, 1), rows=len(rows),
+                   cpu_s=round(spice.process_cpu() - cpu, 1), rows=len(rows) - kept, kept_from_earlier_runs=kept,
                    measured=sum(1 for row in rows if row["status"] == "measured"))
     (folder / "run.json").write_text(json.dumps(outcome, indent=2) + "\n")
     print(f"rings in {outcome['seconds']:.0f} s on {outcome['cores']} cores, {outcome['cpu_s']:.0f} s of CPU; "

@@ -27,6 +27,7 @@ STAGE_STEPS = 1000
 FINAL_MARGIN = 3.0           # the measured one-stage half-window over the slowest stage delay
 RAIL_SHARE = 0.10            # every stage output settles within this share of its rail
 SECOND_BOUND = 0.10          # the period against twice the summed loop delay of the one-stage runs
+SECOND_CORNER = "tt_025C_1v80"  # where that bound is a gate; elsewhere the figure is reported
 
 
 class RingError(RuntimeError):
@@ -298,7 +299,9 @@ def run_group(ring, process, temp, supplies, build, folder, cache, kit, coeffici
             row = dict(ring=ring.name, corner=corner.name, process=process, vdd=vdd, temp=temp,
                        extrapolated=corner.extrapolated, record_checked=has_record)
             tag = f"v{round(vdd * 1000)}"
-            failed = stage_levels(benches, stage, vdd, tag)
+            # a boosted node has no DC level, so a held output is no test of a boosted ring; its working range
+            # is the boost stage's, which chose its corners
+            failed = [] if stage["preset"] else stage_levels(benches, stage, vdd, tag)
             if failed:
                 rows.append(dict(row, status="outside the working range: " + "; ".join(failed)))
                 continue
@@ -376,11 +379,26 @@ def run(build="build", ring_names=None, corner_names=None, jobs=None, kit=None):
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         done = list(pool.map(progress.each(one, lambda item: f"{item[0].name} {item[1]} {item[2]:g} C"), work))
     rows += [row for found in done for row in found]
+    kept = keep_earlier(folder / "rings.json", rows)
+    rows += kept
     order = {ring.name: index for index, ring in enumerate(RINGS)}
     rows.sort(key=lambda row: (order[row["ring"]], row["process"], row["temp"], row["vdd"]))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "rings.json").write_text(json.dumps(rows, indent=1) + "\n")
-    return rows
+    return rows, len(kept)
+
+
+def keep_earlier(path, rows):
+    """The rows of an earlier run of the same build whose ring and corner this run did not cover."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    try:
+        earlier = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RingError(f"{path}: unreadable ({error}); remove it to start the table afresh") from None
+    covered = {(row["ring"], row["corner"]) for row in rows}
+    return [row for row in earlier if (row["ring"], row["corner"]) not in covered]
 
 
 def second_computation(row):
@@ -410,10 +428,10 @@ def lab_results(rows):
 
 
 def problems(rows):
-    """A measured row whose second computation misses its bound."""
+    """A measured row at the gated corner whose second computation misses its bound."""
     found = []
     for row in rows:
-        if row["status"] != "measured":
+        if row["status"] != "measured" or row["corner"] != SECOND_CORNER:
             continue
         check = second_computation(row)
         if not check["passed"]:

@@ -196,3 +196,41 @@ def test_lab_row_without_a_die_fails():
                  measurement_conditions="")
     with pytest.raises(LabError, match="no die"):
         lab.join(_predictions(), [entry])
+
+
+# THE COMMITTED TABLE
+def committed():
+    from pathlib import Path
+
+    return lab.read_lab_csv(Path(__file__).resolve().parent.parent / "reports" / "rings_lab.csv")
+
+
+def test_committed_table_has_every_ring_at_every_corner_of_its_set():
+    from kurowire.corners import variant_corners
+
+    rows = committed()
+    keys = [(row["ring"], row["corner"]) for row in rows]
+    assert len(keys) == len(set(keys))
+    expected = {(ring.name, corner.name) for ring in RINGS for corner in variant_corners(ring.variant)}
+    assert set(keys) == expected
+    assert all((row["extrapolated"] == "yes") == (row["temp"] in ("150",)) for row in rows)
+
+
+def test_made_up_lab_file_joins_the_committed_table(cases):
+    rows = committed()
+    joined = lab.join(rows, lab.read_lab_file(cases / "rings_lab_sample.csv"))
+    assert [(row["ring"], row["corner"], row["die"]) for row in joined] == [
+        ("r_buf2_m2", "tt_025C_1v80", "die01"), ("r_buf2_m2", "tt_025C_1v80", "die02"),
+        ("r_buf2_m2", "tt_025C_0v60", "die01")]
+    period = next(float(row["ngspice_period_ns"]) for row in rows
+                  if (row["ring"], row["corner"]) == ("r_buf2_m2", "tt_025C_1v80"))
+    assert float(joined[0]["predicted_frequency_mhz"]) == pytest.approx(1e3 / period, rel=1e-5)
+    assert float(joined[0]["error_pct"]) == pytest.approx(100 * (450 / (1e3 / period) - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [("rings_lab_same_die.csv", "twice"),
+                                           ("rings_lab_unknown_ring.csv", "r_"),
+                                           ("rings_lab_corner_outside_the_set.csv", "tt_025C_1v80")])
+def test_duplicate_or_unknown_key_against_the_committed_table_fails(cases, name, message):
+    with pytest.raises(LabError, match=message):
+        lab.join(committed(), lab.read_lab_file(cases / name))

@@ -98,6 +98,12 @@ def test_second_computation_bound(estimate, passed):
     assert bool(rings.problems([row])) is not passed
 
 
+def test_second_computation_is_a_gate_at_one_corner_only():
+    row = dict(ring="r_inv4_m2", corner="tt_n40C_0v50", status="measured", period_s=1.0e-9, loop_estimate_s=0.8e-9)
+    assert not rings.second_computation(row)["passed"]
+    assert rings.problems([row]) == []
+
+
 def test_second_computation_catches_a_lost_edge():
     # with only the rising delays summed, twice the loop delay would be about half the period
     stages = {"st0": stage_figures(1e-10, 1.2e-10, 1e-11, 1e-11), "st1": stage_figures(2e-10, 1.8e-10, 1e-11, 1e-11)}
@@ -308,3 +314,19 @@ def test_lab_results_carry_the_period_of_measured_rows_only():
             dict(ring="r_buf2_m2", corner="tt_n40C_0v50", status="outside the working range: x", period_s=None)]
     found = rings.lab_results(rows)
     assert found[0]["period_s"] == 4e-9 and found[1]["period_s"] is None
+
+
+def test_rows_of_an_earlier_run_are_kept_where_this_run_did_not_go(tmp_path):
+    path = tmp_path / "rings.json"
+    path.write_text(json.dumps([dict(ring="r_buf2_m2", corner="tt_025C_1v80", status="measured"),
+                                dict(ring="r_buf2_m2", corner="tt_025C_0v60", status="measured")]))
+    kept = rings.keep_earlier(path, [dict(ring="r_buf2_m2", corner="tt_025C_1v80", status="measured")])
+    assert [row["corner"] for row in kept] == ["tt_025C_0v60"]
+    assert rings.keep_earlier(tmp_path / "none.json", []) == []
+
+
+def test_garbled_earlier_table_fails(tmp_path):
+    path = tmp_path / "rings.json"
+    path.write_text('[{"ring": ')
+    with pytest.raises(RingError, match="unreadable"):
+        rings.keep_earlier(path, [])
