@@ -192,7 +192,8 @@ def _stage_point(tag, circuit, half, ramp):
     tstart = half / 20
     expects = tuple(f"{stage['name']}{kind}" for stage in circuit["stages"]
                     for kind in ("rise", "fall", "slewrise", "slewfall")) + ("npts",)
-    return Point(tag, dict(tstart=tstart, ramp=ramp, half=half), tstart + 2 * half, half / STAGE_STEPS, expects)
+    edges = 3 if circuit["preset"] else 2
+    return Point(tag, dict(tstart=tstart, ramp=ramp, half=half), tstart + edges * half, half / STAGE_STEPS, expects)
 
 
 def stage_delays(session, circuit, vdd, tag, guess=None):
