@@ -216,6 +216,10 @@ def stage_delays(session, circuit, vdd, tag, guess=None):
     (final,), _ = session.run_with_retry("ring_stages.cmd.j2", context, [final], where)
     found = {stage["name"]: {key: final.values[f"{stage['name']}{key}"] for key in ("rise", "fall", "slewrise", "slewfall")}
              for stage in circuit["stages"]}
+    for name, figures in found.items():
+        if not (figures["slewrise"] > 0 and figures["slewfall"] > 0):
+            raise RingError(f"{session.label} {where}: stage {name[2:]} measured a slew of {figures['slewrise']:.4g} s "
+                            f"rising and {figures['slewfall']:.4g} s falling, so its edges were not the measured ones")
     return found, final.params["half"]
 
 
@@ -227,7 +231,7 @@ def loop_estimate(stages):
 def timing_from_stages(stages):
     """Stop time and largest step of the ring run, from the one-stage runs."""
     period = loop_estimate(stages)
-    fastest = min(min(abs(figures["slewrise"]), abs(figures["slewfall"])) for figures in stages.values())
+    fastest = min(min(figures["slewrise"], figures["slewfall"]) for figures in stages.values())
     if not (period > 0 and fastest > 0):
         raise RingError(f"one-stage runs give a period of {period:.3g} s and a fastest edge of {fastest:.3g} s")
     return dict(period_s=period, stop_s=STOP_PERIODS * period, step_s=STEP_SHARE * fastest)

@@ -330,3 +330,21 @@ def test_garbled_earlier_table_fails(tmp_path):
     path.write_text('[{"ring": ')
     with pytest.raises(RingError, match="unreadable"):
         rings.keep_earlier(path, [])
+
+
+def test_negative_slew_fails_by_stage():
+    class Session:
+        label = "fake stages"
+
+        def run(self, template, context, points, where=""):
+            for point in points:
+                point.values = {f"st0{key}": 1e-9 for key in ("rise", "fall", "slewrise")}
+                point.values.update(st0slewfall=-2e-9, npts=10.0)
+                point.error = ""
+            return points, len(points)
+
+        run_with_retry = run
+
+    circuit = dict(preset=[], stages=[dict(name="st0")])
+    with pytest.raises(RingError, match="stage 0 measured a slew"):
+        rings.stage_delays(Session(), circuit, 1.8, "t")
