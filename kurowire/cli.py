@@ -277,9 +277,9 @@ def command_wires(arguments):
               f"c {row['c_ff_per_um']:.5f} fF/um  {row['seconds']:5.2f} s")
     print(f"{len(found)} findings in {arguments.build}/wires/wire_findings.csv")
     status = 0
-    if arguments.rings != "none":
-        records = wires.run_rings(arguments.build, arguments.rings.split(",") if arguments.rings != "all" else None,
-                                  jobs=arguments.jobs)
+    chosen = arguments.rings or ("none" if arguments.cells else "all")
+    if chosen != "none":
+        records = wires.run_rings(arguments.build, chosen.split(",") if chosen != "all" else None, jobs=arguments.jobs)
         for record in records:
             worst = max(record["coupling"][1:], key=lambda row: row["share"])
             print(f"{record['ring']:16} {len(record['nets'])} stage wires  worst coupling {worst['share']:.3%} "
@@ -466,7 +466,8 @@ def main(argv=None):
 
     wire = sub.add_parser("wires", help="draw and extract the wire cells, and compare r and c with the kit")
     wire.add_argument("--cells", default="", help="wire cells by name (default: the whole table)")
-    wire.add_argument("--rings", default="all", help="rings by name to draw and extract, all, or none")
+    wire.add_argument("--rings", default=None,
+                      help="rings by name to draw and extract, all, or none (default: all, or none with --cells)")
     wire.add_argument("--report", action="store_true", help="copy the findings and the table into reports/")
     wire.set_defaults(handler=command_wires)
 

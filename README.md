@@ -44,7 +44,7 @@ The own cells have no layout: their netlists are generated from the design table
 | `kurowire characterize` | characterises cells into Liberty at the corners of a variant |
 | `kurowire bounds` | regenerates the rows of `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes of the structures of variant `rc`, or with `--variant boost` those of `lib/index_bounds_boost.csv` from the boost structures, and keeps every other row of the table |
 | `kurowire extract` | writes the extracted cell netlists with `signoff extract` |
-| `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`), and draws and extracts the rings named by `--rings` (default all) with their coupling |
+| `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`), and draws and extracts the rings named by `--rings` with their coupling (default all, or none when `--cells` names wire cells) |
 | `kurowire rings` | each ring's period in ngspice at every corner of its set, from its one-stage runs' stop time and step, with the second computation and the lab CSV (`make rings`, `--rings` and `--corners` take some of them, `--report` copies the CSV into `reports/`) |
 | `kurowire reduce` | reduces every built wire, plays the forms back, writes SPEF and has OpenSTA read it |
 | `kurowire cells` | regenerates the own cells' netlists `cells/kurowire__boost_drv.sp` and `cells/kurowire__conv_drv.sp` from the design table `cells/kurowire__boost_drv.csv` (`make cells`); with `--check` it writes nothing and exits 1 naming each committed netlist that differs |

@@ -1,0 +1,118 @@
+# Rings
+
+Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as two serpentines of hairpins that close at the NAND, with every stage wire exactly the stage length (`doc/rings.rst`). Every stage wire is kept as a wire cell's RC, and the ring is extracted a second time with a halo wider than the gap between two wires to measure coupling. The rings stage simulates each ring at transistor level at every corner of its set, with the cells from the netlists their Liberty is characterised from and every wire R at the corner temperature. Stop time and step come from its own one-stage runs at the same corner, and the period is the mean of periods three to eight after the enable rises, at the NAND's B input.
+
+## Runs
+
+| Run | What |
+|---|---|
+| L1 | `kurowire --build /tmp/buildL1 --jobs 2 wires --rings all` on aaa7712: the ten rings drawn and extracted twice, 10 to 59 s a ring |
+| G1 | `kurowire --jobs 7 rings` on 16268b9 with the rings stage uncommitted, as it was then committed in bb1a2de: 306 rows in 32 min 56 s on 7 cores, 185 min of CPU. Its kit-ring rows are the ones below. Its nine r_boost_m4_10mm rows failed the held-output check, which cannot hold for a boosted node, and run G2 replaces them |
+| G2 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on 580be3e, on G1's table: the boost window |
+
+## Coupling (L1)
+
+Magic's sidewall law in the kit's tech file is C = 50 aF/um / (s + 0.3 um) on met2 and 94 aF/um / (s + 0.57 um) on met4, so it falls only as 1/s. At 25 um on met2 it gives 2.5% of a wire's capacitance for each neighbouring run. Runs of two different wires are therefore 80 um (met2) and 150 um (met4) apart, centre to centre, while the two runs of one wire's hairpin keep 25 and 45 um. The halo is 1.2 times the gap between two wires, edge to edge. Coupling counts every `cap` line between the wire's net and the nets of the ring's other wires, after Magic's `merge` lines join cell pins to the wires, over the wire's ground capacitance plus all of its coupling.
+
+| Ring | Halo (um) | Worst wire | Coupling | Nearest | Strap's coupling (fF) |
+|---|---|---|---|---|---|
+| r_buf2_m2 | 95.8 | s2 | 0.746% | s1 | 0.0676 to s5 |
+| r_buf8_m2 | 95.8 | s2 | 0.758% | s1 | 0.0714 to s5 |
+| r_clkbuf4_m2 | 95.8 | s2 | 0.768% | s1 | 0.0726 to s5 |
+| r_inv4_m2 | 95.8 | s5 | 0.906% | s4 | 0.1207 to s6 |
+| r_buf2_m4 | 179.6 | s2 | 0.684% | s1 | 0.0729 to s5 |
+| r_buf8_m4 | 179.6 | s2 | 0.744% | s1 | 0.0821 to s5 |
+| r_clkbuf4_m4 | 179.6 | s2 | 0.713% | s1 | 0.0778 to s5 |
+| r_inv4_m4 | 179.6 | s5 | 0.960% | s4 | 0.1386 to s6 |
+| r_buf8_m4_10mm | 179.6 | s6 | 0.866% | s7 | 0.0821 to s8 |
+| r_boost_m4_10mm | 179.6 | s6 | 0.866% | s7 | 0.0821 to s8 |
+
+Every stage wire of every ring is under 1%. The inv_4 rings have the least margin, because inv_4's input and output pins are 1.6 um apart and the cells' own pin coupling joins the wires' through the merge lines. The strap is not a run. Its coupling is to the NAND's B input, 0.46 um away inside the NAND, and is carried by the cell's own netlist in every simulation.
+
+Second computation, r_buf2_m4, s1 to s2, over the one 402.44 um pair of runs that faces inside the halo at 149.7 um edge to edge:
+
+| Figure | s1 to s2 (aF) | Magic over it |
+|---|---|---|
+| Magic, halo extraction | 259.8 | |
+| Magic's sidewall law by hand, 94 aF/um / (149.7 + 0.57 um) over 402.44 um | 251.7 | 1.032 |
+| Image method: thin lines of radius (w + t)/4 at met4's height over the substrate, silicon dioxide | 12.96 | 20.0 |
+
+Our reading of Magic's figure agrees with its own law by hand within 3.2% (the rest is the cells' pin coupling that the merge lines add). It is 20 times the image-method estimate, because a line over a ground plane couples as 1/s² at this spacing. The image method misses the factor of 2 that its test asks for, so that test is a listed miss (`tests/test_rings_layout.py::test_magic_pair_against_image_method`, `signoff/pending` row `wires:coupling_image`). The 1% gate stands on Magic's figure, which is the larger.
+
+## Period (G1, G2)
+
+Period in ns, a corner a line and a ring a column. Every kit-cell ring has a period at every one of the 33 locked `rc` corners: no stage failed the rule that its output settles within 10% of each rail. tt_150C_1v80 is the one extrapolated corner, 25 C above the models' range.
+
+| Corner | Extrapolated | r_buf2_m2 | r_buf8_m2 | r_clkbuf4_m2 | r_inv4_m2 | r_buf2_m4 | r_buf8_m4 | r_clkbuf4_m4 | r_inv4_m4 | r_buf8_m4_10mm |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_n40C_1v56 | no | 5.2075 | 2.6047 | 4.0542 | 3.6265 | 4.9603 | 2.3421 | 3.8159 | 3.2919 | 20.702 |
+| ff_n40C_1v65 | no | 4.5395 | 2.3047 | 3.5739 | 3.1894 | 4.3119 | 2.0542 | 3.3511 | 2.8734 | 18.373 |
+| ff_n40C_1v76 | no | 3.9555 | 2.0411 | 3.1509 | 2.807 | 3.746 | 1.8031 | 2.9429 | 2.5092 | 16.327 |
+| ff_n40C_1v95 | no | 3.3019 | 1.7422 | 2.6706 | 2.3756 | 3.1138 | 1.5215 | 2.4813 | 2.1014 | 14.085 |
+| ff_100C_1v65 | no | 4.3547 | 2.3727 | 3.5255 | 3.2001 | 4.0716 | 2.019 | 3.2329 | 2.7599 | 20.037 |
+| ff_100C_1v95 | no | 3.4733 | 1.9402 | 2.8594 | 2.5904 | 3.2163 | 1.6139 | 2.5919 | 2.1882 | 17.448 |
+| ss_n40C_1v28 | no | 25.785 | 11.072 | 18.478 | 16.049 | 25.129 | 10.669 | 17.978 | 15.418 | 83.886 |
+| ss_n40C_1v35 | no | 17.788 | 7.7382 | 12.997 | 11.135 | 17.282 | 7.3824 | 12.587 | 10.611 | 59.18 |
+| ss_n40C_1v40 | no | 14.409 | 6.3321 | 10.661 | 9.0666 | 13.97 | 5.9979 | 10.292 | 8.5892 | 48.661 |
+| ss_n40C_1v44 | no | 12.47 | 5.525 | 9.3107 | 7.881 | 12.07 | 5.2042 | 8.9676 | 7.4322 | 42.59 |
+| ss_n40C_1v60 | no | 8.0761 | 3.6932 | 6.2123 | 5.1989 | 7.7715 | 3.4083 | 5.9338 | 4.8207 | 28.705 |
+| ss_n40C_1v76 | no | 6.0349 | 2.8366 | 4.7422 | 3.9516 | 5.7803 | 2.5748 | 4.5002 | 3.6136 | 22.146 |
+| ss_100C_1v40 | no | 9.6828 | 4.6252 | 7.8405 | 6.4175 | 9.2704 | 4.1936 | 7.4396 | 5.8473 | 35.791 |
+| ss_100C_1v60 | no | 6.8459 | 3.4018 | 5.6535 | 4.6661 | 6.5011 | 3.0031 | 5.3053 | 4.1559 | 26.988 |
+| tt_n40C_0v50 | no | 1.7839e+07 | 8.5423e+06 | 1.4117e+07 | 1.2926e+07 | 1.7509e+07 | 8.4483e+06 | 1.3925e+07 | 1.2674e+07 | 5.7654e+07 |
+| tt_n40C_0v60 | no | 7.5238e+05 | 3.4912e+05 | 5.6267e+05 | 5.2705e+05 | 7.3844e+05 | 3.4518e+05 | 5.5475e+05 | 5.1672e+05 | 2.4616e+06 |
+| tt_n40C_0v80 | no | 8293.2 | 3752.1 | 5922.8 | 5625.3 | 8143.7 | 3709.5 | 5838.9 | 5515 | 26877 |
+| tt_n40C_1v20 | no | 23.919 | 10.795 | 17.232 | 15.668 | 23.287 | 10.389 | 16.745 | 15.035 | 81.681 |
+| tt_n40C_1v80 | no | 4.5476 | 2.2662 | 3.6093 | 3.1302 | 4.3265 | 2.0186 | 3.3914 | 2.8177 | 17.975 |
+| tt_025C_0v40 | no | 1.0537e+06 | 4.7271e+05 | 8.6243e+05 | 7.1738e+05 | 1.0347e+06 | 4.6741e+05 | 8.4967e+05 | 7.0341e+05 | 3.2788e+06 |
+| tt_025C_0v50 | no | 94732 | 41959 | 73171 | 63404 | 93013 | 41482 | 72082 | 62166 | 3.0181e+05 |
+| tt_025C_0v60 | no | 12585 | 5564 | 9189.2 | 8395.1 | 12359 | 5500.7 | 9053.9 | 8230.7 | 40094 |
+| tt_025C_0v80 | no | 506.52 | 228.41 | 361.01 | 340.11 | 497.27 | 225.51 | 355.55 | 333.07 | 1628.7 |
+| tt_025C_1v20 | no | 15.215 | 7.0419 | 11.343 | 10.025 | 14.715 | 6.6253 | 10.907 | 9.4353 | 53.967 |
+| tt_025C_1v80 | no | 4.4201 | 2.2882 | 3.5808 | 3.1222 | 4.1702 | 1.9846 | 3.3252 | 2.7436 | 18.672 |
+| tt_100C_1v80 | no | 4.341 | 2.3338 | 3.5765 | 3.1473 | 4.0581 | 1.9707 | 3.2794 | 2.6982 | 19.819 |
+| tt_125C_0v40 | no | 10437 | 4647.5 | 9816.2 | 6865 | 10266 | 4595.9 | 9679.2 | 6736.3 | 32174 |
+| tt_125C_0v50 | no | 2244.2 | 977.82 | 1906.7 | 1429.8 | 2205.3 | 966.4 | 1878.6 | 1402.4 | 7054.5 |
+| tt_125C_0v60 | no | 562.84 | 244.44 | 443.16 | 354.25 | 552.64 | 241.23 | 436.2 | 346.96 | 1794 |
+| tt_125C_0v80 | no | 66.947 | 30.118 | 50.093 | 43 | 65.474 | 29.325 | 48.983 | 41.592 | 218.47 |
+| tt_125C_1v20 | no | 10.675 | 5.2475 | 8.3116 | 7.2854 | 10.225 | 4.7725 | 7.8746 | 6.6504 | 40.222 |
+| tt_125C_1v80 | no | 4.3287 | 2.3523 | 3.5804 | 3.1612 | 4.0346 | 1.9704 | 3.2697 | 2.6899 | 20.287 |
+| tt_150C_1v80 | yes | 4.3232 | 2.3722 | 3.5868 | 3.1774 | 4.0175 | 1.9718 | 3.2624 | 2.6845 | 20.789 |
+
+The boosted ring runs at the nine boost window corners, every one inside the boosted driver's measured range, which G2 measured again with the boost stage before the ring ran. Its stages take their working range from that stage, because a held output is no test of a boosted node, and its one-stage runs leave the power-up state on a first input edge that is not measured, as the spread stage does (G2).
+
+| Corner | Period (us) | Rise share | Twice the loop delay (us) | Against the period | NAND and first stage's share of the loop |
+|---|---|---|---|---|---|
+| tt_000C_0v38 | 802.13 | 0.160 | 767.01 | -4.38% | 82% |
+| tt_000C_0v40 | 458.91 | 0.175 | 446.66 | -2.67% | 81% |
+| tt_000C_0v42 | 265.38 | 0.191 | 259.03 | -2.39% | 80% |
+| tt_025C_0v38 | 139.51 | 0.297 | 134.41 | -3.65% | 67% |
+| tt_025C_0v40 | 86.253 | 0.311 | 83.465 | -3.23% | 66% |
+| tt_025C_0v42 | 53.842 | 0.327 | 52.264 | -2.93% | 65% |
+| tt_040C_0v38 | 62.457 | 0.372 | 60.163 | -3.67% | 59% |
+| tt_040C_0v40 | 39.908 | 0.382 | 38.632 | -3.20% | 58% |
+| tt_040C_0v42 | 25.810 | 0.394 | 25.071 | -2.86% | 57% |
+
+The enable NAND drives the first boosted driver's input, whose devices and boost capacitors are far larger than a kit cell's, and at 0.38 to 0.42 V that one stage and the NAND's own edge carry 57 to 82% of the loop delay. The ring's period therefore says more about nand2_1 near threshold than about the boosted drivers, and its spread over the window follows the NAND's. A ring that measures the drivers needs a stronger enable stage, or the eight boosted stages timed between two taps of the ring.
+
+## Second computation (G1)
+
+At every measured corner, twice the loop delay summed from the one-stage runs (each stage's rising and falling delay, the NAND's stage included) is set against the ring period. The bound of 10% is a gate at tt_025C_1v80. Elsewhere the figure is reported.
+
+| Ring | At tt_025C_1v80 | Lowest, at | Highest, at | Stop doublings | Most time points |
+|---|---|---|---|---|---|
+| r_buf2_m2 | -0.71% | -4.01% (tt_n40C_0v50) | -0.54% (ss_n40C_1v35) | 0 | 37099 |
+| r_buf8_m2 | -0.28% | -1.07% (tt_n40C_0v50) | +0.03% (tt_125C_0v60) | 0 | 10844 |
+| r_clkbuf4_m2 | -0.47% | -1.72% (tt_n40C_0v50) | -0.35% (tt_125C_0v80) | 0 | 12335 |
+| r_inv4_m2 | -2.38% | -10.39% (tt_n40C_0v50) | -0.77% (ff_100C_1v95) | 0 | 8293 |
+| r_buf2_m4 | -0.66% | -3.94% (tt_n40C_0v50) | -0.52% (ss_n40C_1v35) | 0 | 36579 |
+| r_buf8_m4 | -0.18% | -1.05% (tt_n40C_0v50) | +0.03% (tt_125C_0v60) | 0 | 10920 |
+| r_clkbuf4_m4 | -0.41% | -1.68% (tt_n40C_0v50) | -0.32% (tt_125C_0v80) | 0 | 12235 |
+| r_inv4_m4 | -2.78% | -10.39% (tt_n40C_0v50) | -1.26% (ff_100C_1v95) | 0 | 8290 |
+| r_buf8_m4_10mm | -1.27% | -3.34% (tt_n40C_0v50) | -0.51% (ss_n40C_1v28) | 0 | 45157 |
+
+The gate holds at tt_025C_1v80 for every ring (worst -2.78%, r_inv4_m4). The one-stage runs are faster than the ring at every near-threshold corner, most of all for the inv_4 rings, whose sum misses by 10.39% at tt_n40C_0v50 and by 5 to 9% at the other cold or low corners. Each bench's shaping cell is driven by a ramp of a tenth of the slowest stage delay, much faster than a ring edge at those corners, and an inverter's delay follows its input edge more than a buffer's does. This is the ramp error that the plan expects at near-threshold corners, and it stands on `signoff/pending` as `rings:second_computation`. No run needed a longer stop time than the first.
+
+## Lab CSV
+
+`reports/rings_lab.csv` is written by `kurowire rings --report` from the table of G1 and G2, one row per ring and corner. Its STA column is empty until the rings are timed.
