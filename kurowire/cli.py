@@ -361,12 +361,13 @@ def command_rings(arguments):
     started, cpu, built_from = time.time(), spice.process_cpu(), commit()
     names = arguments.rings.split(",") if arguments.rings != "all" else None
     corner_names = arguments.corners.split(",") if arguments.corners != "all" else None
-    rows, kept = rings.run(arguments.build, names, corner_names, arguments.jobs)
+    rows, kept, timing_problems = rings.run(arguments.build, names, corner_names, arguments.jobs)
     print(rings.table(rows), end="")
+    print(rings.sta_table(rows), end="")
     folder = Path(arguments.build) / "rings"
     path = folder / "rings_lab.csv"
     lab.write_lab_csv(path, lab.lab_rows(rings.lab_results(rows)))
-    problems = rings.problems(rows)
+    problems = rings.problems(rows) + timing_problems
     for problem in problems:
         print(f"kurowire: {problem}", file=sys.stderr)
     if arguments.report:

@@ -281,6 +281,34 @@ def write_wire(folder, wire, corner, form, network):
     return spice_path, spef_path
 
 
+def write_rings(build, folder, corner_list, verdicts, coefficients):
+    """Each drawn ring's cut Verilog, and its SPEF in the cut netlist's names at every corner of its set, for the
+    full RC and each form written on its layer. OpenSTA reads these where the rings are timed."""
+    from .ring_sta import write_cut_spef, write_cut_verilog
+    from .structures import RINGS
+    from .wires import load_ring
+
+    written = []
+    for ring in RINGS:
+        if not (Path(build) / "wires" / ring.name / "ring.json").is_file():
+            continue
+        record, networks = load_ring(build, ring.name)
+        write_cut_verilog(Path(folder) / "verilog" / f"{ring.name}.v", ring)
+        ring_corners = corner_list if ring.variant == "rc" else corners.variant_corners(ring.variant)
+        for corner in ring_corners:
+            scaled = [thermal.scale(network, corner.temp, coefficients) for network in networks]
+            for form in ("full",) + tuple(form for form in FORMS if verdicts.get((form, ring.layer))):
+                shaped = scaled if form == "full" else [reduce(network, form) for network in scaled]
+                note = f"{ring.name}, form {form}, corner {corner.name}, written by kurowire reduce.\n" \
+                       f"{temperature_note(corner)}"
+                path = write_cut_spef(Path(folder) / "spef" / corner.name / ring.name / f"{form}.spef", ring, shaped,
+                                      record["strap"]["farads"], note)
+                written.append(dict(wire=ring.name, layer=ring.layer, form=form, corner=corner.name,
+                                    extrapolated=corner.extrapolated, temp=corner.temp, spef=str(path),
+                                    spice="", liberty="", own_library=""))
+    return written
+
+
 def reading_library(build, corner, cell, holds):
     """The library that OpenSTA reads a wire's SPEF with at a corner, and whether it is the corner's own.
     holds keeps the cell names of each library file read so far."""
@@ -412,6 +440,7 @@ def run(build="build", corner_list=None, playback_corners=corners.PLAYBACK, jobs
                                     extrapolated=corner.extrapolated, temp=corner.temp, spef=str(spef_path),
                                     spice=str(spice_path), liberty=str(liberty), own_library=own))
     processes = read_all(sets_by_library, folder / "sta", jobs)
+    written += write_rings(build, folder, corner_list, verdicts, coefficients)
 
     # TABLES
     _write(folder / "playback.csv", rows)

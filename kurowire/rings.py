@@ -5,10 +5,11 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, owncells, spice, thermal, wires
+from . import corners, owncells, ring_sta, spice, thermal, wires
 from .cells import cell_def, is_own
 from .characterize import library_path, netlist_for
 from .kit import Kit, subckt_ports
+from .pending import pending_rows
 from .progress import Progress
 from .spef import write_spice
 from .spice import Point, PointFailed
@@ -357,7 +358,7 @@ def groups(corner_list):
 
 
 # STAGE
-def run(build="build", ring_names=None, corner_names=None, jobs=None, kit=None):
+def run(build="build", ring_names=None, corner_names=None, jobs=None, kit=None, timing=True):
     kit = kit or Kit.open()
     coefficients = thermal.kit_coefficients(kit)
     chosen = [ring_by_name(name) for name in ring_names] if ring_names else list(RINGS)
@@ -384,13 +385,14 @@ def run(build="build", ring_names=None, corner_names=None, jobs=None, kit=None):
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         done = list(pool.map(progress.each(one, lambda item: f"{item[0].name} {item[1]} {item[2]:g} C"), work))
     rows += [row for found in done for row in found]
+    problems = ring_sta.time_all(build, rows, pending_rows(), jobs) if timing else []
     kept = keep_earlier(folder / "rings.json", rows)
     rows += kept
     order = {ring.name: index for index, ring in enumerate(RINGS)}
     rows.sort(key=lambda row: (order[row["ring"]], row["process"], row["temp"], row["vdd"]))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "rings.json").write_text(json.dumps(rows, indent=1) + "\n")
-    return rows, len(kept)
+    return rows, len(kept), problems
 
 
 def keep_earlier(path, rows):
@@ -429,7 +431,24 @@ def table(rows):
 def lab_results(rows):
     """The rows as the lab CSV takes them."""
     return [dict(ring=row["ring"], corner=row["corner"], status=row["status"],
-                 period_s=row.get("period_s") if row["status"] == "measured" else None) for row in rows]
+                 period_s=row.get("period_s") if row["status"] == "measured" else None,
+                 sta_period_s=row.get("sta_period_s") if row.get("timed") else None) for row in rows]
+
+
+def sta_table(rows):
+    lines = ["| Ring | Corner | ngspice (ns) | OpenSTA, 5-pi (ns) | Error | OpenSTA, full RC (ns) | Passes | "
+             "Outside the index range, or why not timed |", "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row["status"] != "measured":
+            continue
+        if not row.get("timed"):
+            lines.append(f"| {row['ring']} | {row['corner']} | {row['period_s'] * 1e9:.5g} | | | | | "
+                         f"{row.get('gap') or 'not timed'} |")
+            continue
+        lines.append(f"| {row['ring']} | {row['corner']} | {row['period_s'] * 1e9:.5g} | {row['sta_period_s'] * 1e9:.5g} | "
+                     f"{row['sta_error']:+.2%} | {row['sta_full_period_s'] * 1e9:.5g} | {row['sta_passes']} | "
+                     f"{'; '.join(row['index_outside']) or 'none'} |")
+    return "\n".join(lines) + "\n"
 
 
 def problems(rows):
