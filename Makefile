@@ -20,10 +20,8 @@ unit: $(BIN)/kurowire
 # CI sweeps one chain at 0.1 V steps; make inversion sweeps every chain at 25 mV
 sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
-	$(BIN)/kurowire wires --rings r_buf2_m2
-	$(BIN)/kurowire reduce
+	$(BIN)/kurowire map
 	$(BIN)/kurowire inversion --chains c_buf8_m4_10mm --step 0.1
-	$(BIN)/kurowire rings --rings r_buf2_m2 --corners tt_025C_1v80,tt_025C_0v60
 
 signoff-sample:
 	signoff run signoff/sample_rc.toml
@@ -50,6 +48,7 @@ test: unit sample signoff-sample report pending
 
 library: $(BIN)/kurowire
 	$(BIN)/kurowire library
+	$(BIN)/kurowire map
 
 signoff: $(BIN)/kurowire
 	signoff run signoff/chains.toml

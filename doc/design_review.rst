@@ -16,7 +16,7 @@ design review. Rows 32 to 35 were found while the boosted driver was built,
 and rows 36 to 39 while the boost window was characterised, each by a
 simulation named in ``doc/boost.rst`` or ``reports/boost.md``. Row 40 is row
 24 of the plan's design review, and row 41 was found while the rings were
-drawn. The figures of
+drawn. Rows 42 and 43 are rows 22 and 23 of the plan's design review. The figures of
 rows 1 to 27 are hand estimates, not simulations, and each case holds for the
 plan as it was written.
 
@@ -593,3 +593,31 @@ until it lands with its test.
        under the pin's li1. The wire cells keep their landings.
      - Run L1; ``tests/test_rings_layout.py`` (R of every stage wire against
        the hand value).
+   * - 42
+     - ``abc -liberty`` on a library of buffers and inverters stops with
+       "Library with only 2 cell classes cannot be used". sample_plain held
+       buf_2 only, and sample_boost two X = A cells.
+     - high
+     - Every written library holds nand2_1 and inv_4, the CI samples too
+       (sample_plain gained both). A library with fewer than three function
+       classes is mapped with a ``techmap`` file from its own function
+       strings, with the same proof; a library of buffers alone fails by
+       name.
+     - ``kurowire map`` on every Liberty that CI writes (``make test``);
+       ``tests/test_mapping.py`` (``test_abc_refuses_the_two_class_library``,
+       ``test_two_class_library_maps_through_techmap_and_is_proved``,
+       ``test_planted_wrong_function_fails_the_proof``).
+   * - 43
+     - The cut ring in OpenSTA with SPEF in the uncut ring's names: "Warning
+       1650: net n2 not found", the last stage's wire dropped (about 1,570
+       ohm and 0.76 pF for 10 mm of met4), the last stage read 0.158 ns
+       instead of 0.260 ns and the slew at the cut 0.022 ns instead of
+       0.166 ns.
+     - high
+     - The reduce stage writes each ring's SPEF in the cut netlist's names,
+       with the output port as the loop net's sink, and the NAND's B pin
+       capacitance is ``set_load`` on that port. Every timing pass fails on
+       any warning or an unannotated driver.
+     - ``tests/test_ring_sta.py`` (the cut netlist and its SPEF read with no
+       warning and no driver unannotated, and a SPEF without the loop net
+       refused); every ring timed in run G3.

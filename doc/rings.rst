@@ -124,13 +124,79 @@ At every measured corner, twice the loop delay summed from the benches (each
 stage's rising and falling delay) is held to the ring period within 10%. A
 lost edge or a factor of 2 moves it by about half.
 
+Timing in OpenSTA
+-----------------
+
+OpenSTA does not time a loop, so the ring's Verilog is cut at the NAND's B
+input (``build/reduce/verilog/RING.v``). The cut net is the input port
+``loop_in``, the enable is the input port ``en`` with a case analysis of 1,
+and the last stage drives the output port ``loop_out``. The reduce stage
+writes each ring's SPEF in the cut netlist's names at every corner of its
+set (``build/reduce/spef/CORNER/RING/FORM.spef``), for the full RC and for
+each form written on the ring's layer. The loop net keeps its wire with the
+output port as its sink (``*P loop_out O``), and the NAND's B pin
+capacitance from the corner's library is ``set_load`` on that port. The
+strap is written as its capacitance at the NAND's pin and a 1 mOhm element
+to the first stage, because the ngspice ring takes it as one node.
+
+The input transition at the cut starts at the last stage's slew from the
+one-stage runs. Each pass sets the rising and the falling transition at
+``loop_in`` to those that OpenSTA reports for the same edge at ``loop_out``,
+until neither moves by 1%, in at most 8 passes. A ring that does not settle
+fails by name. The period is the path delay of an edge that rises at the cut
+round the loop plus that of an edge that falls, with the corner's Liberty of
+the ring's variant and the ring's 5-pi SPEF. The same figure with the full
+RC is printed beside it. Every pass must read the netlist and its SPEF with
+no warning or error line and no driver left unannotated, the ports aside
+(``sta/ring_period.tcl``).
+
+The path bound is the specification's: the OpenSTA period within 10% of the
+ngspice period at every corner where the ring is timed. It is an accuracy
+gate, so ``kurowire rings`` fails on a miss and no miss stands on the pending
+list. A ring is timed at a corner only when both of its cells are in that
+corner's written library and its 5-pi form is written. Otherwise its row
+keeps the ngspice period and names the gap, and the pending list must hold
+the row that explains it (the corner's or the cell's ``liberty`` row, or
+``reduce:npi5/LAYER``); ``kurowire rings`` fails when it does not.
+
+Each cell pin on both paths is checked against the index range of the arc
+that OpenSTA took through it: an input pin's slew against the arc's slew
+index, an output pin's load against its load index. A point outside is an
+extrapolation of the Liberty and is named in the ring's row.
+
+OpenSTA writes SDF for every timed ring and corner from the settled pass, and
+a second OpenSTA process reads it back onto the cut netlist with no warning.
+The first stage's IOPATH in the SDF is held to ``report_dcalc`` of the same
+arc in the same run within 1e-5 of the delay.
+
+``kurowire rings`` also draws frequency against supply for each ring, a line
+a process and temperature for ngspice and for OpenSTA, under
+``build/report/``.
+
+Mapping
+-------
+
+Yosys maps ``yosys/parity_mux.v`` (a four-input parity tree and a two-level
+four-to-one mux) onto every Liberty the build holds with ``abc -liberty`` and
+no other cells (``kurowire map``, ``kurowire/mapping.py``). ``equiv_make``,
+``equiv_simple`` and ``equiv_status -assert`` then prove the mapped netlist
+equal to the RTL, with each cell's function read from the same Liberty.
+ABC refuses a library with fewer than three function classes, and such a
+library is mapped with a ``techmap`` file built from its own function
+strings when it holds a two-input NAND, with the same proof. A library of
+buffers alone cannot make the design and fails by name. ABC asserts on a
+table whose index differs in length from its template's, and every kurowire
+table carries its own grid, so ABC reads a copy in which those tables name
+no template. Every CI library holds nand2_1 and inv_4, so each has three
+classes.
+
 Lab CSV
 -------
 
 ``reports/rings_lab.csv`` has one row per ring and corner, keyed by ring and
 corner, with the ring's chain, layer, stage length and stages, the corner's
 process, supply and temperature, the extrapolated flag, the ngspice period,
-the STA period (empty until the rings are timed), and empty columns for the
-die, the measured frequency and the measurement conditions. Its first line
+the OpenSTA period where the ring is timed, and empty columns for the die, the
+measured frequency and the measurement conditions. Its first line
 names its generator. ``kurowire/lab.py`` joins a lab file on the key and
 fails on a duplicate or unknown key.

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SAMPLE_CONFIG = ROOT / "signoff" / "sample_rc.toml"
 SAMPLE = (
     ("rc", ("buf_2", "inv_4", "buf_8", "clkbuf_4", "nand2_1"), corners.SAMPLE, "sample_rc"),
-    ("plain", ("buf_2",), corners.SAMPLE_PLAIN, "sample_plain"),
+    ("plain", ("buf_2", "nand2_1", "inv_4"), corners.SAMPLE_PLAIN, "sample_plain"),
     ("boost", ("kurowire__boost_drv", "kurowire__conv_drv", "nand2_1", "inv_4"), corners.SAMPLE_BOOST, "sample_boost"),
 )
 RELEASE = (("rc", "chains"), ("plain", "chains_plain"), ("boost", "boost"))
@@ -131,12 +131,33 @@ def command_run(arguments):
         _summarise(written, records)
         problems += check_left_out(config, records, rows)
         libraries += len(written)
-    for problem in problems:
-        print(f"kurowire: {problem}", file=sys.stderr)
-    status = 1 if problems else 0
     print(f"sample characterised in {time.time() - started:.0f} s; "
           f"{_libraries_written(arguments.build, [variant for variant, *_ in SAMPLE], libraries)}")
-    return status
+    problems += sample_ring(arguments)
+    for problem in problems:
+        print(f"kurowire: {problem}", file=sys.stderr)
+    print(f"sample run in {time.time() - started:.0f} s" + (f"; {len(problems)} problems above" if problems else ""))
+    return 1 if problems else 0
+
+
+SAMPLE_RING = "r_buf2_m2"
+
+
+def sample_ring(arguments):
+    """The wire cells and the sample ring drawn and extracted, the reduced forms with their SPEF, and the sample
+    ring in ngspice and OpenSTA at the sample corners; returns the problems."""
+    from . import reduce, rings, wires
+
+    wire_rows, found, _ = wires.run(arguments.build, jobs=arguments.jobs)
+    wires.run_rings(arguments.build, [SAMPLE_RING], jobs=arguments.jobs)
+    print(f"{len(wire_rows)} wire cells and {SAMPLE_RING} drawn and extracted; {len(found)} findings against the kit")
+    outcome = reduce.run(arguments.build, jobs=arguments.jobs)
+    print(f"{len(outcome['written'])} SPEF files written under {Path(arguments.build) / 'reduce' / 'spef'}")
+    rows, _, timing_problems = rings.run(arguments.build, [SAMPLE_RING], [corner.name for corner in corners.SAMPLE],
+                                         arguments.jobs)
+    print(rings.ring_table([row for row in rows if row["ring"] == SAMPLE_RING
+                            and row["corner"] in {corner.name for corner in corners.SAMPLE}]), end="")
+    return outcome["problems"] + rings.problems(rows) + timing_problems
 
 
 def release_corners(variant, config, rows, build, jobs):
@@ -364,6 +385,8 @@ def command_rings(arguments):
     rows, kept, timing_problems = rings.run(arguments.build, names, corner_names, arguments.jobs)
     print(rings.table(rows), end="")
     print(rings.sta_table(rows), end="")
+    plots = rings.plot(rows, Path(arguments.build) / "report")
+    print(f"{len(plots)} plots of frequency against supply under {Path(arguments.build) / 'report'}")
     folder = Path(arguments.build) / "rings"
     path = folder / "rings_lab.csv"
     lab.write_lab_csv(path, lab.lab_rows(rings.lab_results(rows)))
@@ -382,6 +405,20 @@ def command_rings(arguments):
     print(f"rings in {outcome['seconds']:.0f} s on {outcome['cores']} cores, {outcome['cpu_s']:.0f} s of CPU; "
           f"rows in {folder / 'rings.json'} and {path}")
     return 1 if problems else 0
+
+
+def command_map(arguments):
+    from .mapping import map_all
+
+    paths = [Path(path) for path in arguments.liberty] or sorted((Path(arguments.build) / "lib").glob("*/*/*.lib"))
+    if not paths:
+        raise RuntimeError(f"no Liberty under {Path(arguments.build) / 'lib'} to map")
+    records = map_all(paths, Path(arguments.build) / "mapping")
+    for record in records:
+        cells = ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in sorted(record.cells.items()))
+        print(f"{_shown(Path(record.library))}  {record.route}  {cells}  proved equal to yosys/parity_mux.v")
+    print(f"{len(records)} libraries mapped and proved; logs under {Path(arguments.build) / 'mapping'}")
+    return 0
 
 
 def command_cells(arguments):
@@ -505,6 +542,11 @@ def main(argv=None):
     ringing.add_argument("--corners", default="all", help="all, or corner names")
     ringing.add_argument("--report", action="store_true", help="copy the lab CSV into reports/")
     ringing.set_defaults(handler=command_rings)
+
+    mapping = sub.add_parser("map", help="map yosys/parity_mux.v onto every Liberty of the build with Yosys and "
+                                         "prove it equal to the RTL")
+    mapping.add_argument("liberty", nargs="*", help="Liberty files (default: every one under BUILD/lib)")
+    mapping.set_defaults(handler=command_map)
 
     own = sub.add_parser("cells", help="regenerate the own cells' netlists from their design table")
     own.add_argument("--check", action="store_true",

@@ -312,9 +312,18 @@ def written_forms(build):
 
 
 def library_cells(liberty):
+    """{cell: (related pin, output edge) of each delay table} of a written library, None when there is none."""
     if not Path(liberty).is_file():
         return None
-    return {str(group.args[0]).strip('"') for group in read_library(liberty).get_groups("cell")}
+    found = {}
+    for group in read_library(liberty).get_groups("cell"):
+        tables = set()
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing.get("related_pin")).strip('"')
+                tables |= {(related, edge) for edge in ("rise", "fall") if timing.get_groups(f"cell_{edge}")}
+        found[str(group.args[0]).strip('"')] = tables
+    return found
 
 
 def timing_gap(ring, corner, cells, forms, config=None):
@@ -326,15 +335,21 @@ def timing_gap(ring, corner, cells, forms, config=None):
         if cell not in cells:
             return (f"{cell} is not in the {ring.variant} library at {corner.name}",
                     f"{config}:liberty:{cell}/{corner.name}/present")
+        arc = ("B", "Y") if cell == ENABLE else ("A", cell_def(cell).output)
+        for edge in ("rise", "fall"):
+            if (arc[0], edge) not in cells[cell]:
+                return (f"{cell}'s {arc[0]}-{arc[1]} {edge} edge is left out of the {ring.variant} library at "
+                        f"{corner.name}", f"characterize:{cell}/{corner.name}/{arc[0]}-{arc[1]}/{edge}")
     if (FORM, ring.layer) not in forms:
         return f"the 5-pi form is not written on {ring.layer}", f"reduce:{FORM}/{ring.layer}"
     return None
 
 
 def explained(gap, rows, corner, config):
-    """A gap stands explained by its own row, or by the row of its whole corner."""
+    """A gap stands explained by its own row, or a gap in the corner's library by the row of its whole corner."""
     reason, key = gap
-    return key in rows or f"{config}:liberty:{corner.name}/present" in rows
+    in_library = key.startswith((f"{config}:liberty:", "characterize:"))
+    return key in rows or (in_library and f"{config}:liberty:{corner.name}/present" in rows)
 
 
 def time_row(ring, corner, row, build, folder):

@@ -487,3 +487,58 @@ def matrix(rows):
                 cells.append("outside")
         lines.append(f"| {name} | {'yes' if corner.extrapolated else 'no'} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
+
+
+def ring_table(rows):
+    """Corner, OpenSTA period, ngspice period and their error, a line each."""
+    lines = ["| Ring | Corner | OpenSTA period (ns) | ngspice period (ns) | Error |", "|---|---|---|---|---|"]
+    for row in rows:
+        if row["status"] != "measured":
+            lines.append(f"| {row['ring']} | {row['corner']} | | | {row['status']} |")
+        elif not row.get("timed"):
+            lines.append(f"| {row['ring']} | {row['corner']} | not timed: {row.get('gap') or 'no timing run'} | "
+                         f"{row['period_s'] * 1e9:.5g} | |")
+        else:
+            lines.append(f"| {row['ring']} | {row['corner']} | {row['sta_period_s'] * 1e9:.5g} | "
+                         f"{row['period_s'] * 1e9:.5g} | {row['sta_error']:+.2%} |")
+    return "\n".join(lines) + "\n"
+
+
+def plot(rows, folder):
+    """Frequency against supply for each ring, ngspice and OpenSTA, a line a process and temperature."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for ring in RINGS:
+        mine = [row for row in rows if row["ring"] == ring.name and row["status"] == "measured"]
+        if not mine:
+            continue
+        figure, axis = plt.subplots(figsize=(7, 4.5))
+        for index, (process, temp) in enumerate(sorted({(row["process"], row["temp"]) for row in mine})):
+            colour = f"C{index % 10}"
+            group = sorted((row for row in mine if (row["process"], row["temp"]) == (process, temp)),
+                           key=lambda row: row["vdd"])
+            axis.plot([row["vdd"] for row in group], [1e-6 / row["period_s"] for row in group], "o-", color=colour,
+                      label=f"{process} {temp:g} C, ngspice")
+            timed = [row for row in group if row.get("timed")]
+            if timed:
+                axis.plot([row["vdd"] for row in timed], [1e-6 / row["sta_period_s"] for row in timed], "x--",
+                          color=colour, label=f"{process} {temp:g} C, OpenSTA")
+        axis.set_title(f"{ring.name}: {ring.stages} stages of {ring.chain.split('__')[-1]} on {ring.stage_mm:g} mm of "
+                       f"{ring.layer}")
+        axis.set_xlabel("VDD (V)")
+        axis.set_ylabel("frequency (MHz)")
+        axis.set_yscale("log")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=7, ncol=2)
+        figure.tight_layout()
+        path = folder / f"{ring.name}.png"
+        figure.savefig(path, dpi=110)
+        plt.close(figure)
+        paths.append(path)
+    return paths

@@ -98,11 +98,21 @@ def test_run_characterises_both_variants(tools, tmp_path, monkeypatch):
     corner = corners.parse(CORNER)
     monkeypatch.setattr(cli, "SAMPLE", (("rc", ("buf_2",), (corner,), "sample_rc"),
                                         ("plain", ("buf_2",), (corner,), "sample_plain")))
+    called = []
+    monkeypatch.setattr(cli, "sample_ring", lambda arguments: called.append(arguments.build) or [])
     build = tmp_path / "build"
     assert kurowire(build, "run") == 0
     assert (build / "extracted" / f"{BUF_8}.spice").is_file()
     for variant in ("rc", "plain"):
         assert f'cell ("{BUF_2}")' in library(build, variant).read_text()
+    assert called == [str(build)]
+
+
+def test_run_fails_on_a_problem_of_the_sample_ring(tools, tmp_path, monkeypatch):
+    corner = corners.parse(CORNER)
+    monkeypatch.setattr(cli, "SAMPLE", (("plain", ("buf_2",), (corner,), "sample_plain"),))
+    monkeypatch.setattr(cli, "sample_ring", lambda arguments: ["r_buf2_m2 at tt_025C_1v80: past the path bound"])
+    assert kurowire(tmp_path / "build", "run") == 1
 
 
 def test_library_writes_the_release_record(tools, tmp_path, monkeypatch):

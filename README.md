@@ -13,7 +13,7 @@ make run
 make test
 ```
 
-`make run` characterises the built-in sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, buf_2 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40, and the four cells of variant `boost` at tt_025C_0v40) and prints where the Liberty files went. `kurowire run`, `library`, `bounds`, `reduce`, `inversion`, `wires --rings` and `rings` print one line on stderr as each session, cell or wire finishes, with the count done out of the total, and end with a line that says what they wrote and where. `make test` runs the pytest unit tests, the sample build (characterisation, every wire cell and the ring r_buf2_m2, the reduced forms with their playback and SPEF reading, the inversion sweep of the 10 mm met4 chain at 0.1 V steps, and r_buf2_m2's period in ngspice at tt_025C_1v80 and tt_025C_0v60), `signoff run` on `signoff/sample_rc.toml`, `signoff/sample_plain.toml` and `signoff/sample_boost.toml` (whose benches run the boosted driver's range and efficiency at tt_025C_0v40, and whose `boost_width` fault divides the boost capacitors' width by ten) and the error histograms of all three, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
+`make run` runs the built-in sample end to end. It characterises the sample (the five kit cells in variant `rc` at tt_025C_1v80, tt_025C_0v60 and ss_n40C_1v40, buf_2, nand2_1 and inv_4 in variant `plain` at tt_025C_1v80 and ss_n40C_1v40, and the four cells of variant `boost` at tt_025C_0v40), draws and extracts every wire cell and the ring r_buf2_m2, writes the reduced forms and their SPEF, runs r_buf2_m2 in ngspice and times it in OpenSTA at the three `rc` sample corners, and prints the ring table (corner, OpenSTA period, ngspice period and error). `kurowire run`, `library`, `bounds`, `reduce`, `inversion`, `wires --rings` and `rings` print one line on stderr as each session, cell or wire finishes, with the count done out of the total, and end with a line that says what they wrote and where. `make test` runs the pytest unit tests, the sample build (`make run`, whose ring must meet the path bound at every sample corner, the mapping of every sample Liberty with Yosys, and the inversion sweep of the 10 mm met4 chain at 0.1 V steps), `signoff run` on `signoff/sample_rc.toml`, `signoff/sample_plain.toml` and `signoff/sample_boost.toml` (whose benches run the boosted driver's range and efficiency at tt_025C_0v40, and whose `boost_width` fault divides the boost capacitors' width by ten) and the error histograms of all three, and then prints `signoff/pending`. The sign-off reads every Liberty file it is given with OpenSTA and Yosys. Both create a virtual environment in `.venv` with numpy, scipy, pandas, matplotlib, pytest, Jinja2 and liberty-parser from PyPI. CI calls `make test` through `.ci/run`.
 
 No package had to be replaced by another so far.
 
@@ -23,8 +23,8 @@ No package had to be replaced by another so far.
 |---|---|---|
 | ngspice 45 | `ngspice` | every simulation: characterisation in pipe-mode sessions (`ngspice -p` under `stdbuf -oL`), playback and second computations in batch mode |
 | Magic 8.3 | `magic` | extracted cell netlists (through `signoff extract`), the wire cells and the rings |
-| OpenSTA | `sta` | reading every Liberty file (inside `signoff`) and every SPEF written, and later ring timing |
-| Yosys | `yosys` | reading every Liberty file (inside `signoff`), and later mapping |
+| OpenSTA | `sta` | reading every Liberty file (inside `signoff`) and every SPEF written, ring timing and SDF |
+| Yosys | `yosys` | reading every Liberty file (inside `signoff`), and mapping a small design onto each with its proof |
 | signoff | `signoff` | the project's sign-off of the sample configurations |
 
 Only a `signoff run` whose last line is SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
@@ -45,12 +45,13 @@ The own cells have no layout: their netlists are generated from the design table
 | `kurowire bounds` | regenerates the rows of `lib/index_bounds.csv`, the index bounds of each cell's tables at each corner, from ngspice probes of the structures of variant `rc`, or with `--variant boost` those of `lib/index_bounds_boost.csv` from the boost structures, and keeps every other row of the table |
 | `kurowire extract` | writes the extracted cell netlists with `signoff extract` |
 | `kurowire wires` | draws and extracts the wire cells and writes the wire-only RC and the findings (`--report` copies the tables into `reports/`), and draws and extracts the rings named by `--rings` with their coupling (default all, or none when `--cells` names wire cells) |
-| `kurowire rings` | each ring's period in ngspice at every corner of its set, from its one-stage runs' stop time and step, with the second computation and the lab CSV (`make rings`, `--rings` and `--corners` take some of them, `--report` copies the CSV into `reports/`) |
+| `kurowire rings` | each ring's period in ngspice at every corner of its set, from its one-stage runs' stop time and step, with the second computation, and in OpenSTA wherever its cells and its 5-pi form are written, with the index range check, the SDF and the plots; writes the lab CSV (`make rings`, `--rings` and `--corners` take some of them, `--report` copies the CSV into `reports/`) |
+| `kurowire map` | maps `yosys/parity_mux.v` onto every Liberty of the build with Yosys and proves it equal to the RTL (`make library` and `make test` call it) |
 | `kurowire reduce` | reduces every built wire, plays the forms back, writes SPEF and has OpenSTA read it |
 | `kurowire cells` | regenerates the own cells' netlists `cells/kurowire__boost_drv.sp` and `cells/kurowire__conv_drv.sp` from the design table `cells/kurowire__boost_drv.csv` (`make cells`); with `--check` it writes nothing and exits 1 naming each committed netlist that differs |
 | `kurowire boost` | the boosted driver's working range and its efficiency from the probe run and from capacitance at the 17 ladder corners and the nine boost window corners (`make boost`, `reports/boost.md`); `--bench` runs one corner for signoff's `[[bench]]` |
 | `kurowire summary` | prints table sizes, transients and sign-off verdicts of a build |
-| `kurowire run` | runs the main job on the built-in sample |
+| `kurowire run` | runs the main job on the built-in sample, end to end (`make run`) |
 | `kurowire library` | the release build: every kit cell at every locked corner of variants `rc` and `plain`, and the four cells of variant `boost` at the window corners inside the boosted driver's measured range, which it measures first (`make library`); `--variants` takes some of them |
 | `kurowire spread` | delay of one stage of each driver into the 10 mm met4 run at the nine window corners, the spread over the four extreme corners, the speed-up, and OpenSTA's stage delay at tt_025C_0v40 beside ngspice's (`make spread`, `reports/boost.md`); `--plot` draws delay against supply into `build/report/` |
 | `kurowire configs` | writes `signoff/chains.toml` and `signoff/chains_plain.toml` from the locked corner table, less the corners on `signoff/pending` |
