@@ -326,12 +326,20 @@ def library_cells(liberty):
     return found
 
 
-def timing_gap(ring, corner, cells, forms, config=None):
-    """Why a ring cannot be timed at a corner, and the pending row that must explain it; None when it can."""
+def timing_gap(ring, corner, cells, forms, config=None, listed=()):
+    """Why a ring cannot be timed at a corner, and the pending row that must explain it; None when it can. A
+    library, cell or edge that stands on the pending list is left out of the release, even where a build
+    wrote it."""
     config = config or CONFIGS[ring.variant]
+    corner_key = f"{config}:liberty:{corner.name}/present"
     if cells is None:
-        return f"no {ring.variant} library at {corner.name}", f"{config}:liberty:{corner.name}/present"
+        return f"no {ring.variant} library at {corner.name}", corner_key
+    if corner_key in listed:
+        return f"the {ring.variant} library at {corner.name} is left out of the release", corner_key
     for cell in (ENABLE, ring.chain):
+        if f"{config}:liberty:{cell}/{corner.name}/present" in listed:
+            return (f"{cell} is left out of the {ring.variant} library at {corner.name}",
+                    f"{config}:liberty:{cell}/{corner.name}/present")
         if cell not in cells:
             return (f"{cell} is not in the {ring.variant} library at {corner.name}",
                     f"{config}:liberty:{cell}/{corner.name}/present")
@@ -399,7 +407,7 @@ def time_all(build, rows, pending, jobs=None):
         liberty = library_path(build, ring.variant, corner)
         if liberty not in holds:
             holds[liberty] = library_cells(liberty)
-        gap = timing_gap(ring, corner, holds[liberty], forms)
+        gap = timing_gap(ring, corner, holds[liberty], forms, listed=pending)
         if gap:
             row.update(timed=False, gap=gap[0], gap_key=gap[1])
             if not explained(gap, pending, corner, CONFIGS[ring.variant]):

@@ -404,20 +404,26 @@ def fake_build(tmp_path, cases):
     return build
 
 
-@pytest.mark.parametrize("pending, problem", [
-    ({}, True),
-    ({f"chains:liberty:{BUFFER}/tt_025C_1v80/present": "reason"}, False),
-    ({"chains:liberty:tt_025C_1v80/present": "reason"}, False),
-    ({f"chains:liberty:{ENABLE}/tt_025C_1v80/present": "reason"}, True),
-], ids=["no row", "own row", "corner row", "other cell"])
-def test_time_all_carries_the_gap(tmp_path, cases, pending, problem):
+MISSING = f"chains:liberty:{BUFFER}/tt_025C_1v80/present"
+
+
+@pytest.mark.parametrize("pending, key, reason, problem", [
+    ({}, MISSING, f"{BUFFER} is not in the rc library at tt_025C_1v80", True),
+    ({MISSING: "reason"}, MISSING, f"{BUFFER} is left out of the rc library at tt_025C_1v80", False),
+    ({"chains:liberty:tt_025C_1v80/present": "reason"}, "chains:liberty:tt_025C_1v80/present",
+     "the rc library at tt_025C_1v80 is left out of the release", False),
+    ({f"chains:liberty:{ENABLE}/tt_025C_1v80/present": "reason"}, f"chains:liberty:{ENABLE}/tt_025C_1v80/present",
+     f"{ENABLE} is left out of the rc library at tt_025C_1v80", False),
+    ({"chains:liberty:sky130_fd_sc_hd__inv_4/tt_025C_1v80/present": "reason"}, MISSING,
+     f"{BUFFER} is not in the rc library at tt_025C_1v80", True),
+], ids=["no row", "own row", "corner row", "the other cell listed", "an unrelated cell listed"])
+def test_time_all_carries_the_gap(tmp_path, cases, pending, key, reason, problem):
     build = fake_build(tmp_path, cases)
     rows = [dict(ring="r_buf2_m2", corner="tt_025C_1v80", status="measured", period_s=4.4e-9),
             dict(ring="r_buf2_m2", corner="tt_025C_0v60", status="no library")]
     problems = ring_sta.time_all(build, rows, pending, jobs=1)
-    key = f"chains:liberty:{BUFFER}/tt_025C_1v80/present"
     assert rows[0]["timed"] is False
-    assert rows[0]["gap"] == f"{BUFFER} is not in the rc library at tt_025C_1v80"
+    assert rows[0]["gap"] == reason
     assert rows[0]["gap_key"] == key
     assert rows[0]["period_s"] == 4.4e-9
     assert "timed" not in rows[1]
@@ -463,3 +469,13 @@ def test_a_form_gap_is_not_explained_by_the_corner_row():
     gap = ring_sta.timing_gap(ring, corner, cells, set())
     assert gap[1] == f"reduce:npi5/{ring.layer}"
     assert not ring_sta.explained(gap, {"chains:liberty:tt_025C_1v80/present": "x"}, corner, "chains")
+
+
+@pytest.mark.parametrize("key", ["chains:liberty:tt_025C_1v80/present",
+                                 "chains:liberty:sky130_fd_sc_hd__buf_2/tt_025C_1v80/present"])
+def test_a_library_or_cell_on_the_pending_list_is_not_timed(key):
+    ring, corner = RINGS[0], corners.parse("tt_025C_1v80")
+    cells = {ENABLE: {("B", "rise"), ("B", "fall")}, ring.chain: {("A", "rise"), ("A", "fall")}}
+    assert ring_sta.timing_gap(ring, corner, cells, {("npi5", ring.layer)}) is None
+    gap = ring_sta.timing_gap(ring, corner, cells, {("npi5", ring.layer)}, listed={key: "left out"})
+    assert gap[1] == key and ring_sta.explained(gap, {key: "left out"}, corner, "chains")

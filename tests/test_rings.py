@@ -348,3 +348,28 @@ def test_negative_slew_fails_by_stage():
     circuit = dict(preset=[], stages=[dict(name="st0")])
     with pytest.raises(RingError, match="stage 0 measured a slew"):
         rings.stage_delays(Session(), circuit, 1.8, "t")
+
+
+# TABLES AND PLOTS
+def timed_row(corner, period, sta):
+    parsed = corners.parse(corner)
+    return dict(ring="r_buf2_m2", corner=corner, process=parsed.process, vdd=parsed.vdd, temp=parsed.temp,
+                status="measured", period_s=period, timed=sta is not None, sta_period_s=sta,
+                sta_error=(sta / period - 1) if sta else None, gap="" if sta else "no rc library at " + corner)
+
+
+def test_ring_table_gives_the_error_of_opensta_against_ngspice():
+    text = rings.ring_table([timed_row("tt_025C_1v80", 4.0e-9, 4.4e-9), timed_row("tt_025C_0v60", 1e-5, None)])
+    assert "| r_buf2_m2 | tt_025C_1v80 | 4.4 | 4 | +10.00% |" in text
+    assert "not timed: no rc library at tt_025C_0v60" in text
+
+
+def test_lab_results_carry_the_sta_period_of_timed_rows_only():
+    found = rings.lab_results([timed_row("tt_025C_1v80", 4.0e-9, 4.4e-9), timed_row("tt_025C_0v60", 1e-5, None)])
+    assert found[0]["sta_period_s"] == 4.4e-9 and found[1]["sta_period_s"] is None
+
+
+def test_plot_draws_one_file_a_ring(tmp_path):
+    rows = [timed_row("tt_025C_1v80", 4.0e-9, 4.4e-9), timed_row("tt_025C_1v20", 1.5e-8, None)]
+    paths = rings.plot(rows, tmp_path)
+    assert [path.name for path in paths] == ["r_buf2_m2.png"] and paths[0].stat().st_size > 1000

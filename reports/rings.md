@@ -8,7 +8,10 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 |---|---|
 | L1 | `kurowire --build /tmp/buildL1 --jobs 2 wires --rings all` on aaa7712: the ten rings drawn and extracted twice, 10 to 59 s a ring |
 | G1 | `kurowire --jobs 7 rings` on 16268b9 with the rings stage uncommitted, as it was then committed in bb1a2de: 306 rows in 32 min 56 s on 7 cores, 185 min of CPU. Its kit-ring rows are the ones below. Its nine r_boost_m4_10mm rows failed the held-output check, which cannot hold for a boosted node, and run G2 replaces them |
-| G2 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on 580be3e, on G1's table: the boost window |
+| G2 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on 580be3e, on G1's table: the boost window, 7 min 40 s on 3 cores |
+| R9 | `kurowire --jobs 6 library` on c403d3a in the build of G1 and G2: 58 libraries (33 rc, 16 plain, 9 boost) in 25 min 0 s on 6 cores, 125 min of CPU |
+| M1 | `kurowire map` on 103c795 in the same build: every one of R9's 58 libraries mapped and proved in 17 s |
+| G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R9's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA, in 14 min 40 s on 8 cores |
 
 ## Coupling (L1)
 
@@ -113,6 +116,49 @@ At every measured corner, twice the loop delay summed from the one-stage runs (e
 
 The gate holds at tt_025C_1v80 for every ring (worst -2.78%, r_inv4_m4). The one-stage runs are faster than the ring at every near-threshold corner, most of all for the inv_4 rings, whose sum misses by 10.39% at tt_n40C_0v50 and by 5 to 9% at the other cold or low corners. Each bench's shaping cell is driven by a ramp of a tenth of the slowest stage delay, much faster than a ring edge at those corners, and an inverter's delay follows its input edge more than a buffer's does. This is the ramp error that the plan expects at near-threshold corners, and it stands on `signoff/pending` as `rings:second_computation`. No run needed a longer stop time than the first.
 
+## OpenSTA against ngspice (G3)
+
+The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R9 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one. The path bound is 10%.
+
+| Ring | Timed | Worst error, at | Median error | At tt_025C_1v80 | Full RC against 5-pi, worst | Corners with a point outside the index | Not timed |
+|---|---|---|---|---|---|---|---|
+| r_buf2_m2 | 32 of 33 | -8.13% (tt_125C_0v60) | -3.33% | -1.82% | -0.17% | 3 | tt_n40C_0v50 |
+| r_buf8_m2 | 32 of 33 | -8.80% (tt_125C_0v80) | -4.77% | -4.56% | -0.24% | 13 | tt_n40C_0v50 |
+| r_clkbuf4_m2 | 32 of 33 | -9.17% (tt_125C_0v80) | -4.95% | -3.58% | -0.22% | 0 | tt_n40C_0v50 |
+| r_inv4_m2 | 32 of 33 | -13.48% (tt_125C_0v80) | -6.10% | -5.06% | -0.23% | 5 | tt_n40C_0v50 |
+| r_buf2_m4 | 32 of 33 | -7.74% (tt_125C_0v60) | -3.00% | -1.53% | -0.12% | 3 | tt_n40C_0v50 |
+| r_buf8_m4 | 32 of 33 | -8.38% (tt_125C_0v60) | -3.11% | -2.72% | -0.24% | 14 | tt_n40C_0v50 |
+| r_clkbuf4_m4 | 32 of 33 | -8.91% (tt_125C_0v60) | -4.40% | -3.11% | +0.41% | 1 | tt_n40C_0v50 |
+| r_inv4_m4 | 32 of 33 | -12.96% (tt_125C_0v80) | -5.36% | -4.12% | -0.20% | 5 | tt_n40C_0v50 |
+| r_buf8_m4_10mm | 32 of 33 | -6.12% (tt_n40C_1v20) | -2.55% | -0.48% | -0.67% | 2 | tt_n40C_0v50 |
+| r_boost_m4_10mm | 6 of 9 | -2.48% (tt_040C_0v38) | -0.46% | | -0.00% | 2 | tt_000C_0v38, tt_025C_0v38, tt_040C_0v42 |
+
+OpenSTA is faster than ngspice at 292 of the 294 timed corners (the two others are boost corners at 0 C, +0.58% and +0.97%), and the error grows at the hot corners below 1.2 V. The two inv_4 rings miss the path bound at nine corners, all at 125 C:
+
+| Ring | Corner | ngspice (ns) | OpenSTA (ns) | Error |
+|---|---|---|---|---|
+| r_inv4_m2 | tt_125C_0v40 | 6865 | 6166.2 | -10.18% |
+| r_inv4_m2 | tt_125C_0v50 | 1429.8 | 1262.4 | -11.71% |
+| r_inv4_m2 | tt_125C_0v60 | 354.25 | 310.57 | -12.33% |
+| r_inv4_m2 | tt_125C_0v80 | 43 | 37.203 | -13.48% |
+| r_inv4_m2 | tt_125C_1v20 | 7.2854 | 6.4951 | -10.85% |
+| r_inv4_m4 | tt_125C_0v40 | 6736.3 | 6051.1 | -10.17% |
+| r_inv4_m4 | tt_125C_0v50 | 1402.4 | 1245.9 | -11.16% |
+| r_inv4_m4 | tt_125C_0v60 | 346.96 | 304.45 | -12.25% |
+| r_inv4_m4 | tt_125C_0v80 | 41.592 | 36.2 | -12.96% |
+
+`kurowire rings` fails on these, and they stand on `signoff/pending` under the two rings' rows with their figures. The inv_4 rings also have the widest one-stage second computation, and the same cause is likely: a table point's ramp input is faster than a ring edge at these corners, and an inverter's delay follows its input edge more than a buffer's does. The sample ring r_buf2_m2 is within the bound at its three sample corners: -1.82% at tt_025C_1v80, -6.71% at tt_025C_0v60 and -3.24% at ss_n40C_1v40.
+
+Twelve ring corners are not timed, and each keeps its ngspice period. At tt_n40C_0v50, R9's partial library leaves out nand2_1's falling B to Y table, under the corner's row `chains:liberty:tt_n40C_0v50/present`. At three boost window corners, kurowire__boost_drv's falling table is left out under its `characterize:` row.
+
+The index range check names 48 timed corners with at least one pin outside the index of the arc that OpenSTA took. All but twelve of the 202 points are input slews below the lowest slew index: the ring's edges are faster than the edges the index bounds were drawn from, at near-threshold corners for buf_2 and inv_4 and at ss corners for buf_8. The other twelve are the NAND's output load in the two inv_4 rings, just above the top of its load index (0.0100 to 0.0102 pF against 0.01 pF), because inv_4's input is the largest of the kit cells'. Each point is named in the ring's row of `build/rings/rings.json`.
+
+Every timed ring and corner wrote SDF from the settled pass, a second OpenSTA process read it back with no warning, and the first stage's IOPATH equalled `report_dcalc` of the same arc in the same run within 1e-5 (r_buf2_m2 at tt_025C_1v80: 0.370973 ns rising and 0.267480 ns falling, both ways). The full-RC SPEF moves a period by at most 0.67% from the 5-pi form's.
+
+## Mapping (M1)
+
+Yosys maps `yosys/parity_mux.v` onto each of R9's 58 libraries and proves the netlist equal to the RTL with each cell's function from the same Liberty. 57 map through `abc -liberty` to 24 nand2_1 and 6 inv_4. The partial rc library at tt_n40C_0v50 holds two function classes and maps through the techmap from its own function strings, to 21 nand2_1 and 3 inv_4.
+
 ## Lab CSV
 
-`reports/rings_lab.csv` is written by `kurowire rings --report` from the table of G1 and G2, one row per ring and corner. Its STA column is empty until the rings are timed.
+`reports/rings_lab.csv` is written by G3 (`kurowire rings --report`), one row per ring and corner, with the ngspice period of G1 and G2 and G3's OpenSTA period wherever the ring is timed.
