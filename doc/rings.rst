@@ -154,9 +154,12 @@ The path bound is the specification's: the OpenSTA period within 10% of the
 ngspice period at every corner where the ring is timed. It is an accuracy
 gate, so ``kurowire rings`` fails on a miss and no miss stands on the pending
 list. A ring is timed at a corner only when both of its cells are in that
-corner's written library and its 5-pi form is written. Otherwise its row
-keeps the ngspice period and names the gap, and the pending list must hold
-the row that explains it (the corner's or the cell's ``liberty`` row, or
+corner's written library, with both edges of the arcs the loop takes, and
+its 5-pi form is written. A library, cell or edge that stands on the pending
+list is left out of the release, so the ring is not timed with it even where
+a build wrote it. Otherwise its row keeps the ngspice period and names the
+gap, and the pending list must hold the row that explains it (the corner's
+or the cell's ``liberty`` row, the edge's ``characterize`` row, or
 ``reduce:npi5/LAYER``); ``kurowire rings`` fails when it does not.
 
 Each cell pin on both paths is checked against the index range of the arc

@@ -542,3 +542,29 @@ def plot(rows, folder):
         plt.close(figure)
         paths.append(path)
     return paths
+
+
+def error_matrix(rows):
+    """OpenSTA's error against ngspice in percent, a corner a line and a ring a column; a corner that is not timed
+    names why in one word."""
+    names = [ring.name for ring in RINGS if any(row["ring"] == ring.name for row in rows)]
+    corner_names = []
+    for row in rows:
+        if row["corner"] not in corner_names:
+            corner_names.append(row["corner"])
+    found = {(row["ring"], row["corner"]): row for row in rows}
+    lines = ["| Corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for name in corner_names:
+        cells = []
+        for ring in names:
+            row = found.get((ring, name))
+            if row is None:
+                cells.append("")
+            elif row["status"] != "measured":
+                cells.append("outside")
+            elif not row.get("timed"):
+                cells.append("listed" if row.get("gap_key") else "not timed")
+            else:
+                cells.append(f"{row['sta_error'] * 100:+.2f}" + ("" if row["sta_passed"] else " miss"))
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"

@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,7 +9,6 @@ from kurowire.mapping import MappingError
 
 ROOT = Path(__file__).resolve().parent.parent
 RC = ROOT / "lib" / "rc" / "tt_025C_1v80" / "kurowire_rc__tt_025C_1v80.lib"
-PLAIN = ROOT / "lib" / "plain" / "tt_025C_1v80" / "kurowire_plain__tt_025C_1v80.lib"
 NAND = "sky130_fd_sc_hd__nand2_1"
 INV = "sky130_fd_sc_hd__inv_4"
 
@@ -106,9 +106,31 @@ def test_abc_refuses_the_two_class_library(two_class, tmp_path):
     assert "Library with only 2 cell classes cannot be used" in result.stdout + result.stderr
 
 
+def buffers_only(folder):
+    """The rc sample with every cell but buf_2 taken out."""
+    text = RC.read_text()
+    kept, index = [], 0
+    for match in re.finditer(r'\n\s*cell \("([^"]+)"\) \{', text):
+        if match.start() < index:
+            continue
+        depth, end = 0, match.end() - 1
+        for end in range(match.end() - 1, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            if depth == 0:
+                break
+        kept.append(text[index:match.start()])
+        if match.group(1) == "sky130_fd_sc_hd__buf_2":
+            kept.append(text[match.start():end + 1])
+        index = end + 1
+    kept.append(text[index:])
+    path = Path(folder) / "buffers_only.lib"
+    path.write_text("".join(kept))
+    return path
+
+
 def test_buffers_only_library_cannot_implement_the_design(tmp_path):
     with pytest.raises(MappingError, match=r"cannot implement parity_mux.*1 function class.*buf_2"):
-        mapping.map_liberty(PLAIN, tmp_path)
+        mapping.map_liberty(buffers_only(tmp_path), tmp_path)
 
 
 @pytest.mark.yosys
@@ -147,11 +169,12 @@ def test_missing_liberty_fails(tmp_path):
 @pytest.mark.yosys
 def test_map_all_names_every_failing_library(two_class, tmp_path):
     missing = tmp_path / "no_such.lib"
+    buffers = buffers_only(tmp_path)
     with pytest.raises(MappingError) as caught:
-        mapping.map_all([two_class, PLAIN, missing], tmp_path / "all")
+        mapping.map_all([two_class, buffers, missing], tmp_path / "all")
     message = str(caught.value)
     assert "failed for 2 of 3 libraries" in message
-    assert str(PLAIN) in message and str(missing) in message
+    assert str(buffers) in message and str(missing) in message
     assert str(two_class) not in message
     assert (tmp_path / "all" / "nand_inv_rc" / "map.yosys.log").is_file()
 

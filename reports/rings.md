@@ -11,7 +11,8 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 | G2 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on 580be3e, on G1's table: the boost window, 7 min 40 s on 3 cores |
 | R9 | `kurowire --jobs 6 library` on c403d3a in the build of G1 and G2: 58 libraries (33 rc, 16 plain, 9 boost) in 25 min 0 s on 6 cores, 125 min of CPU |
 | M1 | `kurowire map` on 103c795 in the same build: every one of R9's 58 libraries mapped and proved in 17 s |
-| G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R9's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA, in 14 min 40 s on 8 cores |
+| G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R9's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA with every library R9 wrote, in 14 min 40 s on 8 cores |
+| G4 | `kurowire --jobs 7 rings --report` on a1105b0 in the same build: as G3, with the libraries, cells and edges on `signoff/pending` left out, in 16 min 44 s on 7 cores, 96 min of CPU |
 
 ## Coupling (L1)
 
@@ -116,24 +117,70 @@ At every measured corner, twice the loop delay summed from the one-stage runs (e
 
 The gate holds at tt_025C_1v80 for every ring (worst -2.78%, r_inv4_m4). The one-stage runs are faster than the ring at every near-threshold corner, most of all for the inv_4 rings, whose sum misses by 10.39% at tt_n40C_0v50 and by 5 to 9% at the other cold or low corners. Each bench's shaping cell is driven by a ramp of a tenth of the slowest stage delay, much faster than a ring edge at those corners, and an inverter's delay follows its input edge more than a buffer's does. This is the ramp error that the plan expects at near-threshold corners, and it stands on `signoff/pending` as `rings:second_computation`. No run needed a longer stop time than the first.
 
-## OpenSTA against ngspice (G3)
+## OpenSTA against ngspice (G4)
 
-The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R9 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one. The path bound is 10%.
+The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R9 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one, and the path bound is 10%. A corner whose library, cell or edge stands on `signoff/pending` is left out of the release, so the ring is not timed there and keeps its ngspice period. That is 14 of the 33 `rc` corners for every kit-cell ring (the 13 ff and ss corners that miss the kit median, and tt_n40C_0v50), and three boost window corners, where kurowire__boost_drv's falling table is left out. Run G3, on the commit before, timed the rings with those libraries too (294 corners) and found the same nine misses.
 
-| Ring | Timed | Worst error, at | Median error | At tt_025C_1v80 | Full RC against 5-pi, worst | Corners with a point outside the index | Not timed |
-|---|---|---|---|---|---|---|---|
-| r_buf2_m2 | 32 of 33 | -8.13% (tt_125C_0v60) | -3.33% | -1.82% | -0.17% | 3 | tt_n40C_0v50 |
-| r_buf8_m2 | 32 of 33 | -8.80% (tt_125C_0v80) | -4.77% | -4.56% | -0.24% | 13 | tt_n40C_0v50 |
-| r_clkbuf4_m2 | 32 of 33 | -9.17% (tt_125C_0v80) | -4.95% | -3.58% | -0.22% | 0 | tt_n40C_0v50 |
-| r_inv4_m2 | 32 of 33 | -13.48% (tt_125C_0v80) | -6.10% | -5.06% | -0.23% | 5 | tt_n40C_0v50 |
-| r_buf2_m4 | 32 of 33 | -7.74% (tt_125C_0v60) | -3.00% | -1.53% | -0.12% | 3 | tt_n40C_0v50 |
-| r_buf8_m4 | 32 of 33 | -8.38% (tt_125C_0v60) | -3.11% | -2.72% | -0.24% | 14 | tt_n40C_0v50 |
-| r_clkbuf4_m4 | 32 of 33 | -8.91% (tt_125C_0v60) | -4.40% | -3.11% | +0.41% | 1 | tt_n40C_0v50 |
-| r_inv4_m4 | 32 of 33 | -12.96% (tt_125C_0v80) | -5.36% | -4.12% | -0.20% | 5 | tt_n40C_0v50 |
-| r_buf8_m4_10mm | 32 of 33 | -6.12% (tt_n40C_1v20) | -2.55% | -0.48% | -0.67% | 2 | tt_n40C_0v50 |
-| r_boost_m4_10mm | 6 of 9 | -2.48% (tt_040C_0v38) | -0.46% | | -0.00% | 2 | tt_000C_0v38, tt_025C_0v38, tt_040C_0v42 |
+| Ring | Timed | Worst error, at | Median error | At tt_025C_1v80 | Full RC against 5-pi, worst | Corners with a point outside the index |
+|---|---|---|---|---|---|---|
+| r_buf2_m2 | 19 of 33 | -8.13% (tt_125C_0v60) | -5.00% | -1.82% | -0.14% | 3 |
+| r_buf8_m2 | 19 of 33 | -8.80% (tt_125C_0v80) | -5.33% | -4.56% | -0.20% | 10 |
+| r_clkbuf4_m2 | 19 of 33 | -9.17% (tt_125C_0v80) | -5.92% | -3.58% | -0.22% | 0 |
+| r_inv4_m2 | 19 of 33 | -13.48% (tt_125C_0v80) | -7.68% | -5.06% | -0.19% | 4 |
+| r_buf2_m4 | 19 of 33 | -7.74% (tt_125C_0v60) | -5.00% | -1.53% | -0.11% | 3 |
+| r_buf8_m4 | 19 of 33 | -8.38% (tt_125C_0v60) | -4.81% | -2.72% | -0.20% | 10 |
+| r_clkbuf4_m4 | 19 of 33 | -8.91% (tt_125C_0v60) | -5.56% | -3.11% | +0.41% | 1 |
+| r_inv4_m4 | 19 of 33 | -12.96% (tt_125C_0v80) | -7.34% | -4.12% | -0.17% | 4 |
+| r_buf8_m4_10mm | 19 of 33 | -6.12% (tt_n40C_1v20) | -3.75% | -0.48% | -0.58% | 2 |
+| r_boost_m4_10mm | 6 of 9 | -2.48% (tt_040C_0v38) | -0.46% |  | -0.00% | 2 |
 
-OpenSTA is faster than ngspice at 292 of the 294 timed corners (the two others are boost corners at 0 C, +0.58% and +0.97%), and the error grows at the hot corners below 1.2 V. The two inv_4 rings miss the path bound at nine corners, all at 125 C:
+Error in percent, a corner a line and a ring a column. "listed" is a corner left out of the release by a row of `signoff/pending`, and "miss" a corner past the path bound.
+
+| Corner | r_buf2_m2 | r_buf8_m2 | r_clkbuf4_m2 | r_inv4_m2 | r_buf2_m4 | r_buf8_m4 | r_clkbuf4_m4 | r_inv4_m4 | r_buf8_m4_10mm | r_boost_m4_10mm |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_n40C_1v56 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ff_n40C_1v65 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ff_n40C_1v76 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ff_n40C_1v95 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ff_100C_1v65 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ff_100C_1v95 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_n40C_1v28 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_n40C_1v35 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_n40C_1v40 | -3.24 | -4.08 | -5.05 | -4.36 | -2.90 | -2.90 | -4.41 | -3.54 | -4.64 |  |
+| ss_n40C_1v44 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_n40C_1v60 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_n40C_1v76 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_100C_1v40 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| ss_100C_1v60 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| tt_n40C_0v50 | listed | listed | listed | listed | listed | listed | listed | listed | listed |  |
+| tt_n40C_0v60 | -5.42 | -4.81 | -5.92 | -7.29 | -5.41 | -4.81 | -5.95 | -7.34 | -2.82 |  |
+| tt_n40C_0v80 | -5.24 | -4.76 | -5.64 | -7.15 | -5.22 | -4.72 | -5.56 | -7.20 | -3.42 |  |
+| tt_n40C_1v20 | -4.11 | -4.55 | -5.07 | -5.47 | -3.84 | -3.68 | -4.59 | -4.79 | -6.12 |  |
+| tt_n40C_1v80 | -1.75 | -4.08 | -3.40 | -3.53 | -1.49 | -2.30 | -2.91 | -2.85 | -0.27 |  |
+| tt_025C_0v40 | -6.01 | -5.33 | -7.85 | -7.78 | -6.08 | -5.33 | -7.85 | -7.79 | -3.75 | -0.21 |
+| tt_025C_0v50 | -6.89 | -6.67 | -8.53 | -9.87 | -6.96 | -6.67 | -8.53 | -9.87 | -5.11 |  |
+| tt_025C_0v60 | -6.71 | -6.42 | -7.74 | -9.62 | -6.75 | -6.33 | -7.71 | -9.59 | -5.51 |  |
+| tt_025C_0v80 | -6.29 | -6.01 | -6.78 | -8.85 | -5.74 | -5.95 | -6.19 | -8.02 | -5.09 |  |
+| tt_025C_1v20 | -4.22 | -5.88 | -6.17 | -7.68 | -3.86 | -4.55 | -5.51 | -6.81 | -4.71 |  |
+| tt_025C_1v80 | -1.82 | -4.56 | -3.58 | -5.06 | -1.53 | -2.72 | -3.11 | -4.12 | -0.48 |  |
+| tt_100C_1v80 | -1.75 | -4.79 | -3.62 | -6.03 | -1.41 | -3.02 | -3.00 | -5.23 | -1.02 |  |
+| tt_125C_0v40 | -5.00 | -6.33 | -4.43 | -10.18 miss | -5.00 | -6.31 | -4.40 | -10.17 miss | -3.25 |  |
+| tt_125C_0v50 | -6.52 | -8.01 | -6.96 | -11.71 miss | -6.59 | -7.24 | -6.73 | -11.16 miss | -4.59 |  |
+| tt_125C_0v60 | -8.13 | -8.50 | -8.95 | -12.33 miss | -7.74 | -8.38 | -8.91 | -12.25 miss | -5.28 |  |
+| tt_125C_0v80 | -6.94 | -8.80 | -9.17 | -13.48 miss | -6.85 | -8.21 | -8.90 | -12.96 miss | -5.30 |  |
+| tt_125C_1v20 | -4.07 | -7.49 | -6.54 | -10.85 miss | -3.74 | -5.80 | -5.99 | -9.74 | -2.25 |  |
+| tt_125C_1v80 | -1.72 | -5.04 | -3.64 | -6.16 | -1.31 | -3.12 | -2.93 | -5.49 | -1.31 |  |
+| tt_150C_1v80 | -1.70 | -4.97 | -3.60 | -6.23 | -1.23 | -3.10 | -2.86 | -5.71 | -1.58 |  |
+| tt_000C_0v38 |  |  |  |  |  |  |  |  |  | listed |
+| tt_000C_0v40 |  |  |  |  |  |  |  |  |  | +0.58 |
+| tt_000C_0v42 |  |  |  |  |  |  |  |  |  | +0.97 |
+| tt_025C_0v38 |  |  |  |  |  |  |  |  |  | listed |
+| tt_025C_0v42 |  |  |  |  |  |  |  |  |  | -0.71 |
+| tt_040C_0v38 |  |  |  |  |  |  |  |  |  | -2.48 |
+| tt_040C_0v40 |  |  |  |  |  |  |  |  |  | -1.15 |
+| tt_040C_0v42 |  |  |  |  |  |  |  |  |  | listed |
+
+OpenSTA is faster than ngspice at 175 of the 177 timed corners (the two others are boost corners at 0 C, +0.58% and +0.97%), and the error grows at the hot corners below 1.2 V. The two inv_4 rings miss the path bound at nine corners, all at 125 C:
 
 | Ring | Corner | ngspice (ns) | OpenSTA (ns) | Error |
 |---|---|---|---|---|
@@ -147,13 +194,11 @@ OpenSTA is faster than ngspice at 292 of the 294 timed corners (the two others a
 | r_inv4_m4 | tt_125C_0v60 | 346.96 | 304.45 | -12.25% |
 | r_inv4_m4 | tt_125C_0v80 | 41.592 | 36.2 | -12.96% |
 
-`kurowire rings` fails on these, and they stand on `signoff/pending` under the two rings' rows with their figures. The inv_4 rings also have the widest one-stage second computation, and the same cause is likely: a table point's ramp input is faster than a ring edge at these corners, and an inverter's delay follows its input edge more than a buffer's does. The sample ring r_buf2_m2 is within the bound at its three sample corners: -1.82% at tt_025C_1v80, -6.71% at tt_025C_0v60 and -3.24% at ss_n40C_1v40.
+`kurowire rings` fails on these, and they stand on `signoff/pending` under the two rings' rows with their figures. The inv_4 rings also have the widest one-stage second computation, and the same cause is likely: a table point's ramp input is faster than a ring edge at these corners, and an inverter's delay follows its input edge more than a buffer's does. This was not tested by a run. The sample ring r_buf2_m2 is within the bound at its three sample corners: -1.82% at tt_025C_1v80, -6.71% at tt_025C_0v60 and -3.24% at ss_n40C_1v40.
 
-Twelve ring corners are not timed, and each keeps its ngspice period. At tt_n40C_0v50, R9's partial library leaves out nand2_1's falling B to Y table, under the corner's row `chains:liberty:tt_n40C_0v50/present`. At three boost window corners, kurowire__boost_drv's falling table is left out under its `characterize:` row.
+The index range check names 39 timed corners with at least one pin outside the index of the arc that OpenSTA took, 164 points in all. All but eight are input slews below the lowest slew index, because the ring's edges are faster than the edges the index bounds were drawn from. For buf_8 that holds at most tt corners at 1.2 V and below and at ss_n40C_1v40. For buf_2 and inv_4 it holds at the cold and low corners, and for inv_4 also at 1.8 V and 100 or 125 C. The other eight are the NAND's output load in the two inv_4 rings, just above the top of its load index (0.0100 to 0.0102 pF against 0.01 pF), because inv_4's input is the largest of the kit cells'. Each point is named in the ring's row of `build/rings/rings.json`.
 
-The index range check names 48 timed corners with at least one pin outside the index of the arc that OpenSTA took. All but twelve of the 202 points are input slews below the lowest slew index: the ring's edges are faster than the edges the index bounds were drawn from, at near-threshold corners for buf_2 and inv_4 and at ss corners for buf_8. The other twelve are the NAND's output load in the two inv_4 rings, just above the top of its load index (0.0100 to 0.0102 pF against 0.01 pF), because inv_4's input is the largest of the kit cells'. Each point is named in the ring's row of `build/rings/rings.json`.
-
-Every timed ring and corner wrote SDF from the settled pass, a second OpenSTA process read it back with no warning, and the first stage's IOPATH equalled `report_dcalc` of the same arc in the same run within 1e-5 (r_buf2_m2 at tt_025C_1v80: 0.370973 ns rising and 0.267480 ns falling, both ways). The full-RC SPEF moves a period by at most 0.67% from the 5-pi form's.
+Every timed ring and corner wrote SDF from the settled pass, a second OpenSTA process read it back with no warning, and the first stage's IOPATH equalled `report_dcalc` of the same arc in the same run within 1e-5 (r_buf2_m2 at tt_025C_1v80: 0.370973 ns rising and 0.267480 ns falling, both ways). The full-RC SPEF moves a period by at most 0.58% from the 5-pi form's.
 
 ## Mapping (M1)
 
@@ -161,4 +206,4 @@ Yosys maps `yosys/parity_mux.v` onto each of R9's 58 libraries and proves the ne
 
 ## Lab CSV
 
-`reports/rings_lab.csv` is written by G3 (`kurowire rings --report`), one row per ring and corner, with the ngspice period of G1 and G2 and G3's OpenSTA period wherever the ring is timed.
+`reports/rings_lab.csv` is written by G4 (`kurowire rings --report`), one row per ring and corner, with the ngspice period of G1 and G2 and G4's OpenSTA period wherever the ring is timed.
