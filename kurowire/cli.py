@@ -537,7 +537,7 @@ def main(argv=None):
     spreading.add_argument("--plot", action="store_true", help="delay against supply at 0 and 40 C, into build/report")
     spreading.set_defaults(handler=command_spread)
 
-    ringing = sub.add_parser("rings", help="period of each ring at every corner of its set, in ngspice")
+    ringing = sub.add_parser("rings", help="period of each ring at every corner of its set, in ngspice and OpenSTA")
     ringing.add_argument("--rings", default="all", help="all, or rings by name")
     ringing.add_argument("--corners", default="all", help="all, or corner names")
     ringing.add_argument("--report", action="store_true", help="copy the lab CSV into reports/")
