@@ -68,8 +68,10 @@ spread: $(BIN)/kurowire
 inversion: $(BIN)/kurowire
 	$(BIN)/kurowire inversion
 
+# after make library, whose libraries the rings are timed with
 rings: $(BIN)/kurowire
 	$(BIN)/kurowire wires --rings all
+	$(BIN)/kurowire reduce
 	$(BIN)/kurowire rings --report
 
 bench: $(BIN)/kurowire

@@ -305,7 +305,7 @@ def run_group(ring, process, temp, supplies, build, folder, cache, kit, coeffici
             row = dict(ring=ring.name, corner=corner.name, process=process, vdd=vdd, temp=temp,
                        extrapolated=corner.extrapolated, record_checked=has_record)
             tag = f"v{round(vdd * 1000)}"
-            # a boosted node has no DC level, so a held output is no test of a boosted ring; its working range
+            # a boosted node has no DC level, so a static output is no test of a boosted ring; its working range
             # is the boost stage's, which chose its corners
             failed = [] if stage["preset"] else stage_levels(benches, stage, vdd, tag)
             if failed:

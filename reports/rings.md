@@ -7,7 +7,7 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 | Run | What |
 |---|---|
 | L1 | `kurowire --build /tmp/buildL1 --jobs 2 wires --rings all` on aaa7712: the ten rings drawn and extracted twice, 10 to 59 s a ring |
-| G1 | `kurowire --jobs 7 rings` on 16268b9 with the rings stage uncommitted, as it was then committed in bb1a2de: 306 rows in 32 min 56 s on 7 cores, 185 min of CPU. Its kit-ring rows are the ones below. Its nine r_boost_m4_10mm rows failed the held-output check, which cannot hold for a boosted node, and run G2 replaces them |
+| G1 | `kurowire --jobs 7 rings` on 16268b9 with the rings stage uncommitted, as it was then committed in bb1a2de: 306 rows in 32 min 56 s on 7 cores, 185 min of CPU. Its kit-ring rows are the ones below. Its nine r_boost_m4_10mm rows failed the check of static output levels, which cannot hold for a boosted node, and run G2 replaces them |
 | G2 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on 580be3e, on G1's table: the boost window, 7 min 40 s on 3 cores |
 | R9 | `kurowire --jobs 6 library` on c403d3a in the build of G1 and G2: 58 libraries (33 rc, 16 plain, 9 boost) in 25 min 0 s on 6 cores, 125 min of CPU |
 | M1 | `kurowire map` on 103c795 in the same build: every one of R9's 58 libraries mapped and proved in 17 s |
@@ -83,7 +83,7 @@ Period in ns, a corner a line and a ring a column. Every kit-cell ring has a per
 | tt_125C_1v80 | no | 4.3287 | 2.3523 | 3.5804 | 3.1612 | 4.0346 | 1.9704 | 3.2697 | 2.6899 | 20.287 |
 | tt_150C_1v80 | yes | 4.3232 | 2.3722 | 3.5868 | 3.1774 | 4.0175 | 1.9718 | 3.2624 | 2.6845 | 20.789 |
 
-The boosted ring runs at the nine boost window corners, every one inside the boosted driver's measured range, which G2 measured again with the boost stage before the ring ran. Its stages take their working range from that stage, because a held output is no test of a boosted node, and its one-stage runs leave the power-up state on a first input edge that is not measured, as the spread stage does (G2).
+The boosted ring runs at the nine boost window corners, every one inside the boosted driver's measured range, which G2 measured again with the boost stage before the ring ran. Its stages take their working range from that stage, because a static output level is no test of a boosted node, and its one-stage runs leave the power-up state on a first input edge that is not measured, as the spread stage does (G2).
 
 | Corner | Period (us) | Rise share | Twice the loop delay (us) | Against the period | NAND and first stage's share of the loop |
 |---|---|---|---|---|---|
