@@ -185,6 +185,26 @@ def test_capacitor_deck_refuses_a_transistor(kit):
         boost.capacitor_deck(nfet("N5", "X", "boost_n", "VGND", "VNB"), CORNER, kit, 0.4, 0.1, 1e-6, "test")
 
 
+# EFFICIENCY BY CAPACITANCE
+def probe_figures(timing, eta_probe_n, eta_probe_p):
+    """The probe figures that the capacitance method reads: each node's path and V_IN_BAR around its edge."""
+    return dict(edge_s=timing.edge, eta_probe_n=eta_probe_n, eta_probe_p=eta_probe_p,
+                path_n=[[timing.fall_at, 0.4], [timing.fall_at + timing.edge, 0.68]],
+                path_p=[[timing.rise_at, 0.0], [timing.rise_at + timing.edge, -0.3]],
+                in_bar_before_n_v=0.0, in_bar_end_n_v=0.4, in_bar_before_p_v=0.4, in_bar_end_p_v=0.0)
+
+
+def test_efficiency_gap_is_the_distance_between_the_two_methods(monkeypatch, tmp_path):
+    # C_boost of 30 fF beside a node of 10 fF on either side gives 0.75
+    monkeypatch.setattr(boost, "capacitance", lambda *args: 30e-15)
+    monkeypatch.setattr(boost, "node_capacitance", lambda *args: 10e-15)
+    timing = Timing(1e-6)
+    found = boost.efficiency(owncells.netlist_path(owncells.BOOST), None, CORNER, None,
+                             probe_figures(timing, 0.7, 0.8), tmp_path, None)
+    assert found["eta_cap_n"] == pytest.approx(0.75) and found["eta_cap_p"] == pytest.approx(0.75)
+    assert found["eta_gap_n"] == pytest.approx(0.05) and found["eta_gap_p"] == pytest.approx(0.05)
+
+
 # OXIDE CAPACITANCE
 def test_cox_from_the_kit_pfet(kit):
     assert boost.oxide_capacitance(kit, owncells.PFET) == pytest.approx(3.9 * boost.EPSILON_0 / 4.23e-9)
@@ -209,6 +229,35 @@ def test_boost_capacitors_against_w_l_cox(kit, tmp_path):
     found = boost.cox_check(owncells.netlist_path(owncells.BOOST), kit, tmp_path, spice.Cache(tmp_path / "cache"))
     for side in ("n", "p"):
         assert abs(found[f"cox_ratio_{side}"] - 1) < boost.COX_AGREEMENT, found
+
+
+@pytest.fixture
+def cox_benches(monkeypatch):
+    """The capacitor benches of the Cox check, stood in: each records its capacitor, corner and swing."""
+    benches = []
+
+    def capacitance(element, corner, kit, start, end, ramp, folder, cache, label):
+        benches.append(dict(capacitor=element.name, corner=corner, start=start, end=end, label=label))
+        return 30e-15
+
+    monkeypatch.setattr(boost, "capacitance", capacitance)
+    monkeypatch.setattr(boost, "oxide_capacitance", lambda kit, model: 1e-2)
+    return benches
+
+
+def test_cox_check_holds_each_capacitor_at_1v8_in_accumulation(cox_benches, tmp_path):
+    boost.cox_check(owncells.netlist_path(owncells.BOOST), None, tmp_path, None)
+
+    # C1 is a pfet, whose gate goes above its plate; C2 an nfet, whose gate goes below
+    assert [(bench["capacitor"], bench["label"]) for bench in cox_benches] == [("C1", "cox_n"), ("C2", "cox_p")]
+    assert [(bench["start"], bench["end"]) for bench in cox_benches] == [
+        (pytest.approx(1.75), pytest.approx(1.85)), (pytest.approx(-1.75), pytest.approx(-1.85))]
+
+
+def test_cox_check_runs_at_the_corner_its_table_names(cox_benches, tmp_path):
+    found = boost.cox_check(owncells.netlist_path(owncells.BOOST), None, tmp_path, None)
+    assert {(bench["corner"].vdd, bench["corner"].temp) for bench in cox_benches} == {(1.8, 25.0)}
+    assert "| C at 1.8 V, 25 C (fF) |" in boost.cox_table(found)
 
 
 # SIGN-OFF BENCH

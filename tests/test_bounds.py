@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from kurowire import bounds, grid
+from kurowire import bounds, corners, grid
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
 
@@ -141,3 +141,23 @@ def test_wire_r_scaled_by_the_layer_card(kit):
     delta = 125.0 - 30.0
     assert hot_r == near(cold_r * (1 + 3.424e-3 * delta - 7.739e-7 * delta * delta), 1e-12)
     assert hot_c == cold_c
+
+
+# WORKERS
+class PoolOpened(Exception):
+    pass
+
+
+@pytest.mark.parametrize("jobs, workers", [(3, 3), (None, 8)])
+def test_pool_takes_the_jobs_given_or_one_a_core(monkeypatch, tmp_path, jobs, workers):
+    opened = []
+
+    def executor(max_workers):
+        opened.append(max_workers)
+        raise PoolOpened
+
+    monkeypatch.setattr(bounds, "ThreadPoolExecutor", executor)
+    monkeypatch.setattr(bounds.os, "sched_getaffinity", lambda pid: set(range(8)))
+    with pytest.raises(PoolOpened):
+        bounds.generate([corners.parse("tt_025C_1v80")], tmp_path / "index_bounds.csv", build=tmp_path, jobs=jobs)
+    assert opened == [workers]

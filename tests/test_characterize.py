@@ -1,10 +1,11 @@
+import math
 from argparse import Namespace
 import numpy as np
 import pytest
 
-from kurowire import characterize, corners, grid
+from kurowire import characterize, corners, grid, owncells
 from kurowire.cells import cell_def
-from kurowire.liberty import InputPin, Table
+from kurowire.liberty import InputPin, Table, read_header
 
 VDD = 1.8
 SLEWS = [100e-12, 200e-12]
@@ -128,11 +129,19 @@ def arc_result(worst_midpoint, accepted):
 
 
 def stub_cell(monkeypatch, tmp_path, results):
-    """buf_2 at tt_025C_1v80 with leakage, pin capacitance and arcs stood in; the arcs take results in order."""
+    """buf_2 at tt_025C_1v80 with leakage, pin capacitance and arcs stood in; the arcs take results in order,
+    and an exception among them is raised by its arc."""
     results = iter(results)
+
+    def arc(job, pin, edge, bounds):
+        result = next(results)
+        if isinstance(result, Exception):
+            raise result
+        return result
+
     monkeypatch.setattr(characterize, "leakage", lambda job: [("!A", 1e-9), ("A", 2e-9)])
     monkeypatch.setattr(characterize, "pin_capacitance", lambda job, pin, bounds: InputPin(pin, 1e-15, 1e-15))
-    monkeypatch.setattr(characterize, "characterise_arc", lambda job, pin, edge, bounds: next(results))
+    monkeypatch.setattr(characterize, "characterise_arc", arc)
     monkeypatch.setattr(characterize, "cell_area", lambda lef, cell: 3.75)
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* stand-in\n")
@@ -157,6 +166,18 @@ def test_cell_whose_both_edges_miss_is_left_out(monkeypatch, tmp_path):
     model, record = characterize.characterise_cell(job, BOUNDS)
     assert model is None and record["failures"] == ["A: both edges left out"]
     assert [entry["arc"] for entry in record["left_out_arcs"]] == ["A-X/rise", "A-X/fall"]
+
+
+def test_cell_whose_edge_fails_its_run_is_left_out(monkeypatch, tmp_path):
+    failed = characterize.PointFailed("probe found no output edge")
+    job = stub_cell(monkeypatch, tmp_path, [arc_result(0.005, True), failed])
+    model, record = characterize.characterise_cell(job, BOUNDS)
+
+    # the rising edge and the leakage passed, yet a run that failed outright takes the whole cell out
+    assert model is None
+    assert record["failures"] == ["A fall: probe found no output edge"]
+    assert [arc["out_edge"] for arc in record["arcs"]] == ["rise"]
+    assert record["left_out_arcs"] == []
 
 
 # PROBE
@@ -215,3 +236,66 @@ def test_listed_edges_of_one_cell_and_corner():
               ("sky130_fd_sc_hd__buf_8", "tt_025C_1v80", "A-X/rise"): "other cell", (CELL, "tt_025C_1v80"): "whole cell"}
     assert characterize.listed_edges(listed, CELL, "tt_025C_1v80") == {"A-X/fall": "off"}
     assert characterize.listed_edges({}, CELL, "tt_025C_1v80") == {}
+
+
+# PIN CAPACITANCE AND LEAKAGE
+class StateSession:
+    """Each point takes the values that answer gives for it, and is recorded with its template."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.sent = []
+
+    def run(self, template, context, points, where=""):
+        for point in points:
+            self.sent.append((template, point))
+            point.values, point.error = self.answer(point), ""
+        return points, len(points)
+
+    def run_with_retry(self, template, context, points, where=""):
+        return self.run(template, context, points, where)
+
+
+@pytest.fixture
+def hand_header(cases):
+    return read_header(cases / "header.lib")
+
+
+def test_leakage_counts_one_transient_a_state():
+    powers = dict(s0=1e-9, s1=2e-9, s2=3e-9, s3=4e-9)
+    session = StateSession(lambda point: dict(power=powers[point.tag]))
+    job = characterize.Job("sky130_fd_sc_hd__nand2_1", "plain", corners.parse("tt_025C_1v80"), None, None, None,
+                           session)
+    found = characterize.leakage(job)
+    assert found == [("!A&!B", 1e-9), ("!A&B", 2e-9), ("A&!B", 3e-9), ("A&B", 4e-9)]
+    assert job.transients == len(session.sent) == 4
+
+
+def test_own_leakage_counts_one_transient_a_held_state(hand_header):
+    session = StateSession(lambda point: dict(power=1e-9, settled=point.rest, held=point.rest, npts=200.0))
+    job = characterize.Job(owncells.BOOST, "boost", corners.parse("tt_025C_0v40"), None, None, hand_header, session)
+    found = characterize.held_leakage(job, BOUNDS, 1e-6)
+    assert [state for state, _ in found] == ["!A", "A"]
+    assert job.transients == len(session.sent) == 2
+
+
+def test_pin_capacitance_at_the_middle_of_the_index(hand_header):
+    session = StateSession(lambda point: dict(charge=-3.6e-15, npts=200.0))
+    job = characterize.Job(CELL, "plain", corners.parse("tt_025C_1v80"), None, None, hand_header, session)
+    pin = characterize.pin_capacitance(job, "A", BOUNDS)
+
+    # the geometric middle of 20 ps to 5 ns and of 1 fF to 0.5 pF, on both edges
+    assert [point.params["tslew"] for _, point in session.sent] == [near(math.sqrt(1e-19), 1e-12)] * 2
+    assert [point.params["cload"] for _, point in session.sent] == [near(math.sqrt(5e-28), 1e-12)] * 2
+    assert (pin.rise_capacitance, pin.fall_capacitance) == (near(2e-15, 1e-12), near(2e-15, 1e-12))
+    assert job.transients == 2
+
+
+# SETTLING BAND
+# an output exactly the band away from its rest level has settled
+@pytest.mark.parametrize("side", [1.0, -1.0])
+def test_output_at_the_edge_of_the_band_has_settled(side):
+    point = characterize._switched("p_x", dict(tslew=1e-6, cload=1e-13), 1e-7, 3e-5, 2e-5, 5e-8,
+                                   characterize.ARC_EXPECTS + ("settled",), 0.0, VDD)
+    assert point.band == near(characterize.SETTLED * VDD, 1e-12)
+    assert point.refusal(dict(settled=side * point.band)) == ""

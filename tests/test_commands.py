@@ -130,6 +130,27 @@ def test_library_writes_the_release_record(tools, tmp_path, monkeypatch):
     assert all(found["transients"] > 0 for found in record["variants"])
 
 
+# a session holds one cell at one process and temperature, whatever the supply
+def test_release_record_counts_a_session_a_cell_process_and_temperature(tmp_path, monkeypatch):
+    from kurowire import boost, characterize
+
+    monkeypatch.setattr(characterize, "extract", lambda cells, config, build: None)
+    monkeypatch.setattr(boost, "run", lambda build, corner_list, jobs: (
+        [dict(corner=corner.name, outside=[]) for corner in corner_list], {}))
+
+    def characterise(cells, variant, corner_list, build, jobs, listed):
+        records = [dict(cell=cell, corner=name, variant=variant, failures=[], transients=10, seconds=1.0)
+                   for cell in (BUF_2, BUF_8) for name in ("tt_025C_1v80", "tt_025C_0v60", "tt_100C_1v60")]
+        return [], records
+
+    monkeypatch.setattr(characterize, "characterise", characterise)
+    build = tmp_path / "build"
+    (build / "lib").mkdir(parents=True)
+    assert kurowire(build, "library", "--variants", "rc,plain,boost") == 0
+    record = json.loads((build / "lib" / "release.json").read_text())
+    assert [found["sessions"] for found in record["variants"]] == [4, 4, 4]
+
+
 def test_library_of_an_unknown_variant_exits_2(tmp_path, capsys):
     assert kurowire(tmp_path / "build", "library", "--variants", "rc,nokit") == 2
     assert "unknown variant nokit" in capsys.readouterr().err

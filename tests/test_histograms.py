@@ -92,3 +92,18 @@ def test_reference_status_missing_or_garbled_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(HistogramError, match="reference check"):
         histograms.reference_not_applicable(path)
+
+
+# an empty source other than the kit's fails even where signoff found no kit table to compare
+@pytest.mark.parametrize("empty", ["signoff", "midpoints"])
+def test_empty_signoff_or_midpoints_fails_when_the_kit_reference_is_not_applicable(tmp_path, monkeypatch, empty):
+    folder = tmp_path / "signoff" / "sample_rc"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(dict(checks=dict(reference=dict(status="n/a")))))
+    found = [("sky130_fd_sc_hd__buf_2", "tt_025C_1v80", 1.0)]
+    monkeypatch.setattr(histograms, "signoff_errors", lambda path: [] if empty == "signoff" else found)
+    monkeypatch.setattr(histograms, "kit_errors", lambda models: found)
+    monkeypatch.setattr(histograms, "midpoint_errors", lambda build, variant: [] if empty == "midpoints" else found)
+    monkeypatch.setattr(histograms, "plot", lambda errors, key, title, path: path)
+    with pytest.raises(HistogramError, match=f"no {empty} errors for sample_rc"):
+        histograms.write(tmp_path, [("sample_rc", "rc")])

@@ -1,6 +1,7 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -568,6 +569,17 @@ def test_warning_outside_every_set_is_kept_apart():
     chunks, outside = sta.split_sets(text, 1)
     assert chunks == ["report"]
     assert sta.complaints(outside) == ["Warning: liberty line 3"]
+
+
+# twelve sets that OpenSTA never reached: ten are named and the other two counted
+def test_failures_past_ten_are_counted(monkeypatch, tmp_path):
+    monkeypatch.setattr(sta.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, ""))
+    sets = [sta.ReadSet(Path("w.v"), "w_hand", Path(f"{index}.spef")) for index in range(12)]
+    with pytest.raises(sta.StaError) as failure:
+        sta.read_checks(LIBERTY, sets, tmp_path)
+    lines = str(failure.value).splitlines()
+    assert len(lines) == 12 and lines[-1] == "... and 2 more"
+    assert "9.spef" in lines[-2] and "10.spef" not in str(failure.value)
 
 
 @pytest.mark.parametrize("count, sizes", [(200, [200]), (201, [200, 1]), (3, [3])])

@@ -373,3 +373,21 @@ def test_plot_draws_one_file_a_ring(tmp_path):
     rows = [timed_row("tt_025C_1v80", 4.0e-9, 4.4e-9), timed_row("tt_025C_1v20", 1.5e-8, None)]
     paths = rings.plot(rows, tmp_path)
     assert [path.name for path in paths] == ["r_buf2_m2.png"] and paths[0].stat().st_size > 1000
+
+
+# THE RINGS
+def test_every_ring_as_the_architecture_gives_it():
+    rows = [(ring.name, ring.chain.removeprefix("sky130_fd_sc_hd__"), ring.layer, ring.stage_mm, ring.stages,
+             ring.variant) for ring in RINGS]
+    assert rows == [
+        ("r_buf2_m2", "buf_2", "met2", 1.0, 5, "rc"),
+        ("r_buf8_m2", "buf_8", "met2", 1.0, 5, "rc"),
+        ("r_clkbuf4_m2", "clkbuf_4", "met2", 1.0, 5, "rc"),
+        ("r_inv4_m2", "inv_4", "met2", 1.0, 6, "rc"),
+        ("r_buf2_m4", "buf_2", "met4", 1.0, 5, "rc"),
+        ("r_buf8_m4", "buf_8", "met4", 1.0, 5, "rc"),
+        ("r_clkbuf4_m4", "clkbuf_4", "met4", 1.0, 5, "rc"),
+        ("r_inv4_m4", "inv_4", "met4", 1.0, 6, "rc"),
+        ("r_buf8_m4_10mm", "buf_8", "met4", 10.0, 8, "rc"),
+        ("r_boost_m4_10mm", "kurowire__boost_drv", "met4", 10.0, 8, "boost"),
+    ]

@@ -1,4 +1,5 @@
 import math
+from argparse import Namespace
 from pathlib import Path
 
 import numpy as np
@@ -88,6 +89,50 @@ def test_negative_or_missing_delay_is_not_settled():
     assert not spread.settled(dict(delay_rise_s=float("nan"), delay_fall_s=1e-9), timing)
 
 
+# STAGE RUN
+class StageSession:
+    """Stands in for the stage's ngspice session; only its closing is watched."""
+
+    def __init__(self, deck, folder, cache, model_lib, **options):
+        self.closed = False
+
+    def close(self):
+        self.closed = True
+
+
+def test_stage_reads_each_window_from_the_file_its_commands_write(monkeypatch, tmp_path):
+    sessions, commands, read = [], [], []
+
+    def session(*args, **options):
+        sessions.append(StageSession(*args, **options))
+        return sessions[-1]
+
+    def windows(session, cache, commands_of, analyse):
+        for k in range(3):
+            timing = boost.Timing(boost.FIRST_EDGE * 4 ** k)
+            commands.append(commands_of(k, timing))
+            yield timing, analyse(k, ["kw_npts__probe = 2.000000e+02"], timing)
+
+    def window(lines, path, corner, timing):
+        read.append(path)
+        return dict(settled=len(read) == 2, edge_s=timing.edge)
+
+    monkeypatch.setattr(spread, "stage_deck", lambda *args: "* stage\n")
+    monkeypatch.setattr(spread.spice, "Session", session)
+    monkeypatch.setattr(boost, "cached_windows", windows)
+    monkeypatch.setattr(spread, "_window", window)
+    folder = tmp_path / "stage"
+    figures = spread.stage(owncells.CONV, tmp_path / "conv.sp", tmp_path / "wire.sp", CENTRE,
+                           Namespace(model_lib=tmp_path / "models.lib"), folder, None)
+
+    # the second window settles, so the third is never read
+    assert figures == dict(settled=True, edge_s=4 * boost.FIRST_EDGE)
+    assert read == [folder / "stage0.txt", folder / "stage1.txt"]
+    assert [line for text in commands for line in text.splitlines() if line.startswith("wrdata")] == [
+        "wrdata stage0.txt v(in) v(a) v(rcv)", "wrdata stage1.txt v(in) v(a) v(rcv)"]
+    assert sessions[0].closed
+
+
 # SPREAD AND SPEED-UP
 def rows_of(delays):
     """delays: {(cell, corner): (rise, fall)}"""
@@ -164,6 +209,27 @@ def test_sta_stage_against_the_tables_by_hand(tmp_path):
         expected = tables[f"cell_{edge}"].lookup(slew_a, wire_c + pin_c)
         assert found[edge] == pytest.approx(expected, rel=0.01), edge
     assert abs(found["rise"] / found["fall"] - 1) > 0.05     # the two edges differ, so a swap shows
+
+
+def test_second_computation_hands_opensta_the_ramps_20_to_80_share(monkeypatch, tmp_path):
+    handed = {}
+
+    def stage(cell, network, liberty, folder, input_transition, edges):
+        handed[cell] = (input_transition, edges)
+        return {edge: 60e-9 for edge in edges}
+
+    monkeypatch.setattr(spread, "load_network", lambda build, wire: "network")
+    monkeypatch.setattr(spread.thermal, "scale", lambda network, temp, coefficients: network)
+    monkeypatch.setattr(spread, "sta_stage", stage)
+    rows = [dict(cell=cell, corner=CENTRE.name, ramp_s=250e-9, delay_rise_s=50e-9, delay_fall_s=40e-9)
+            for cell in spread.DRIVERS]
+    found = spread.second_computation(tmp_path, rows, SAMPLE_LIBERTY, None, tmp_path / "sta")
+
+    # 60% of a 250 ns ramp, in OpenSTA's nanoseconds
+    assert handed == {owncells.BOOST: ("150", ("rise", "fall")), owncells.CONV: ("150", ("rise",))}
+    assert [(entry["error_rise"], entry.get("error_fall")) for entry in found] == [
+        (pytest.approx(0.2), pytest.approx(0.5)), (pytest.approx(0.2), None)]
+    assert found[1]["left_out"] == ["fall"]
 
 
 def test_sta_stage_of_a_cell_not_in_the_liberty_fails(tmp_path):
