@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from . import bounds, characterize, corners, grid, spice
+from . import kit as kit_module
 from .cells import CELLS, VARIANT_CELLS
 from .kit import full_name, short_name
 from .pending import pending_rows
@@ -465,6 +466,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kurowire")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--models", default="combined", choices=sorted(kit_module.MODEL_SETS),
+                        help="device model set (default combined); another set serves a study in its own --build "
+                             "folder, with characterize and extract only")
     sub = parser.add_subparsers(dest="command", required=True)
 
     extract = sub.add_parser("extract", help="extracted cell netlists from signoff extract")
@@ -559,6 +563,12 @@ def main(argv=None):
     summarise.set_defaults(handler=command_summary)
 
     arguments = parser.parse_args(argv)
+    if arguments.models != "combined":
+        if arguments.command not in ("characterize", "extract") or Path(arguments.build) == Path("build"):
+            print(f"kurowire: the {arguments.models} model set serves a study: characterize or extract only, in a "
+                  f"--build folder of its own", file=sys.stderr)
+            return 2
+        kit_module.models = arguments.models
     try:
         return arguments.handler(arguments)
     except (characterize.CharacterisationError, grid.BoundsError, corners.CornerError, KeyError,

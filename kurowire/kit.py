@@ -7,6 +7,10 @@ from pathlib import Path
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 HEADER_CORNER = "tt_025C_1v80"
+# the release characterises on the combined set; the other serves the study of the kit's own tables only
+MODEL_SETS = {"combined": ("libs.tech", "combined", "sky130.lib.spice"),
+              "ngspice": ("libs.tech", "ngspice", "sky130.lib.spice")}
+models = "combined"           # the set that Kit.open gives, chosen once by the command line
 
 
 class KitError(RuntimeError):
@@ -24,14 +28,18 @@ def pdk_root():
 class Kit:
     root: Path
     name: str = KIT
+    models: str = "combined"
 
     @classmethod
-    def open(cls, name=None, root=None):
+    def open(cls, name=None, root=None, model_set=None):
         name = name or os.environ.get("PDK", KIT)
         if name != KIT:
             raise KitError(f"kit {name!r} is not supported; kurowire characterises {KIT} only")
+        model_set = model_set or models
+        if model_set not in MODEL_SETS:
+            raise KitError(f"model set {model_set!r} is not one of {', '.join(MODEL_SETS)}")
         root = Path(root) if root else pdk_root()
-        kit = cls(root=root, name=name)
+        kit = cls(root=root, name=name, models=model_set)
         for path in (kit.model_lib, kit.cell_spice, kit.shipped_liberty(HEADER_CORNER), kit.cell_lef):
             if not path.is_file():
                 raise KitError(f"{path} is missing from the kit")
@@ -43,7 +51,7 @@ class Kit:
 
     @property
     def model_lib(self):
-        return self.base / "libs.tech" / "combined" / "sky130.lib.spice"
+        return self.base.joinpath(*MODEL_SETS[self.models])
 
     @property
     def cell_spice(self):
