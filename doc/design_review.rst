@@ -16,7 +16,7 @@ design review. Rows 32 to 35 were found while the boosted driver was built,
 and rows 36 to 39 while the boost window was characterised, each by a
 simulation named in ``doc/boost.rst`` or ``reports/boost.md``. Row 40 is row
 24 of the plan's design review, and row 41 was found while the rings were
-drawn. Rows 42 and 43 are rows 22 and 23 of the plan's design review. The figures of
+drawn. Rows 42 and 43 are rows 22 and 23 of the plan's design review, and row 44 is its row 32. The figures of
 rows 1 to 27 are hand estimates, not simulations, and each case holds for the
 plan as it was written.
 
@@ -621,3 +621,18 @@ until it lands with its test.
      - ``tests/test_ring_sta.py`` (the cut netlist and its SPEF read with no
        warning and no driver unannotated, and a SPEF without the loop net
        refused); every ring timed in run G3.
+   * - 44
+     - The 13 extracted shipped corners that miss the kit median were put down
+       to the kit without a cause. The kit's ss and ff tables follow the older
+       ``libs.tech/ngspice`` model set, not the combined set that the release
+       uses.
+     - medium
+     - A study characterises the five extracted cells at the 16 shipped
+       corners on the older set, in a build folder of its own, and reports
+       both medians side by side. The release keeps the combined set, and the
+       13 corners stay left out and listed with both medians.
+     - Runs MS1 to MS3 (``reports/release.md``): on the older set 15 of the
+       16 corners meet the median, ff_100C_1v95 misses at 10.75%.
+       ``tests/test_kit.py`` and ``tests/test_configs.py`` (the model set's
+       library, the study configurations, and the refusal of another set
+       outside a study).

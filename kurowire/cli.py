@@ -229,9 +229,9 @@ def command_library(arguments):
 
 
 def command_configs(arguments):
-    from .configs import write_release_configs
+    from .configs import write_release_configs, write_study_configs
 
-    for path in write_release_configs(pending_rows()):
+    for path in write_release_configs(pending_rows()) + write_study_configs():
         print(f"wrote {path}")
     return 0
 

@@ -138,3 +138,24 @@ def test_left_out_corner_covers_its_cells():
     records = [dict(cell="sky130_fd_sc_hd__buf_8", corner="tt_n40C_0v50", failures=["A fall: misses"])]
     assert check_left_out("chains", records, {"chains:liberty:tt_n40C_0v50/present": "every cell misses"}) == []
     assert check_left_out("chains", records, {"chains:liberty:tt_n40C_0v80/present": "another corner"}) != []
+
+
+# MODEL SET STUDY
+@pytest.mark.parametrize("models, folder", [("combined", "build"), ("ngspice", "build/study_ngspice")])
+def test_study_config_holds_the_shipped_corners_of_its_model_set(models, folder):
+    import tomllib
+
+    from kurowire.configs import study_config
+    from kurowire.corners import variant_corners
+
+    parsed = tomllib.loads(study_config(models))
+    assert [corner["name"] for corner in parsed["corner"]] == [corner.name for corner in variant_corners("plain")]
+    assert all(corner["lib"][0].startswith(f"{folder}/lib/rc/") for corner in parsed["corner"])
+    assert parsed["library"]["parasitics"] == "c" and len(parsed["library"]["cells"]) == 5
+
+
+def test_study_configs_are_no_release_configuration(tmp_path):
+    from kurowire.configs import RELEASE, write_study_configs
+
+    names = {path.stem for path in write_study_configs(tmp_path)}
+    assert names == {"study_models_combined", "study_models_ngspice"} and not names & set(RELEASE)

@@ -42,3 +42,27 @@ def test_kit_does_not_import_thermal():
             names += [f"{node.module or ''}.{alias.name}" for alias in node.names]
     assert names
     assert not [name for name in names if "thermal" in name.split(".")]
+
+
+# MODEL SETS
+@pytest.mark.parametrize("models, folder", [("combined", "combined"), ("ngspice", "ngspice")])
+def test_model_set_chooses_the_model_library(kit, models, folder):
+    from kurowire.kit import Kit
+
+    assert Kit.open(model_set=models).model_lib == kit.base / "libs.tech" / folder / "sky130.lib.spice"
+
+
+def test_unknown_model_set_fails():
+    from kurowire.kit import Kit, KitError
+
+    with pytest.raises(KitError, match="nokit"):
+        Kit.open(model_set="nokit")
+
+
+@pytest.mark.parametrize("argv", [["--models", "ngspice", "characterize"],
+                                  ["--build", "study", "--models", "ngspice", "library"]])
+def test_other_model_set_refused_outside_a_study(argv, capsys):
+    from kurowire import cli
+
+    assert cli.main(argv) == 2
+    assert "serves a study" in capsys.readouterr().err

@@ -31,7 +31,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS counts as signed off. SIGNO
 
 ## The kit
 
-We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tech/combined/sky130.lib.spice`, because the set in `libs.tech/ngspice` gives delays up to 15% apart. Every ngspice run reads the kit's compatibility mode first, as the sign-off does: the `set ngbehavior` line of the kit's `libs.tech/ngspice/spinit` (hsa) is written into a `.spiceinit` in the run's own folder, which ngspice reads instead of one in HOME, and a run whose log reports any other mode fails. Plain netlists are the kit's cell SPICE, and extracted ones are written by `signoff extract` from the kit's layouts. Slew and delay thresholds, derate and units are read from the header of the shipped sky130_fd_sc_hd tt_025C_1v80 Liberty.
+We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tech/combined/sky130.lib.spice`, because the set in `libs.tech/ngspice` gives delays up to 15% apart. The kit's own ss and ff tables follow that older set, and a study (`kurowire --models ngspice --build FOLDER characterize`, with the study configurations that `kurowire configs` writes) sets both sets' medians against the kit's tables side by side in `reports/release.md`; no release library comes from it. Every ngspice run reads the kit's compatibility mode first, as the sign-off does: the `set ngbehavior` line of the kit's `libs.tech/ngspice/spinit` (hsa) is written into a `.spiceinit` in the run's own folder, which ngspice reads instead of one in HOME, and a run whose log reports any other mode fails. Plain netlists are the kit's cell SPICE, and extracted ones are written by `signoff extract` from the kit's layouts. Slew and delay thresholds, derate and units are read from the header of the shipped sky130_fd_sc_hd tt_025C_1v80 Liberty.
 
 ## Own cells
 

@@ -15,6 +15,10 @@ Every ngspice run of the build reads the kit's compatibility mode (`set ngbehavi
 | R9 | `signoff run` on R8's libraries with every corner's `lib` in both configurations (`chains` written as `chains_every` for a second run that kept its reference tables) |
 | R10 | `signoff run signoff/chains.toml` on R8's libraries with the configuration that `kurowire configs` writes from the pending list of this commit |
 | R1 to R6 | the same build and sign-off in ngspice's default mode on 69976b6 to 911a701 |
+| R11 | `kurowire --jobs 6 library` on c403d3a, in the build of the ring runs (`reports/rings.md`): 58 libraries in 25 min 0 s on 6 cores |
+| MS1 | `kurowire --build build/study_ngspice --models ngspice --jobs 6 characterize --variant rc --cells all --corners` (the 16 shipped corners) on 6158d5b: the five extracted cells on the kit's `libs.tech/ngspice` set, 80 cells written, none left out |
+| MS2 | `signoff run signoff/study_models_combined.toml --only reference` on 6158d5b with R11's `rc` libraries at the 16 shipped corners |
+| MS3 | `signoff run signoff/study_models_ngspice.toml --only reference` on 6158d5b with MS1's libraries |
 
 ## Cost
 
@@ -57,6 +61,31 @@ Medians of R9 against the kit's own tables of each corner, with R2's extracted m
 | tt_100C_1v80 | no | 5.16 | 5.16 | 10.42 |
 
 Plain netlists meet the bound at all 16 corners. The extracted netlists meet it at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v40 only, as in R2. The kit's mode lowers five of the six extracted ff medians by 0.5 to 1.0 point, and ff_n40C_1v56 comes closest to the bound, at 10.68%. The signed medians of R9's entries show the direction: our delays and slews are 14.4% slower than the kit's ff tables at ff_100C_1v65 and 12.2% slower at ff_n40C_1v95, and 11.0% faster than its ss tables at ss_100C_1v40 and 6.3% faster at ss_n40C_1v40, while at tt_025C_1v80 they are 1.3% slower. The kit's ss and ff tables therefore spread wider around tt than the combined models do on the extracted cells. This is a finding about the kit. No bound was widened and `unlike_kit` was not set, because these are the kit's own corners. The 13 corners that miss are left out of `signoff/chains.toml` and stand on the list with R9's medians.
+
+## Kit median by model set
+
+The kit's ss and ff tables follow the older model set in `libs.tech/ngspice`, not the combined set that the release uses. MS1 characterises the five extracted cells at the 16 shipped corners on that set, into a study folder of its own, and signoff's reference check sets each set's libraries against the kit's tables (MS2 and MS3, from the study configurations that `kurowire configs` writes). No study library is written into `lib/` or any release configuration.
+
+| Shipped corner | Combined set (%, MS2) | `libs.tech/ngspice` set (%, MS3) |
+|---|---|---|
+| ff_100C_1v65 | 14.51 (left out) | 9.82 |
+| ff_100C_1v95 | 13.67 (left out) | 10.75 (over 10) |
+| ff_n40C_1v56 | 10.68 (left out) | 8.02 |
+| ff_n40C_1v65 | 11.11 (left out) | 9.20 |
+| ff_n40C_1v76 | 12.62 (left out) | 9.12 |
+| ff_n40C_1v95 | 12.60 (left out) | 9.20 |
+| ss_100C_1v40 | 12.26 (left out) | 5.90 |
+| ss_100C_1v60 | 12.09 (left out) | 5.68 |
+| ss_n40C_1v28 | 11.85 (left out) | 8.92 |
+| ss_n40C_1v35 | 10.26 (left out) | 6.83 |
+| ss_n40C_1v40 | 9.30 | 6.03 |
+| ss_n40C_1v44 | 10.18 (left out) | 6.16 |
+| ss_n40C_1v60 | 10.50 (left out) | 6.21 |
+| ss_n40C_1v76 | 10.15 (left out) | 5.58 |
+| tt_025C_1v80 | 5.99 | 8.14 |
+| tt_100C_1v80 | 5.16 | 8.33 |
+
+On the older set 15 of the 16 corners meet the bound, and every ss corner falls to 5.6 to 8.9%. ff_100C_1v95 still misses at 10.75% (buf_8 is furthest, at 24.9%). At tt the combined set is the closer one, 5.99% and 5.16% against 8.14% and 8.33%, so the kit's tt tables follow the combined set. MS2 gives R9's medians again to the second decimal. The release keeps the combined set, and the 13 corners stay left out and listed, each row now with the older set's median beside its own.
 
 ## Worst arcs
 

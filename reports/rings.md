@@ -9,9 +9,9 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 | L1 | `kurowire --build /tmp/buildL1 --jobs 2 wires --rings all` on aaa7712: the ten rings drawn and extracted twice, 10 to 59 s a ring |
 | G1 | `kurowire --jobs 7 rings` on 16268b9 with the rings stage uncommitted, as it was then committed in bb1a2de: 306 rows in 32 min 56 s on 7 cores, 185 min of CPU. Its kit-ring rows are the ones below. Its nine r_boost_m4_10mm rows failed the check of static output levels, which cannot hold for a boosted node, and run G2 replaces them |
 | G2 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on 580be3e, on G1's table: the boost window, 7 min 40 s on 3 cores |
-| R9 | `kurowire --jobs 6 library` on c403d3a in the build of G1 and G2: 58 libraries (33 rc, 16 plain, 9 boost) in 25 min 0 s on 6 cores, 125 min of CPU |
-| M1 | `kurowire map` on 103c795 in the same build: every one of R9's 58 libraries mapped and proved in 17 s |
-| G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R9's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA with every library R9 wrote, in 14 min 40 s on 8 cores |
+| R11 | `kurowire --jobs 6 library` on c403d3a in the build of G1 and G2: 58 libraries (33 rc, 16 plain, 9 boost) in 25 min 0 s on 6 cores, 125 min of CPU |
+| M1 | `kurowire map` on 103c795 in the same build: every one of R11's 58 libraries mapped and proved in 17 s |
+| G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R11's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA with every library R11 wrote, in 14 min 40 s on 8 cores |
 | G4 | `kurowire --jobs 7 rings --report` on a1105b0 in the same build: as G3, with the libraries, cells and edges on `signoff/pending` left out, in 16 min 44 s on 7 cores, 96 min of CPU |
 
 ## Coupling (L1)
@@ -119,7 +119,7 @@ The gate holds at tt_025C_1v80 for every ring (worst -2.78%, r_inv4_m4). The one
 
 ## OpenSTA against ngspice (G4)
 
-The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R9 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one, and the path bound is 10%. A corner whose library, cell or edge stands on `signoff/pending` is left out of the release, so the ring is not timed there and keeps its ngspice period. That is 14 of the 33 `rc` corners for every kit-cell ring (the 13 ff and ss corners that miss the kit median, and tt_n40C_0v50), and three boost window corners, where kurowire__boost_drv's falling table is left out. Run G3, on the commit before, timed the rings with those libraries too (294 corners) and found the same nine misses.
+The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R11 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one, and the path bound is 10%. A corner whose library, cell or edge stands on `signoff/pending` is left out of the release, so the ring is not timed there and keeps its ngspice period. That is 14 of the 33 `rc` corners for every kit-cell ring (the 13 ff and ss corners that miss the kit median, and tt_n40C_0v50), and three boost window corners, where kurowire__boost_drv's falling table is left out. Run G3, on the commit before, timed the rings with those libraries too (294 corners) and found the same nine misses.
 
 | Ring | Timed | Worst error, at | Median error | At tt_025C_1v80 | Full RC against 5-pi, worst | Corners with a point outside the index |
 |---|---|---|---|---|---|---|
@@ -202,7 +202,7 @@ Every timed ring and corner wrote SDF from the settled pass, a second OpenSTA pr
 
 ## Mapping (M1)
 
-Yosys maps `yosys/parity_mux.v` onto each of R9's 58 libraries and proves the netlist equal to the RTL with each cell's function from the same Liberty. 57 map through `abc -liberty` to 24 nand2_1 and 6 inv_4. The partial rc library at tt_n40C_0v50 holds two function classes and maps through the techmap from its own function strings, to 21 nand2_1 and 3 inv_4.
+Yosys maps `yosys/parity_mux.v` onto each of R11's 58 libraries and proves the netlist equal to the RTL with each cell's function from the same Liberty. 57 map through `abc -liberty` to 24 nand2_1 and 6 inv_4. The partial rc library at tt_n40C_0v50 holds two function classes and maps through the techmap from its own function strings, to 21 nand2_1 and 3 inv_4.
 
 ## Lab CSV
 
