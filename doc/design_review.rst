@@ -189,10 +189,13 @@ until it lands with its test.
      - A ring is timed at a corner only when all of its cells and its 5-pi
        form are written. Otherwise its row carries the ngspice period and the
        pending row that explains the gap.
-     - The rings stage gives every ring an ngspice period at every corner
-       of its set whether or not a Liberty exists (run G1). The rule itself
-       and its test with one cell missing come with the ring timing, which is
-       not built yet (pending rows ``rings:RING``).
+     - ``tests/test_ring_sta.py::test_time_all_carries_the_gap`` (one cell
+       missing from the corner's library, with and without the pending row
+       that explains it) and ``test_a_library_or_cell_on_the_pending_list_is_not_timed``.
+       Every ring has an ngspice period at every corner of its set whether
+       or not a Liberty exists (runs G1 and G2), and run G4 times 177 ring
+       corners and leaves 129 untimed, each with its pending row
+       (``reports/rings.md``).
    * - 14
      - The li1, met1 and met3 resistors of the via stacks had no temperature
        coefficient, so a run at 125 C would scale them wrongly or stop.
