@@ -212,9 +212,13 @@ def geometry(kit, wire):
                 labels=labels, drv_pin=(drv_x, drv_y), rcv_pin=(rcv_x, rcv_y))
 
 
-def render(context):
+def _render(template, context):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(MAGIC)), undefined=jinja2.StrictUndefined)
-    return environment.get_template("wire_cell.tcl.j2").render(**context)
+    return environment.get_template(template).render(**context)
+
+
+def render(context):
+    return _render("wire_cell.tcl.j2", context)
 
 
 def run_magic(kit, script, folder, log_name="magic.log"):
@@ -352,7 +356,7 @@ def ring_nets(ring, pins, nand_width, chain_width):
             shape = lambda far, x0=x0, y0=y0: (
                 (x0 + xx, y0 + xy), (x0 + xx, y0 - gap / 2), (far, y0 - gap / 2), (far, -gap / 2),
                 (bx, -gap / 2), (bx, by))
-        near = x0 + max(xx, ax) + (pitch if k < up else -pitch - max(xx, ax))
+        near = x0 + max(xx, ax) + pitch if k < up else x0 - pitch
         nets.append(RingNet(name, driver, receiver, _hairpin(shape, length, near, f"{ring.name} {name}")))
     return nets, origin
 
@@ -419,10 +423,8 @@ def facing_runs(nets, width):
 
 
 def render_ring(context):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(MAGIC)), undefined=jinja2.StrictUndefined)
-    return environment.get_template("ring_cell.tcl.j2").render(**context)
+    return _render("ring_cell.tcl.j2", context)
 
 
 def render_coupling(context, folder):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(MAGIC)), undefined=jinja2.StrictUndefined)
-    return environment.get_template("ring_coupling.tcl.j2").render(folder=folder, **context)
+    return _render("ring_coupling.tcl.j2", dict(context, folder=folder))

@@ -1,5 +1,6 @@
 import re
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 from . import spef
@@ -9,6 +10,7 @@ from .structures import ENABLE
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "ring_period.tcl"
+READ_SCRIPT = ROOT / "sta" / "sdf_read.tcl"
 PASSES = 8                   # input transition at the cut, at most this many passes
 SETTLED = 0.01               # a pass settles when neither edge's transition moves by this share
 PATH_BOUND = 0.10            # the STA period against the ngspice period
@@ -113,11 +115,11 @@ def unannotated(text, ports=("en", CUT)):
     return [driver for driver in listed if driver not in ports]
 
 
-def run_sta(folder, name, settings):
+def run_sta(folder, name, settings, script=SCRIPT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wrapper = folder / f"{name}.tcl"
-    wrapper.write_text("".join(f"set {key} {{{value}}}\n" for key, value in settings.items()) + f"source {{{SCRIPT}}}\n")
+    wrapper.write_text("".join(f"set {key} {{{value}}}\n" for key, value in settings.items()) + f"source {{{script}}}\n")
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", wrapper.name], cwd=folder,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
@@ -161,12 +163,26 @@ def time_ring(ring, liberty, verilog, spef_path, folder, load, start_transition,
     raise RingStaError(f"{ring.name}: the input transition at the cut still moved {moved:.2%} after {PASSES} passes")
 
 
+# LIBRARY
+@lru_cache(maxsize=64)
+def _parsed(path, stamp):
+    return read_library(path)
+
+
+def parsed(liberty):
+    """The parsed library, read once a run for every ring and corner that uses it."""
+    path = Path(liberty).resolve()
+    if not path.is_file():
+        return read_library(path)
+    return _parsed(path, path.stat().st_mtime_ns)
+
+
 # INDEX RANGE
 def table_ranges(liberty, cells):
     """The index range of each arc's delay tables: {(cell, related pin): (slew low, slew high, load low, load high)}
     in ns and pF."""
     found, seen = {}, set()
-    for group in read_library(liberty).get_groups("cell"):
+    for group in parsed(liberty).get_groups("cell"):
         cell = str(group.args[0]).strip('"')
         if cell not in cells:
             continue
@@ -253,7 +269,7 @@ def dcalc_delays(text):
 
 def pin_capacitance(liberty, cell, pin):
     """A pin's capacitance in the library's units (pF)."""
-    for group in read_library(liberty).get_groups("cell"):
+    for group in parsed(liberty).get_groups("cell"):
         if str(group.args[0]).strip('"') != cell:
             continue
         for entry in group.get_groups("pin"):
@@ -274,19 +290,7 @@ def sdf_check(ring, timed, folder):
     text = run_sta(folder, "sdf_write", settings)
     dcalc = dcalc_delays(text)
     iopath = sdf_iopath(sdf.read_text(), "c1")
-    read_settings = {key: settings[key] for key in ("liberty", "verilog", "top", "sdf")}
-    wrapper = folder / "sdf_read.tcl"
-    wrapper.write_text("".join(f"set {key} {{{value}}}\n" for key, value in read_settings.items())
-                       + f"source {{{ROOT / 'sta' / 'sdf_read.tcl'}}}\n")
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", wrapper.name], cwd=folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise RingStaError("sta is not on PATH") from None
-    (folder / "sdf_read.sta.log").write_text(result.stdout)
-    found = complaints(result.stdout)
-    if result.returncode != 0 or found:
-        raise RingStaError(f"OpenSTA reading {sdf}: exit {result.returncode}; {found[0] if found else result.stdout[-300:]}")
+    run_sta(folder, "sdf_read", {key: settings[key] for key in ("liberty", "verilog", "top", "sdf")}, READ_SCRIPT)
     differ = {edge: (iopath[edge], dcalc[edge]) for edge in ("rise", "fall")
               if abs(iopath[edge] - dcalc[edge]) > SDF_MATCH * abs(dcalc[edge])}
     if differ:
@@ -316,7 +320,7 @@ def library_cells(liberty):
     if not Path(liberty).is_file():
         return None
     found = {}
-    for group in read_library(liberty).get_groups("cell"):
+    for group in parsed(liberty).get_groups("cell"):
         tables = set()
         for pin in group.get_groups("pin"):
             for timing in pin.get_groups("timing"):

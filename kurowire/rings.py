@@ -1,6 +1,4 @@
-import csv
 import json
-import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -197,13 +195,13 @@ def _stage_point(tag, circuit, half, ramp):
     return Point(tag, dict(tstart=tstart, ramp=ramp, half=half), tstart + edges * half, half / STAGE_STEPS, expects)
 
 
-def stage_delays(session, circuit, vdd, tag, guess=None):
+def stage_delays(session, circuit, vdd, tag):
     """Every stage's rising and falling delay and output slew at one supply: half-windows grow by four until
     every edge is measured, then one run sized by the slowest stage gives the figures."""
     context = dict(vdd=vdd, mid=0.5 * vdd, low=0.2 * vdd, high=0.8 * vdd, stages=circuit["stages"],
                    preset=bool(circuit["preset"]))
     where = f"at {vdd:.3f} V"
-    half = guess or FIRST_HALF
+    half = FIRST_HALF
     for k in range(STAGE_WINDOWS):
         point = _stage_point(f"{tag}_w{k}", circuit, half, half / 100)
         session.run("ring_stages.cmd.j2", context, [point], where)
@@ -221,7 +219,7 @@ def stage_delays(session, circuit, vdd, tag, guess=None):
         if not (figures["slewrise"] > 0 and figures["slewfall"] > 0):
             raise RingError(f"{session.label} {where}: stage {name[2:]} measured a slew of {figures['slewrise']:.4g} s "
                             f"rising and {figures['slewfall']:.4g} s falling, so its edges were not the measured ones")
-    return found, final.params["half"]
+    return found
 
 
 def loop_estimate(stages):
@@ -311,7 +309,7 @@ def run_group(ring, process, temp, supplies, build, folder, cache, kit, coeffici
             if failed:
                 rows.append(dict(row, status="outside the working range: " + "; ".join(failed)))
                 continue
-            stages, _ = stage_delays(benches, stage, vdd, tag)
+            stages = stage_delays(benches, stage, vdd, tag)
             found[vdd] = (row, stages)
     with open_session(ring_context, folder / "ring", cache, kit, label, ["v(b)", "v(y)"]) as session:
         for vdd, (row, stages) in found.items():
@@ -321,9 +319,7 @@ def run_group(ring, process, temp, supplies, build, folder, cache, kit, coeffici
             rows.append(dict(row, status="measured", period_s=figures["period_s"], rise_share=figures["rise_share"],
                              fall_share=figures["fall_share"], stop_s=figures["stop_s"], step_s=figures["step_s"],
                              doublings=figures["doublings"], npts=figures["npts"], loop_estimate_s=estimate,
-                             second_error=estimate / figures["period_s"] - 1.0,
-                             stages={name: {key: value for key, value in values.items()}
-                                     for name, values in stages.items()}))
+                             second_error=estimate / figures["period_s"] - 1.0, stages=stages))
     return rows
 
 

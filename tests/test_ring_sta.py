@@ -336,8 +336,12 @@ def swap_edges(text):
 @pytest.mark.sta
 @pytest.mark.parametrize("change, differs", [(str, False), (swap_edges, True)], ids=["as written", "swapped"])
 def test_sdf_check_against_report_dcalc(cases, tmp_path, monkeypatch, change, differs):
-    # run_sta stands in for the pass that writes the SDF; OpenSTA itself reads it back
-    def write_sdf(folder, name, settings):
+    # a stand-in writes the SDF; OpenSTA itself reads it back
+    real_run_sta = ring_sta.run_sta
+
+    def write_sdf(folder, name, settings, script=ring_sta.SCRIPT):
+        if script == ring_sta.READ_SCRIPT:
+            return real_run_sta(folder, name, settings, script)
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(cases / "ring_sta.sdf", settings["sdf"])
         return change((cases / "ring_sta_dcalc.log").read_text())
