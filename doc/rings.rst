@@ -152,8 +152,10 @@ no warning or error line and no driver left unannotated, the ports aside
 
 The path bound is the specification's: the OpenSTA period within 10% of the
 ngspice period at every corner where the ring is timed. It is an accuracy
-gate, so ``kurowire rings`` fails on a miss and no miss stands on the pending
-list. A ring is timed at a corner only when both of its cells are in that
+gate, so ``kurowire rings`` fails on a miss and no ring stands on the pending
+list for it. The cell whose model misses is left out of that corner's library
+and listed by name with the ring's error, and the ring is then not timed
+there. A ring is timed at a corner only when both of its cells are in that
 corner's written library, with both edges of the arcs the loop takes, and
 its 5-pi form is written. A library, cell or edge that stands on the pending
 list is left out of the release, so the ring is not timed with it even where

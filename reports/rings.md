@@ -194,7 +194,7 @@ OpenSTA is faster than ngspice at 175 of the 177 timed corners (the two others a
 | r_inv4_m4 | tt_125C_0v60 | 346.96 | 304.45 | -12.25% |
 | r_inv4_m4 | tt_125C_0v80 | 41.592 | 36.2 | -12.96% |
 
-`kurowire rings` fails on these, and they stand on `signoff/pending` under the two rings' rows with their figures. The inv_4 rings also have the widest one-stage second computation, and the same cause is likely: a table point's ramp input is faster than a ring edge at these corners, and an inverter's delay follows its input edge more than a buffer's does. This was not tested by a run. The sample ring r_buf2_m2 is within the bound at its three sample corners: -1.82% at tt_025C_1v80, -6.71% at tt_025C_0v60 and -3.24% at ss_n40C_1v40.
+The path bound is an accuracy gate, so no ring row stands on `signoff/pending` for these. The model that misses is inv_4's at those corners: it stands on the list as `chains:liberty:sky130_fd_sc_hd__inv_4/CORNER/present` at the five corners with both rings' figures, so a release build leaves it out of those libraries, and a rerun of `kurowire rings` leaves the two inv_4 rings untimed there, explained by those rows. G4 ran before the rows were added and failed on the nine misses. The inv_4 rings also have the widest one-stage second computation, and the same cause is likely: a table point's ramp input is faster than a ring edge at these corners, and an inverter's delay follows its input edge more than a buffer's does. This was not tested by a run. The sample ring r_buf2_m2 is within the bound at its three sample corners: -1.82% at tt_025C_1v80, -6.71% at tt_025C_0v60 and -3.24% at ss_n40C_1v40.
 
 The index range check names 39 timed corners with at least one pin outside the index of the arc that OpenSTA took, 164 points in all. All but eight are input slews below the lowest slew index, because the ring's edges are faster than the edges the index bounds were drawn from. For buf_8 that holds at most tt corners at 1.2 V and below and at ss_n40C_1v40. For buf_2 and inv_4 it holds at the cold and low corners, and for inv_4 also at 1.8 V and 100 or 125 C. The other eight are the NAND's output load in the two inv_4 rings, just above the top of its load index (0.0100 to 0.0102 pF against 0.01 pF), because inv_4's input is the largest of the kit cells'. Each point is named in the ring's row of `build/rings/rings.json`.
 
