@@ -166,7 +166,7 @@ until it lands with its test.
      - Parallel runs are at least 40 um apart on met4 and 20 um on met2. Each
        ring is extracted a second time with a halo wider than the spacing,
        and coupling must stay below 1% of a run's capacitance. Magic's
-       sidewall law falls only as 1/s, and at 25 um on met2 it gave 2.5% a
+       sidewall law falls only as 1/s, and by that law 25 um on met2 gives 2.5% a
        wire, so runs of two different wires are 80 um (met2) and 150 um
        (met4) apart, centre to centre; a wire's own two runs keep 25 and
        45 um.
@@ -589,7 +589,8 @@ until it lands with its test.
    * - 41
      - clkbuf_4's A input in a ring: the mcon landed on li1 two .mag units
        from the pin's poly contact, and extresist merged it with the li1 into
-       one 10.4 ohm resistor (9.3 ohm expected), so the stack's layers could
+       one 10.4 ohm resistor (9.3 ohm expected) in a trial extraction of
+       r_clkbuf4_m2 before run L1, so the stack's layers could
        not be told and the ring did not extract.
      - low
      - A stage's input takes its mcon at least 12 .mag units from any contact

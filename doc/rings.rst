@@ -43,9 +43,10 @@ output reaches the first stage through a strap of about 1 um on met1.
 
 Every run is at least 20 um (met2) or 40 um (met4) from any parallel run,
 edge to edge. Runs of two different wires are farther apart, because Magic's
-sidewall law in the kit's tech file falls only as 1/s: at 25 um on met2 it
-gives 2.5% of a wire's capacitance for each neighbouring run, and the gaps
-above are the smallest at which every wire stays under 1%.
+sidewall law in the kit's tech file falls only as 1/s. By that law, 50 aF/um
+over 25.2 um against the wire's 78 aF/um, a run at 25 um on met2 couples 2.5%
+of a wire's capacitance to each neighbour. With the gaps above every wire
+stays under 1% (run L1 of ``reports/rings.md``).
 
 kurowire__boost_drv has no layout. Its ring is drawn with the kit's buf_8
 in each stage's place, so that Magic extracts the wires between real pin

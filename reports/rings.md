@@ -16,7 +16,7 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 
 ## Coupling (L1)
 
-Magic's sidewall law in the kit's tech file is C = 50 aF/um / (s + 0.3 um) on met2 and 94 aF/um / (s + 0.57 um) on met4, so it falls only as 1/s. At 25 um on met2 it gives 2.5% of a wire's capacitance for each neighbouring run. Runs of two different wires are therefore 80 um (met2) and 150 um (met4) apart, centre to centre, while the two runs of one wire's hairpin keep 25 and 45 um. The halo is 1.2 times the gap between two wires, edge to edge. Coupling counts every `cap` line between the wire's net and the nets of the ring's other wires, after Magic's `merge` lines join cell pins to the wires, over the wire's ground capacitance plus all of its coupling.
+Magic's sidewall law in the kit's tech file is C = 50 aF/um / (s + 0.3 um) on met2 and 94 aF/um / (s + 0.57 um) on met4, so it falls only as 1/s. By that law a run at 25 um on met2 couples 2.5% of a wire's capacitance to each neighbour (50 aF/um over 25.16 um against the wire's 78 aF/um). Runs of two different wires are therefore 80 um (met2) and 150 um (met4) apart, centre to centre, while the two runs of one wire's hairpin keep 25 and 45 um. The halo is 1.2 times the gap between two wires, edge to edge. Coupling counts every `cap` line between the wire's net and the nets of the ring's other wires, after Magic's `merge` lines join cell pins to the wires, over the wire's ground capacitance plus all of its coupling.
 
 | Ring | Halo (um) | Worst wire | Coupling | Nearest | Strap's coupling (fF) |
 |---|---|---|---|---|---|
