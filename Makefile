@@ -21,6 +21,7 @@ unit: $(BIN)/kurowire
 sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
 	$(BIN)/kurowire map
+	$(BIN)/kurowire energy --corners tt_025C_0v40
 	$(BIN)/kurowire inversion --chains c_buf8_m4_10mm --step 0.1
 
 signoff-sample:

@@ -2,3 +2,4 @@
 alter @cload[capacitance]={{ p.params.cload | exact }}
 tran {{ (p.tmax / 4) | si }} {{ p.stop | si }} 0 {{ p.tmax | si }}
 meas tran kw_settled__{{ p.tag }} find v(out) at={{ p.params.tstart | exact }}
+{% include "inner.cmd.j2" %}

@@ -109,14 +109,41 @@ slew of the table's index. A slower first switch boosts the idle node less
 tt_025C_0v40), and the following edge's slew moves by up to 11%. The measured
 edge then follows as soon as the first switch has settled: each point waits
 the window of the first edge at the index's fastest slew and the point's load,
-its ramp and three times its delay and slew. A boosted node decays while it
+its ramp and three times its delay and slew, or 1.5 times the time that
+in_bar takes to come within 2% of VDD of its rail in the corner probes,
+whichever is longer. Near threshold in_bar charges C1 to C4 through P1 and
+settles long after X: after a 167 ns first edge at tt_000C_0v42, X settles
+in 3.4 us and in_bar in 12.6 us. An edge measured while in_bar still
+charges starts from another state, and at tt_000C_0v42 it gave a rising
+energy of 12.85 fJ against 19.5 fJ from a settled cell (hand run D8 of
+``reports/boost.md``, design review row 45). A point at whose edge in_bar is
+more than 2% of VDD from its rail fails and is rerun with a longer wait.
+A boosted node decays while it
 holds, so a longer wait gives another cell: on signoff's own deck at
 tt_025C_0v38 and 563 fF the falling slew reads 6.97, 8.37 and 10.96 us after
 holds of 92 us, 300 us and 1 ms (hand run D5 of ``reports/boost.md``, design review row 38). An NLDM table cannot
 hold that history, and the table is of the cell right after a fast edge, which
 is also how signoff's runs start it and how a ring drives it. The held states
 for leakage are taken after the arcs, each over the window of the cell's
-fastest edge at the smallest load.
+fastest edge at the smallest load or the in_bar wait, whichever is longer.
+
+Energy check
+------------
+
+Signoff compares energy only within a factor of 1.35, so ``kurowire energy``
+holds the boosted driver's rise plus fall energy at 1 us and 1 fF to 5%. Its
+ngspice run starts the cell as signoff does, A low with V_BOOST_N at 1.72 VDD,
+and makes two cycles of A at that slew into that load. Each level is held
+twice as long as X and in_bar take to settle after either edge in a first
+run with long holds, and the hold is doubled while a boosted node still moves
+more than 0.5% of VDD over its last quarter. The supply charge of the second
+cycle times VDD, less the library's leakage of each state over its time and
+the load's CV2, is compared with the table. The second cycle starts from the
+state that the cell's own edges leave, as every table point's edge does. The
+first cycle, from signoff's start, is printed beside it, and at 0 C it reads
+about 1 fJ less because V_BOOST_N starts at 1.72 VDD where the cell's own
+fall leaves 1.73 VDD. A corner whose library leaves an edge out has no rise
+plus fall to check, and the check fails there.
 
 Signoff begins each run with A low, so ``signoff/boost_cells.toml``, which
 ``signoff/sample_boost.toml`` and the release configuration

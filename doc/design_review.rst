@@ -640,3 +640,20 @@ until it lands with its test.
        ``tests/test_kit.py`` and ``tests/test_configs.py`` (the model set's
        library, the study configurations, and the refusal of another set
        outside a study).
+   * - 45
+     - An own cell's measured edge began while in_bar, the input inverter's
+       output, still charged the boost capacitors after the first switch: at
+       tt_000C_0v42 the rise point waited 9.05 us and in_bar was at 0.866 VDD
+       when its edge began. The rise energy read 12.85 fJ against 19.5 fJ
+       from a settled cell, and the held leakage was taken the same way.
+     - high
+     - Every switched point and held state measures in_bar when it starts and
+       fails outside 2% of VDD of its rail. Each table point waits 1.5 times
+       the in_bar settling of the arc's corner probes, where that is longer
+       than the first switch's window. ``kurowire energy`` holds the rise plus
+       fall energy to 5% of a settled cycle of A in ngspice.
+     - Hand run D8 and runs W9 to W11 and EN1 to EN3 (``reports/boost.md``):
+       the check at +50.43% on the former library and within -3.42% to
+       +0.81% after, and ``signoff/boost.toml`` SIGNOFF PASS.
+       ``tests/test_boost_variant.py`` (the in_bar band just inside and past
+       at either rail, the wait from the probes) and ``tests/test_energy.py``.

@@ -25,6 +25,7 @@ WINDOW_MARGIN = 3.0
 EDGE_STEPS = 20            # largest step is at most this fraction of the expected output slew
 SETTLED = 0.02             # an own cell's output lies this fraction of VDD from its level before it is measured
 FIRST_SWITCH_SHARE = 0.1   # an own cell's switch out of the preset state, as a share of the fastest slew index
+INNER_MARGIN = 1.5         # an own cell's wait before its measured edge over the time its inner node takes to settle
 PRESET_RAILS = {"vdd": "vpwr", "0": "0"}
 ARC_EXPECTS = ("delay", "slew", "charge", "npts")
 
@@ -95,6 +96,18 @@ def presets(cell):
     return found
 
 
+def inner_nodes(cell):
+    """(node, input) of each static inner node of an own cell that must settle before a point measures: the node
+    is the complement of the input."""
+    if not is_own(cell):
+        return []
+    definition = cell_def(cell)
+    for node, pin in owncells.INNER.items():
+        if pin not in definition.inputs:
+            raise CharacterisationError(f"{cell}: inner node {node} follows {pin}, which is not an input")
+    return list(owncells.INNER.items())
+
+
 def own_area(cell):
     """Estimated area of an own cell from its design table, since no layout exists, um2."""
     found = owncells.areas(owncells.read_table())
@@ -113,6 +126,7 @@ def bench_context(cell, variant, netlist, kit, process, temp):
         raise CharacterisationError(f"{cell}: ports {missing} of {netlist} have no connection")
     inputs = [(input_source(pin), input_node(pin)) for pin in definition.inputs]
     saved = [f"v({node})" for _, node in inputs] + ["v(out)", "vpwr#branch"] + [f"{source}#branch" for source, _ in inputs]
+    saved += [f"v(xdut.{node})" for node, _ in inner_nodes(cell)]
     return dict(cell=cell, variant=variant, process=process, temp=temp, model_lib=str(kit.model_lib),
                 includes=[str(netlist)], ports=[nodes[port] for port in ports], inputs=inputs, saved=saved,
                 preset=presets(cell), own=is_own(cell), points_cap=spice.POINTS_CAP, control="")
@@ -169,7 +183,9 @@ class Job:
         upper = header.threshold(f"slew_upper_threshold_pct_{out_edge}")
         in_lower = header.threshold(f"slew_lower_threshold_pct_{in_edge}")
         in_upper = header.threshold(f"slew_upper_threshold_pct_{in_edge}")
-        return dict(self.levels(held),
+        before = {pin: 1 if level else 0 for pin, level in held}
+        before[related_pin] = 0 if rising_in else 1
+        return dict(self.levels(held), before=before,
                     related_pin=related_pin, output=definition.output, driven=input_source(related_pin),
                     in_node=input_node(related_pin), out_edge=out_edge, in_edge=in_edge,
                     in_from=0.0 if rising_in else vdd, in_to=vdd if rising_in else 0.0,
@@ -195,7 +211,8 @@ class Job:
         rest = 0.0 if context["out_edge"] == "rise" else self.corner.vdd
         if self.first_slew:
             params = dict(params, tfirstramp=self.first_slew / context["ramp_fraction"])
-        return _switched(tag, params, lead, settle, window, tmax, expects + ("settled",), rest, self.corner.vdd)
+        return _switched(tag, params, lead, settle, window, tmax, expects + ("settled",), rest, self.corner.vdd,
+                         inner_rest=inner_rest(self.cell, context["before"], self.corner.vdd))
 
     def arc_point(self, context, tag, slew, load, stop, tmax, settle=None):
         """The point of one input edge; an own cell's waits settle after its first edge, by default the
@@ -218,10 +235,17 @@ def _point(tag, slew, load, stop, tmax):
 @dataclass
 class SwitchedPoint(Point):
     """The input leaves the preset state at tfirst, and the measured edge or hold starts at tstart. Each
-    watched output level must lie within band of rest, the level that the cell settles to."""
+    watched output level must lie within band of rest, the level that the cell settles to, and each inner
+    node at tstart within band of its own rest."""
     rest: float = 0.0
     band: float = 0.0
     watched: tuple = ("settled",)
+    inner_rest: dict = field(default_factory=dict)
+
+    @property
+    def inner_level(self):
+        """The level at which each inner node enters its band after the first switch."""
+        return {node: rest - self.band if rest > 0 else rest + self.band for node, rest in self.inner_rest.items()}
 
     def widened(self):
         # the wait before the measured edge grows with the window
@@ -235,25 +259,44 @@ class SwitchedPoint(Point):
             if abs(values[name] - self.rest) > self.band:
                 return (f"output at {values[name]:.4g} V ({name}), more than {self.band:.3g} V from "
                         f"{self.rest:.4g} V, so the cell had not settled")
+        for node, rest in self.inner_rest.items():
+            if abs(values[f"inner_{node}"] - rest) > self.band:
+                return (f"{node} at {values[f'inner_{node}']:.4g} V when the point starts, more than {self.band:.3g} V "
+                        f"from {rest:.4g} V, so the cell had not settled")
         return ""
 
+    def inner_wait(self):
+        """Time from the first switch until the last inner node entered its band, s."""
+        return max((self.values[f"innerat_{node}"] - self.params["tfirst"] for node in self.inner_rest), default=0.0)
 
-def _switched(tag, params, lead, settle, window, tmax, expects, rest, vdd, watched=("settled",)):
+
+def _switched(tag, params, lead, settle, window, tmax, expects, rest, vdd, watched=("settled",), inner_rest=None):
     """A point that waits lead before the first input edge and settle from it to the measured edge or hold,
     then runs for window. The supply charge is integrated from lead before the measured edge, as a kit
-    cell's is from lead before its only edge."""
+    cell's is from lead before its only edge. inner_rest: {node: level} that each inner node settles to."""
     tstart = lead + settle
+    inner_rest = dict(inner_rest or {})
+    expects = tuple(expects) + tuple(name for node in inner_rest for name in (f"inner_{node}", f"innerat_{node}"))
     return SwitchedPoint(tag, dict(params, trelease=lead / 4, tfirst=lead, tstart=tstart, tcharge=tstart - lead),
-                         tstart + window, tmax, expects, rest=rest, band=SETTLED * vdd, watched=watched)
+                         tstart + window, tmax, expects, rest=rest, band=SETTLED * vdd, watched=watched,
+                         inner_rest=inner_rest)
+
+
+def inner_rest(cell, levels, vdd):
+    """{node: level} of an own cell's inner nodes, with levels {input: 0 or 1} held before the point measures."""
+    return {node: (1 - levels[pin]) * vdd for node, pin in inner_nodes(cell)}
 
 
 # PROBE
 def first_measured(job, context, points):
-    """Runs the points one at a time until one is measured, and gives its values; None when none is."""
+    """Runs the points one at a time until one is measured, and gives its values, with an own cell's
+    inner_wait; None when none is."""
     for point in points:
         job.session.run(job.template("arc"), context, [point], job.where(context))
         job.transients += 1
         if not point.error:
+            if isinstance(point, SwitchedPoint):
+                return dict(point.values, inner_wait=point.inner_wait())
             return point.values
     return None
 
@@ -289,8 +332,9 @@ def corner_probe(job, context, slews, loads):
 
 def held_corner_probe(job, context, slews, loads):
     """An own cell's corner probes: the wait after the first switch grows by four from four times that switch's
-    slew until the output has settled, because a boosted node decays while it holds and a wait as long as
-    the window would measure a cell that has lost its state (design review row 36)."""
+    slew until the output and the inner nodes have settled, because a boosted node decays while it holds and
+    a wait as long as the window would measure a cell that has lost its state (design review row 36). Each
+    probe's values give inner_wait, the time from the first switch until its inner nodes entered their band."""
     found = {}
     for slew in (slews[0], slews[-1]):
         for load in (loads[0], loads[-1]):
@@ -336,11 +380,15 @@ def characterise_arc(job, related_pin, out_edge, bounds):
     def s_ramp(point):
         return point.params["tslew"] / context["ramp_fraction"]
 
+    # an own cell's inner node settles long after its output near threshold, and an edge measured before it
+    # has settled starts from another state than a cell that has held its input (design review row 45)
+    inner = INNER_MARGIN * max(found_values.get("inner_wait", 0.0) for found_values in found.values())
+
     def make(s, c):
         # a boosted node decays while it holds, so the measured edge follows the first switch as soon as that
-        # switch's own edge, at its slew and this load, has settled (design review row 38)
-        settle = opposite[0].window(max(job.first_slew, slews[0]) if job.first_slew else s, c,
-                                    opposite[1])[0] if opposite else None
+        # switch's own edge, at its slew and this load, and the inner nodes have settled (design review row 38)
+        settle = max(opposite[0].window(max(job.first_slew, slews[0]) if job.first_slew else s, c,
+                                        opposite[1])[0], inner) if opposite else None
         return job.arc_point(context, _tag("p", s, c), s, c, *estimator.window(s, c, context["ramp_fraction"]),
                              settle=settle)
 
@@ -414,7 +462,7 @@ def characterise_arc(job, related_pin, out_edge, bounds):
     return dict(slews=slews, loads=loads, results=results, converged=converged, worst_midpoint=worst, midpoints=midpoints,
                 worst_bound_ratio=worst_bound, accepted=worst_bound <= 1.0,
                 delay=table("delay"), transition=table("slew"), charge=table("charge"),
-                stop=table("stop"), tswitch=table("tswitch"))
+                stop=table("stop"), tswitch=table("tswitch"), inner_wait=inner)
 
 
 class RefinementCap(Exception):
@@ -491,7 +539,8 @@ def held_leakage(job, bounds, wait):
             switched.append((input_source(pin), (1 - level) * vdd, level * vdd, slew_min / fraction))
         rest = vdd if definition.output_high(state) else 0.0
         point = _switched(f"h{n}", dict(cload=load_min), wait / 100, wait, wait, wait / STEPS_PER_WINDOW,
-                          ("power", "settled", "held", "npts"), rest, vdd, watched=("settled", "held"))
+                          ("power", "settled", "held", "npts"), rest, vdd, watched=("settled", "held"),
+                          inner_rest=inner_rest(job.cell, state, vdd))
         context = dict(job.levels(), switched=switched)
         points, _ = job.session.run_with_retry(job.template("leakage"), context, [point],
                                                f"{job.where()} leakage in state {definition.when(state)}")
@@ -582,8 +631,9 @@ def characterise_cell(job, bounds, listed_edges=None):
         try:
             if len(measured) != 2 * len(definition.arcs):
                 raise PointFailed("not every arc was measured, so the held states have no wait")
-            wait = fastest_window([result for _, _, result in measured],
-                                  job.context(definition.arcs[0].related_pin, "rise")["ramp_fraction"])
+            wait = max(fastest_window([result for _, _, result in measured],
+                                      job.context(definition.arcs[0].related_pin, "rise")["ramp_fraction"]),
+                       max(result.get("inner_wait", 0.0) for _, _, result in measured))
             leak = held_leakage(job, bounds, wait)
         except PointFailed as error:
             leak = None

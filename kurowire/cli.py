@@ -376,6 +376,15 @@ def command_spread(arguments):
     return 0
 
 
+def command_energy(arguments):
+    from . import energy, spread
+
+    names = arguments.corners.split(",") if arguments.corners != "all" else None
+    outcome = energy.run(arguments.build, spread.window_corners(names), arguments.jobs, arguments.liberty)
+    print(energy.table(outcome), end="")
+    return 0 if energy.passed(outcome) else 1
+
+
 def command_rings(arguments):
     from . import lab, rings
     from .report import commit
@@ -540,6 +549,13 @@ def main(argv=None):
                            help="Liberty for OpenSTA's stage delay at tt_025C_0v40 (default: the build's boost library)")
     spreading.add_argument("--plot", action="store_true", help="delay against supply at 0 and 40 C, into build/report")
     spreading.set_defaults(handler=command_spread)
+
+    energising = sub.add_parser("energy", help="the boosted driver's rise plus fall energy against one cycle of A "
+                                               "in ngspice, within 5%")
+    energising.add_argument("--corners", default="all", help="all, or window corners by name")
+    energising.add_argument("--liberty", default=None, help="one Liberty for every corner named (default: the "
+                                                            "build's boost library of each corner)")
+    energising.set_defaults(handler=command_energy)
 
     ringing = sub.add_parser("rings", help="period of each ring at every corner of its set, in ngspice and OpenSTA")
     ringing.add_argument("--rings", default="all", help="all, or rings by name")

@@ -12,6 +12,9 @@ BOOST = "kurowire__boost_drv"
 CONV = "kurowire__conv_drv"
 PORTS = ("A", "X", "VPWR", "VGND", "VPB", "VNB")
 PRESET = {"boost_n": "vdd", "boost_p": "0"}      # power-up levels of the boosted nodes
+# static inner nodes of both own cells and the input each is the complement of: the input inverter's output,
+# which charges the boost capacitors through a near-threshold pfet and settles long after X does
+INNER = {"in_bar": "A"}
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 

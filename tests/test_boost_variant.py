@@ -304,6 +304,33 @@ def test_hold_must_keep_its_level_to_the_end(name, held, refused):
     assert bool(point.error) is refused
 
 
+# in_bar, the complement of A, must lie within the same 8 mV of its rail when the measured edge starts
+@pytest.mark.parametrize("rest, inner, refused", [
+    (VDD, VDD - 0.0079, False), (VDD, VDD - 0.0081, True), (0.0, 0.0079, False), (0.0, 0.0081, True),
+])
+def test_inner_node_must_have_settled_before_the_measured_edge(rest, inner, refused):
+    point = characterize._switched("p_x", dict(tslew=1e-6, cload=1e-13), 1e-7, 3e-5, 2e-5, 5e-8,
+                                   characterize.ARC_EXPECTS + ("settled",), 0.0, VDD, inner_rest={"in_bar": rest})
+    values = dict(delay=1e-6, slew=1e-6, charge=-1e-13, npts=200.0, settled=0.0, inner_in_bar=inner,
+                  innerat_in_bar=5e-6)
+    spice.classify(point, values, [])
+    assert bool(point.error) is refused
+    if refused:
+        assert point.error.startswith("in_bar at") and "had not settled" in point.error
+    else:
+        # the time from the first switch, at 0.1 us, until in_bar entered its band
+        assert point.inner_wait() == near(4.9e-6, 1e-9)
+    # the band edge that the crossing measures lies inside the rail by the band
+    assert point.inner_level == {"in_bar": near(VDD - 0.008 if rest else 0.008, 1e-9)}
+
+
+def test_missing_inner_level_fails():
+    point = characterize._switched("p_x", dict(tslew=1e-6, cload=1e-13), 1e-7, 3e-5, 2e-5, 5e-8,
+                                   characterize.ARC_EXPECTS + ("settled",), 0.0, VDD, inner_rest={"in_bar": VDD})
+    spice.classify(point, dict(delay=1e-6, slew=1e-6, charge=-1e-13, npts=200.0, settled=0.0), [])
+    assert point.error == "no value for inner_in_bar, innerat_in_bar"
+
+
 def test_missing_settled_level_fails():
     point = switched_point(0.0)
     spice.classify(point, dict(delay=1e-6, slew=1e-6, charge=-1e-13, npts=200.0), [])
@@ -332,9 +359,10 @@ class EdgeSession:
     """Measures each point at a fixed delay and slew for its output edge, settled at its rest level; the
     corner probes of an edge in failing find no output edge."""
 
-    def __init__(self, timing, failing=()):
+    def __init__(self, timing, failing=(), inner=0.0):
         self.timing = timing
         self.failing = failing
+        self.inner = inner          # time from the first switch until the inner node enters its band
         self.sent = []
 
     def run(self, template, context, points, where=""):
@@ -344,6 +372,8 @@ class EdgeSession:
             self.sent.append((template, context["out_edge"], point))
             delay, slew = self.timing[context["out_edge"]]
             point.values, point.error = dict(delay=delay, slew=slew, charge=-1e-15, npts=200.0, settled=point.rest), ""
+            for node, rest in point.inner_rest.items():
+                point.values.update({f"inner_{node}": rest, f"innerat_{node}": point.params["tfirst"] + self.inner})
         return points, len(points)
 
     run_with_retry = run
@@ -373,6 +403,27 @@ def test_own_point_waits_the_first_switch_window(timing, out_edge, opposite, fir
 
     # the opposite edge's corner probes belong to its own arc
     assert job.transients == sum(1 for _, edge, _ in session.sent if edge == out_edge)
+
+
+@pytest.mark.parametrize("inner, dominates", [(30e-6, True), (1e-6, False)])
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_own_point_waits_for_its_inner_node(inner, dominates, out_edge, header):
+    """in_bar settles long after X near threshold: a grid point waits the margin over the probes' inner settling
+    where that is longer than the first switch's window, and that window where it is not."""
+    timing = {"rise": (1e-6, 2e-6), "fall": (1e-6, 2e-6)}
+    session = EdgeSession(timing, inner=inner)
+    job = Job(BOOST, "boost", CORNER, None, None, header, session, first_slew=0.1 * BOUNDS[0])
+    result = characterize.characterise_arc(job, "A", out_edge, BOUNDS)
+    opposite = "fall" if out_edge == "rise" else "rise"
+    window = BOUNDS[0] / job.context("A", opposite)["ramp_fraction"] + characterize.WINDOW_MARGIN * 3e-6
+    expected = characterize.INNER_MARGIN * inner if dominates else window
+    assert (characterize.INNER_MARGIN * inner > window) == dominates
+    grid_points = [point for _, edge, point in session.sent if edge == out_edge and point.tag.startswith("p")]
+    assert grid_points and result["inner_wait"] == near(characterize.INNER_MARGIN * inner, 1e-9)
+    for point in grid_points:
+        assert point.params["tstart"] - point.params["tfirst"] == near(expected, 1e-9)
+        # in_bar is the complement of A before the measured edge
+        assert point.inner_rest == {"in_bar": VDD if out_edge == "rise" else 0.0}
     assert {template for template, _, _ in session.sent} == {"arc_switched.cmd.j2"}
 
 
@@ -398,8 +449,16 @@ class HoldingSession:
                 point.values, point.error = {}, "output at 0.4 V (settled), so the cell had not settled"
             else:
                 point.values, point.error = dict(delay=1e-6, slew=2e-6, charge=-1e-15, npts=200.0,
-                                                 settled=point.rest), ""
+                                                 settled=point.rest, **inner_settled(point)), ""
         return points, len(points)
+
+
+def inner_settled(point, after=0.0):
+    """Inner node values of a point whose inner nodes entered their band after this long from the first switch."""
+    found = {}
+    for node, rest in point.inner_rest.items():
+        found.update({f"inner_{node}": rest, f"innerat_{node}": point.params["tfirst"] + after})
+    return found
 
 
 @pytest.mark.parametrize("needed, tries", [(3e-6, 2), (0.5e-6, 1), (10e-6, 3)])
@@ -429,7 +488,8 @@ class HoldSession:
     def run_with_retry(self, template, context, points, where=""):
         for point in points:
             self.sent.append((template, context, point))
-            point.values = dict(power=self.power[point.tag], settled=point.rest, held=point.rest, npts=200.0)
+            point.values = dict(power=self.power[point.tag], settled=point.rest, held=point.rest, npts=200.0,
+                                **inner_settled(point))
         return points, len(points)
 
 
@@ -451,6 +511,9 @@ def test_own_leakage_holds_after_switching_into_each_state(header):
         # the held level is read one step inside the run, which ngspice may end a rounding short of its stop
         assert measure_option(commands, "held", "at") == near([point.stop - point.tmax], 1e-9)
         assert (point.rest, point.watched) == (level, ("settled", "held"))
+        # in_bar, the complement of A, must have settled when the hold starts
+        assert point.inner_rest == {"in_bar": VDD - level}
+        assert measure_option(commands, "inner_in_bar", "at") == near([point.params["tstart"]], 1e-9)
         assert "\nop\n" not in commands
 
 

@@ -59,6 +59,13 @@ for line in sys.stdin:
         wave = [float(word) for word in command.split("[", 2)[2].strip(" ]").split()]
     elif command.startswith("meas") and " find v(out) at=" in command:
         say(f"{command.split()[2]}            =  {level(float(command.rsplit('=', 1)[1])):e}")
+    elif command.startswith("meas") and " find v(xdut.in_bar) at=" in command:
+        # an own cell's input inverter, settled: the complement of the input
+        say(f"{command.split()[2]}            =  {max(wave[1::2]) - level(float(command.rsplit('=', 1)[1])):e}")
+    elif command.startswith("meas") and " when v(xdut.in_bar)=" in command:
+        # the inverter enters its band 100 ps after the first switch
+        entered = float(re.search(r"td=(\S+)", command).group(1)) + 1e-10
+        say(f"{command.split()[2]}            =  {entered:e}")
     elif command.startswith("meas"):
         name = command.split()[2]
         if mode == "garbled":

@@ -22,6 +22,14 @@
 | W6 | `signoff run signoff/boost.toml` on W4b's libraries (below) |
 | W7 | W4b again on 0692dbb, with the boost window's own index bounds table (nand2_1 and inv_4 at tt_025C_0v40 now take the boost structures' range, 0.5 to 100 us and 0.2 to 20 us of slew, 0.1 to 10 fF), from W4's cache: 66 s on 6 workers; only those two tables were simulated afresh |
 | W8 | `signoff run signoff/boost.toml` on W7's libraries (below) |
+| D8 | hand runs at tt_000C_0v42 and tt_025C_0v40 of boost_drv alone into 1 fF, on the committed netlist of f6560e2: one cycle of A (1 us slew) from A low with V_BOOST_N at 1.72 VDD and holds of 10 to 40 us; the supply power over the last 10 us of 20 to 40 us holds; W7's own rise point at tt_000C_0v42 (slew 1 us, 1 fF) with its 9.05 us wait and windows of 4 to 30 us, and again with waits of 21 to 60 us; a fast first switch of A from the preset state with the time at which X and in_bar come within 2% of VDD of their rails, at five window corners |
+| EN1 | `kurowire energy --corners tt_000C_0v42,tt_025C_0v40` on the work tree of the in_bar wait (f6560e2 and the change), against W7's libraries |
+| W9 | `kurowire --jobs 6 library --variants boost` on the work tree of the in_bar wait, with the edges of tt_025C_0v38 and tt_040C_0v42 off the list, from W7's cache: 6 min 24 s on 6 workers, 1428 s of CPU; the own cells were simulated afresh |
+| EN2 | `kurowire --jobs 3 energy` on W9's libraries: 52 s |
+| W10 | `signoff run signoff/boost.toml` on W9's libraries: SIGNOFF FAIL, arcs 487 of 489 |
+| W9b | W9 again from its cache, with boost_drv's falling edge at tt_025C_0v38 listed again after W10: 45 s |
+| W11 | `signoff run signoff/boost.toml` on W9b's libraries: SIGNOFF PASS |
+| EN3 | EN2 on W9b's libraries |
 | K3 | `kurowire --build /tmp/s2 --jobs 3 characterize --variant boost --cells all --corners tt_025C_0v40,tt_025C_0v38` on 44320dc, and again from its cache on 5d8ee2c so that the missed edge stayed out alone (first switch ten times faster, short waits, trapezoidal integration), into a build with the wires and extracted netlists copied; its libraries are not kept: conv_drv's pin capacitance read 8.32 fF falling and 5.77 fF rising at tt_025C_0v40 |
 | S6 | `signoff run signoff/sample_boost.toml` on K3's library at tt_025C_0v40: SIGNOFF FAIL on conv_drv's falling pin capacitance, 8.319 fF against charge over swing of 5.989 to 5.993 fF, and on its Verilog fall delay of 1.1 ms outside its tables; both mended before W4 |
 | SP1 | `kurowire --jobs 1 spread --plot` on 3b8902c: 12 min 39 s on one worker while W2 ran |
@@ -31,7 +39,7 @@
 | D6 | signoff's own deck of a `sample_boost` item at tt_025C_0v40 (falling slew at 16.53 us and 841 fF), with holds of 8 to 50 us and first rises of 48 ns to 0.83 us |
 | D7 | conv_drv alone at tt_025C_0v40 into 63 fF, A rising in 1.67 us and falling 3 ms later in 16.7 to 333 us, the input's charge integrated at steps of a twelfth and a hundredth of the ramp, by the trapezoidal rule and by Gear |
 
-The decks of D1 to D7 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D7 with the committed netlists.
+The decks of D1 to D8 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D8 with the committed netlists.
 
 ## Range and efficiency (E1)
 
@@ -90,34 +98,61 @@ With N4 at minimum width (D1), V_BOOST_P was still 0.165 V above 0 after a 4 us 
 
 In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started from the preset state with a first rise of 50 ns, 1 us and 8.79 us the cell gives 305, 300 and 340 ns, with V_BOOST_P at -0.300, -0.303 and -0.285 V before the measured fall. The characteriser had made its first switch at the measured edge's slew and its table read 339 ns there; it now makes it at the fastest slew of the index, and S3's arcs check passes all 46 items.
 
-## Window libraries (W4, W4b, W7)
+## Window libraries (W9, W9b)
 
-`kurowire library --variants boost` measures the range at the nine window corners first (all inside in every run, as in E1), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W5 disagreed with it is "listed".
+`kurowire library --variants boost` measures the range at the nine window corners first (all inside in every run, as in E1), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W10 disagreed with it is "listed". nand2_1 and inv_4 come from W7's cache.
 
 | Corner | boost_drv | conv_drv | nand2_1 | inv_4 |
 |---|---|---|---|---|
-| tt_000C_0v38 | 1512, fall left out (miss, 8.82) | 1427, fall left out (miss, 4.68) | 1149, 0.49 | 370, 0.49 |
-| tt_000C_0v40 | 897, 0.49 | 1412, fall left out (miss, 27.87) | 954, 0.49 | 326, 0.45 |
-| tt_000C_0v42 | 894, 0.49 | 1375, fall left out (miss, 21.36) | 1067, 0.50 | 304, 0.36 |
-| tt_025C_0v38 | 831, fall left out (listed) | 1448, fall left out (miss, 2.96) | 724, 0.47 | 348, 0.40 |
-| tt_025C_0v40 | 773, 0.47 | 1440, fall left out (miss, 7.86) | 836, 0.49 (W7) | 326, 0.43 (W7) |
-| tt_025C_0v42 | 695, 0.48 | 1485, fall left out (miss, 2.45) | 718, 0.41 | 326, 0.39 |
-| tt_040C_0v38 | 879, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
-| tt_040C_0v40 | 749, 0.42 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
-| tt_040C_0v42 | 712, fall left out (listed) | 1467, fall left out (miss, 4.49) | 762, 0.45 | 304, 0.41 |
+| tt_000C_0v38 | 1522, fall left out (miss, 275.54) | 1427, fall left out (miss, 4.68) | 1149, 0.49 | 370, 0.49 |
+| tt_000C_0v40 | 906, 0.48 | 1412, fall left out (miss, 27.87) | 954, 0.49 | 326, 0.45 |
+| tt_000C_0v42 | 901, 0.48 | 1375, fall left out (miss, 21.36) | 1067, 0.50 | 304, 0.36 |
+| tt_025C_0v38 | 839, fall left out (listed) | 1448, fall left out (miss, 2.96) | 724, 0.47 | 348, 0.40 |
+| tt_025C_0v40 | 783, 0.46 | 1440, fall left out (miss, 7.86) | 836, 0.49 | 326, 0.43 |
+| tt_025C_0v42 | 702, 0.48 | 1485, fall left out (miss, 2.45) | 718, 0.41 | 326, 0.39 |
+| tt_040C_0v38 | 887, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
+| tt_040C_0v40 | 722, 0.43 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
+| tt_040C_0v42 | 719, 0.44 | 1467, fall left out (miss, 4.49) | 762, 0.45 | 304, 0.41 |
 
-Every cell is written at every corner, and each edge left out stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/fall` with its figure. conv_drv's falling delay crosses zero inside its index, whose slews reach 0.5 to 5 ms (design review row 35). In W1, with the characteriser's former waits, boost_drv was left out whole at tt_000C_0v38, 0v40, 0v42 and tt_040C_0v38, because its held state decays within four times the largest slew index (X at 0.397 V of 0.40 V after 8 ms at tt_000C_0v40), and conv_drv was left out whole at all nine; D4 shows the decay: V_BOOST_N falls from 0.656 V at 100 us to 0.472 V at 4 ms with A low, and X rises from 0.3 mV to 88 mV (design review row 36).
+Every cell is written at every corner, and each edge left out stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/fall` with its figure. conv_drv's falling delay crosses zero inside its index, whose slews reach 0.5 to 5 ms (design review row 35). boost_drv's falling edge at tt_040C_0v42, left out after W5, is written again, and signoff passes it in W11. At tt_000C_0v38 its falling table misses by more than in W4 (8.82 times); the edge was left out there before as well. In W1, with the characteriser's former waits, boost_drv was left out whole at tt_000C_0v38, 0v40, 0v42 and tt_040C_0v38, because its held state decays within four times the largest slew index (X at 0.397 V of 0.40 V after 8 ms at tt_000C_0v40), and conv_drv was left out whole at all nine; D4 shows the decay: V_BOOST_N falls from 0.656 V at 100 us to 0.472 V at 4 ms with A low, and X rises from 0.3 mV to 88 mV (design review row 36).
 
-## Sign-off of the window (W5, W6, W8)
+## Energy (D8, EN1 to EN3)
+
+W5 to W8 left an energy item open at tt_000C_0v42: 14.37 fJ of rise plus fall in the table at 1 us and 1 fF, against 19.44 fJ from the supplies in signoff's run. D8 ruled the three candidate causes in or out.
+
+| Candidate | D8's figure at tt_000C_0v42 | Ruled |
+|---|---|---|
+| The held leakage still carries a boosted node's decay | W7's leakage of 2.007 nW (A low) and 0.436 nW (A high) against 2.057 and 0.411 nW over the last 10 us of 40 us holds; over W7's 9 us energy window the difference moves the sum by under 0.5 fJ | out |
+| The energy window ends before V_IN_BAR, V_BOOST_N or V_BOOST_P settles | V_BOOST_N is at 0.89 VDD at the end of the rise point's 9 us window and 1.00 VDD after 20 us; a 30 us window gives 0.5 fJ less rise energy and 0.2 fJ less fall energy | a small part, the other way |
+| The start state | W7's rise point waited 9.05 us after its 167 ns first switch, while in_bar took 12.6 us to come within 2% of VDD (20.9 us at tt_000C_0v38); in_bar was at 0.866 VDD when the measured edge began, and the rise energy read 12.85 fJ against 19.5 fJ with in_bar settled first | in |
+
+The mend is the in_bar wait of `doc/boost.rst` (design review row 45): every point of an own cell now starts its measured edge, and every held state its hold, with in_bar settled. The own check, `kurowire energy`, holds the table's rise plus fall to 5% of the second of two settled cycles of A in ngspice, less the library's leakage over the cycle.
+
+| Corner | EN1 (W7's library) | EN2 (W9's library) | EN3 (W9b's library) |
+|---|---|---|---|
+| tt_000C_0v38 | | not checked, falling edge left out | not checked |
+| tt_000C_0v40 | | -2.54% | -2.54% |
+| tt_000C_0v42 | +50.43% (table 14.37 fJ, cycle 21.62 fJ) | -2.40% (21.15 and 20.64 fJ) | -2.40% |
+| tt_025C_0v38 | | +0.81% | not checked, falling edge left out |
+| tt_025C_0v40 | +24.94% (16.71 and 20.88 fJ) | -0.28% (18.98 and 18.93 fJ) | -0.28% |
+| tt_025C_0v42 | | -1.37% | -1.37% |
+| tt_040C_0v38 | | -0.94% | -0.94% |
+| tt_040C_0v40 | | -2.46% | -2.46% |
+| tt_040C_0v42 | | -3.42% | -3.42% |
+
+In EN2 the library's leakage lies within 0.5% of the run's own held power at every corner (at tt_000C_0v42, 2.057 and 0.4111 nW in both). The first cycle, from signoff's start state, reads 0.3 to 1.1 fJ less than the second at 0 and 25 C, because V_BOOST_N starts at 1.72 VDD where the cell's own fall leaves 1.73 VDD. The two corners whose falling edge is left out have no rise plus fall to check and stand on the list.
+
+## Sign-off of the window (W10, W11)
 
 | Run | Verdict | lock | liberty | logic | spec | arcs |
 |---|---|---|---|---|---|---|
 | W2 (W1's libraries) | SIGNOFF FAIL | pass | open, 106 of 119 (13 cells left out) | 28 of 28 | 6 of 6 | fail, 373 of 376 |
 | W5 (W4's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 6 of 6 | fail, 485 of 488 |
-| W6 (W4b's libraries) | SIGNOFF OPEN | pass | 146 of 146 | 54 of 54 | 6 of 6 | open, 477 of 478 |
 | W8 (W7's libraries) | SIGNOFF OPEN | pass | 146 of 146 | 54 of 54 | 6 of 6 | open, 477 of 478 |
+| W10 (W9's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 6 of 6 | fail, 487 of 489 |
+| W11 (W9b's libraries) | SIGNOFF PASS | pass | 146 of 146 | 54 of 54 | 6 of 6 | 483 of 483 |
 
-W2 failed on boost_drv's falling and rising slews at tt_025C_0v38 (+15.5% and +6.2% between grid points) and its energy at tt_040C_0v42; D5 traced the slews to the wait before the measured edge (design review row 38). W5 failed on boost_drv's falling slew at tt_025C_0v38 (-10.4% between grid points, now the other way) and at a grid point of tt_040C_0v42 (+7.0%), and on its energy at tt_000C_0v42 (14.37 fJ in the table against 19.44 fJ, 1.353 times where 1.35 is allowed). The two falling edges are left out and listed, and W6 and W8 are open only on the energy item, which stands on the list with its figures; its cause is not found yet. The spec figures are the worst over the nine corners: probe efficiency 0.717 (N) and 0.740 (P), agreement 0.0065 and 0.0027, forward bias 0.111 V, device voltage 0.756 V. The greatest delay or slew miss that `report.json` of W8 holds, as of W6, is 7.71% (boost_drv's rising slew at tt_000C_0v42, against the ngspice value farthest from the table), an item that signoff passes. The kit ships no table in the window, so no kit median is compared.
+W8 was open only on the energy item. In W10 the energy item passed, and the list's row was no longer needed; boost_drv's falling slew at tt_025C_0v38 read -10.4% between grid points again, as in W5, so that edge is listed again, while its falling edge at tt_040C_0v42 passed. W11 passes every check. The kit ships no table in the window, so no kit median is compared.
 
 ## Delay spread (SP1, SP2)
 
