@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR := /tmp
 
-.PHONY: run test unit cells sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion boost spread rings clean
+.PHONY: run test unit cells sample signoff-sample playback-test thermal-test inversion-test pending bounds wires library signoff bench thermal report inversion boost spread rings htree clean
 
 $(BIN)/kurowire: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,7 @@ sample: $(BIN)/kurowire
 	$(BIN)/kurowire run
 	$(BIN)/kurowire map
 	$(BIN)/kurowire energy --corners tt_025C_0v40
+	$(BIN)/kurowire htree --ci
 	$(BIN)/kurowire inversion --chains c_buf8_m4_10mm --step 0.1
 
 signoff-sample:
@@ -68,6 +69,10 @@ spread: $(BIN)/kurowire
 
 inversion: $(BIN)/kurowire
 	$(BIN)/kurowire inversion
+
+# after make library; the full study of the three trees, 200 samples each
+htree: $(BIN)/kurowire
+	$(BIN)/kurowire htree
 
 # after make library, whose libraries the rings are timed with
 rings: $(BIN)/kurowire

@@ -16,7 +16,9 @@ design review. Rows 32 to 35 were found while the boosted driver was built,
 and rows 36 to 39 while the boost window was characterised, each by a
 simulation named in ``doc/boost.rst`` or ``reports/boost.md``. Row 40 is row
 24 of the plan's design review, and row 41 was found while the rings were
-drawn. Rows 42 and 43 are rows 22 and 23 of the plan's design review, and row 44 is its row 32. The figures of
+drawn. Rows 42 and 43 are rows 22 and 23 of the plan's design review, and row 44 is its row 32. Row 45 was
+found while the boosted driver's energy item was traced, and rows 46 to 50 are rows 27 to 31 of the plan's
+design review, for the H-tree study. The figures of
 rows 1 to 27 are hand estimates, not simulations, and each case holds for the
 plan as it was written.
 
@@ -657,3 +659,59 @@ until it lands with its test.
        +0.81% after, and ``signoff/boost.toml`` SIGNOFF PASS.
        ``tests/test_boost_variant.py`` (the in_bar band just inside and past
        at either rail, the wait from the probes) and ``tests/test_energy.py``.
+   * - 46
+     - The second computation compared the sigma of each sample's global skew
+       with the formula for the skew between two sinks; with equal level sigma
+       the first is about half the second, so a correct tree fails a 20% check.
+       Level benches that varied one driver alone also missed the carry of its
+       slow edge into the next stage's delay.
+     - high
+     - The pair skew over sinks that share only the root is the compared
+       statistic, and the global skew is reported only. Each level's bench
+       holds the next level's drivers with their nets at nominal and takes
+       sigma through to their outputs.
+     - ``tests/test_htree_stats.py`` (pair and global skew of made-up
+       arrivals against hand values, the latest and earliest picked in both
+       orders); the second computation of run HT3 (``reports/htree.md``).
+   * - 47
+     - Every pfet_01v8_hvt of clkbuf_4 loads with ``delvto`` of -14.0 mV from
+       the kit's model card, so an ``alter`` to the shift alone would throw it
+       away and move a stage by tens of percent.
+     - high
+     - Each session reads every instance's loaded ``delvto`` and sets loaded
+       plus shift. |V_T| is measured for every device model in any tree.
+     - ``tests/test_variation.py`` (a sample with every z at zero reproduces
+       the nominal run, the loaded -14.0 mV kept, a planted wrong instance
+       name fails); the |V_T| table of run HT3.
+   * - 48
+     - No rule set the root clock's edge spacing. A clkbuf_4 into a 3 mm net at
+       0.40 V is at 75% of VDD 200 us after its input edge, so a fixed clock
+       would cut the swing while every sink still crosses 50% and reads fast.
+     - high
+     - The root's half period is three times the nominal tree's latest 98%
+       settling after a root edge. Every sample checks every driver output's
+       98% swing before the next edge, and a miss reruns with every edge time
+       doubled, at most twice, then fails by name.
+     - ``tests/test_htree_stats.py`` (a made-up partial swing fails),
+       ``tests/test_htree_runs.py``; the rerun count of run HT3.
+   * - 49
+     - At 0.40 V a ramp input misses the slow tail of a real edge. The clkbuf
+       tree's path, each level driven by a straight ramp of the nominal tree's
+       own slew at its input, sums 10.13% fast falling and 3.26% fast rising
+       (run HT2); the boost tree's sums are +1.37% and +0.10%, the conv tree's
+       -2.79% and -0.26%.
+     - medium
+     - The class of clkbuf paths falling at tt_025C_0v40 takes the
+       specification's widest bound of 20% (the path bound on top of the ramp
+       error), set in ``kurowire/htree_runs.py`` before OpenSTA was compared
+       with any full tree. Every other class keeps 10%.
+     - The ramp comparison of run HT2 and the timed paths of run HT4
+       (``reports/htree.md``).
+   * - 50
+     - The budget priced the conv and clkbuf trees at the boost tree's cost a
+       sample, while their edges are about a hundred times slower.
+     - medium
+     - Each tree's clock and step come from its own nominal run, and sessions
+       take 40 samples. ``reports/htree.md`` gives each tree's cost, and a
+       missed budget stands on the list.
+     - The cost table of run HT3.

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import grid, spice, thermal
+from . import grid, htree, spice, thermal
 from .cells import CELLS, VARIANT_CELLS, cell_def
 from .characterize import Job, netlist_for, open_session, pin_capacitance, probe, session_folder
+from .htree_runs import ROOT_RAMP
 from .kit import Kit, short_name, wire_rc_per_um
 from .liberty import read_header
 from .progress import Progress
-from .structures import LAYERS, edges
+from .structures import LAYERS, TreeEdge, edges
 
 BOUND_MARGIN = 1.5       # largest index over the largest load or slew met in any chain or ring
 INDEX_SPAN = 100.0       # largest over smallest index value, before rounding
@@ -44,6 +45,24 @@ def wire(kit, layer, length_mm, temp):
     return resistance * length_mm * 1e3, capacitance * length_mm * 1e3
 
 
+def tree_wire(temp, path=htree.WIRE_TABLE):
+    """Ohms per metre at temp and farads per metre of the H nets, from the wire cell the trees take."""
+    rc = htree.read_wire_rc(path)
+    return rc.ohms_per_m * htree.wire_card().factor(temp), rc.farads_per_m
+
+
+def edge_wire(kit, edge, temp, per_metre=None):
+    """Driver-to-receiver R and whole C of an edge's wire, and the count of receiver pins on it.
+    per_metre: the tree_wire figures, which a tree edge needs."""
+    if isinstance(edge, TreeEdge):
+        if per_metre is None:
+            raise grid.BoundsError(f"the {edge.tree} tree's level {edge.level} needs the H nets' wire per length")
+        ohms, farads = per_metre
+        return ohms * edge.tip_mm * 1e-3, farads * edge.net_mm * 1e-3, edge.receivers
+    resistance, capacitance = wire(kit, edge.layer, edge.length_mm, temp)
+    return resistance, capacitance, 1
+
+
 # BOUNDS
 def load_bound(driven):
     """driven: (wire capacitance, receiver pin capacitance) pairs of every wire the cell drives."""
@@ -67,6 +86,44 @@ def least_pin_load(driven):
 
 def input_slew(driver_slew, wire_slew):
     return math.hypot(driver_slew, wire_slew)
+
+
+def clock_slew(lower, upper):
+    """The tree clock's lower-to-upper slew at the root driver's input."""
+    return ROOT_RAMP * (upper - lower)
+
+
+def tip_slew(resistance, capacitance, lower=0.2, upper=0.8):
+    """The wire's own lower-to-upper slew at the receiver."""
+    return line_slew(resistance, capacitance, lower, upper) if resistance > 0 else 0.0
+
+
+# STRUCTURES AT ONE CORNER
+def structure_wires(kit, structure, temp):
+    """{edge: (driver-to-receiver R, whole C, receiver pins)} of every edge."""
+    per_metre = tree_wire(temp) if any(isinstance(edge, TreeEdge) for edge in structure) else None
+    return {edge: edge_wire(kit, edge, temp, per_metre) for edge in structure}
+
+
+def edge_loads(wires, pin):
+    """{edge: (wire capacitance, capacitance of all its receiver pins)}. pin: {cell: input pin capacitance}."""
+    return {edge: (capacitance, receivers * pin[edge.receiver])
+            for edge, (_, capacitance, receivers) in wires.items()}
+
+
+def arriving_slews(wires, edge_load, slews, lower, upper):
+    """{cell: every input slew it meets}. slews: {driver: {load: output slew}} at each edge's load."""
+    arriving = {}
+    for edge, (resistance, capacitance, _) in wires.items():
+        if isinstance(edge, TreeEdge) and edge.level == 1:
+            arriving.setdefault(edge.driver, []).append(clock_slew(lower, upper))
+        # a tree's sinks are capacitors, so their slews reach no cell
+        if isinstance(edge, TreeEdge) and edge.into_sinks:
+            continue
+        # an H net takes the straight wire's Elmore-like estimate, its root-to-tip R carrying the whole net's C
+        wire_slew = tip_slew(resistance, capacitance, lower, upper)
+        arriving.setdefault(edge.receiver, []).append(input_slew(slews[edge.driver][edge_load[edge]], wire_slew))
+    return arriving
 
 
 # PROBES AT ONE CORNER
@@ -98,12 +155,13 @@ def corner_bounds(corner, cells, jobs, pool, progress=None, variant="rc"):
     scale = {cell: value[0] for cell, value in first.items()}
     pin = {cell: value[1] for cell, value in first.items()}
 
-    structure = edges(variant)
-    wires = {edge: wire(kit, edge.layer, edge.length_mm, corner.temp) for edge in structure}
-    edge_load = {edge: float(f"{wires[edge][1] + pin[edge.receiver]:.4g}") for edge in structure}
+    structure = edges(variant, corner.name)
+    wires = structure_wires(kit, structure, corner.temp)
+    loads = edge_loads(wires, pin)
+    edge_load = {edge: float(f"{sum(loads[edge]):.4g}") for edge in structure}
     load_max = {}
     for cell in cells:
-        driven = [(wires[edge][1], pin[edge.receiver]) for edge in structure if edge.driver == cell]
+        driven = [loads[edge] for edge in structure if edge.driver == cell]
         if not driven:
             raise grid.BoundsError(f"{cell} drives no wire in any chain or ring")
         load_max[cell] = load_bound(driven)
@@ -124,18 +182,14 @@ def corner_bounds(corner, cells, jobs, pool, progress=None, variant="rc"):
     slews = dict(zip(drivers, pool.map(slews_of, drivers)))
     lower = header.threshold("slew_lower_threshold_pct_rise")
     upper = header.threshold("slew_upper_threshold_pct_rise")
-    arriving = {}
-    for edge in structure:
-        resistance, capacitance = wires[edge]
-        wire_slew = line_slew(resistance, capacitance, lower, upper) if edge.length_mm > 0 else 0.0
-        arriving.setdefault(edge.receiver, []).append(input_slew(slews[edge.driver][edge_load[edge]], wire_slew))
+    arriving = arriving_slews(wires, edge_load, slews, lower, upper)
 
     rows = []
     for cell in cells:
         own = slews[cell][load_max[cell]]
         met = arriving.get(cell, [])
         slew_max = slew_bound(own, met)
-        driven = [(wires[edge][1], pin[edge.receiver]) for edge in structure if edge.driver == cell]
+        driven = [loads[edge] for edge in structure if edge.driver == cell]
         least_load = least_pin_load(driven)
         rows.append(dict(cell=short_name(cell), corner=corner.name,
                          slew_min_ns=f"{lower_bound(slew_max, min(met or [slew_max])) * 1e9:.6g}",
@@ -158,9 +212,10 @@ def basis_path(path):
 BASIS_FIELDS = ("cell", "corner", "load_met_pf", "slew_met_ns", "own_slew_ns", "arriving_slew_ns")
 
 
-def structure_cells(variant, cells):
-    """Every cell that drives or receives in the variant's structures, then any other of cells."""
-    found = [cell for edge in edges(variant) for cell in (edge.driver, edge.receiver)]
+def structure_cells(variant, cells, corner_names=(None,)):
+    """Every cell that drives or receives in the variant's structures at any of the corners, then any other of
+    cells."""
+    found = [cell for name in corner_names for edge in edges(variant, name) for cell in (edge.driver, edge.receiver)]
     return list(dict.fromkeys(found + list(cells)))
 
 
@@ -206,7 +261,7 @@ def generate(corners, path=None, build="build", jobs=None, cells=None, variant="
     path = Path(path or grid.bounds_path(variant))
     kept = read_rows(path, grid.FIELDS)
     kept_basis = read_rows(basis_path(path), BASIS_FIELDS)
-    sessions_for = structure_cells(variant, cells)
+    sessions_for = structure_cells(variant, cells, [corner.name for corner in corners])
     groups = {}
     for corner in corners:
         groups.setdefault((corner.process, corner.temp), []).append(corner)

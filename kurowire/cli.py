@@ -385,6 +385,29 @@ def command_energy(arguments):
     return 0 if energy.passed(outcome) else 1
 
 
+def command_htree(arguments):
+    from . import htree_runs
+
+    if arguments.ci:
+        outcome = htree_runs.ci(arguments.build, arguments.jobs)
+        print(htree_runs.ci_table(outcome), end="")
+        return 0 if outcome["timed"]["passed"] else 1
+    names = arguments.trees.split(",") if arguments.trees != "all" else list(htree_runs.TREES)
+    if arguments.samples:
+        first, last = htree_runs.sample_range(arguments.samples)
+        found, _ = htree_runs.slices(arguments.build, names, first, last, arguments.jobs)
+        for name, (path, cost) in found.items():
+            print(f"{name}: wrote {path} ({cost['sample_cpu_s']:.0f} s of sample CPU)")
+        return 0
+    if arguments.merge:
+        figures = htree_runs.merged_figures(arguments.build, names)
+        print(htree_runs.figures_table(figures), end="")
+        return 0
+    outcome = htree_runs.study(arguments.build, names, arguments.jobs)
+    print(htree_runs.study_table(outcome), end="")
+    return 0 if htree_runs.study_passed(outcome) else 1
+
+
 def command_rings(arguments):
     from . import lab, rings
     from .report import commit
@@ -556,6 +579,15 @@ def main(argv=None):
     energising.add_argument("--liberty", default=None, help="one Liberty for every corner named (default: the "
                                                             "build's boost library of each corner)")
     energising.set_defaults(handler=command_energy)
+
+    tree = sub.add_parser("htree", help="Monte Carlo clock skew of the boosted, conventional and clkbuf_4 H-trees "
+                                         "at tt_025C_0v40, and the nominal tree timed by OpenSTA")
+    tree.add_argument("--trees", default="all", help="all, or boost, conv and clkbuf by name")
+    tree.add_argument("--samples", default="", help="A:B runs samples A to B - 1 of each tree into a slice CSV")
+    tree.add_argument("--merge", action="store_true", help="join each tree's slices and print the figures")
+    tree.add_argument("--ci", action="store_true", help="the two-level boost tree of make test: nominal run, "
+                                                         "8 samples and the OpenSTA check")
+    tree.set_defaults(handler=command_htree)
 
     ringing = sub.add_parser("rings", help="period of each ring at every corner of its set, in ngspice and OpenSTA")
     ringing.add_argument("--rings", default="all", help="all, or rings by name")

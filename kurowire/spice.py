@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -445,18 +446,30 @@ class Session:
         """Sends commands and a marker, and returns the lines printed up to the marker."""
         self.sequence += 1
         marker = f"kw_end_{self.sequence}"
-        try:
-            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError):
-            raise SessionError("ngspice is not running") from None
+        # ngspice echoes a prompt for every command, so a batch longer than the pipe would block both sides if
+        # it were written before the output is read; a thread writes it while this one reads
+        failed = []
+
+        def write():
+            try:
+                self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError) as error:
+                failed.append(error)
+
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
         lines = []
         for line in self.process.stdout:
             line = line.rstrip("\n")
             self._log.write(line + "\n")
             if line == marker:
+                writer.join()
                 return [line for line in lines if not _PROMPT.match(line)]
             lines.append(line)
+        writer.join()
+        if failed:
+            raise SessionError("ngspice is not running")
         code = self.process.wait()
         raise SessionError(f"ngspice ended with exit code {code} before the marker")
 

@@ -6,6 +6,16 @@ HELD_OUT_LENGTHS_MM = (3.0, 7.0)
 ENABLE = "sky130_fd_sc_hd__nand2_1"
 CONV = "kurowire__conv_drv"
 BOOST = "kurowire__boost_drv"
+CLKBUF = "sky130_fd_sc_hd__clkbuf_4"
+
+# H-trees
+TREE_CORNER = "tt_025C_0v40"
+TREE_LEVELS = 4
+TREE_SIDE_MM = 8.0
+TREE_LAYER = "met4"
+TREE_SINK = "sky130_fd_sc_hd__inv_4"   # each sink is a capacitor of this cell's A pin
+TREE_RECEIVERS = 4
+VARIANT_TREES = {"boost": (("boost", BOOST), ("conv", CONV)), "rc": (("clkbuf", CLKBUF),)}
 
 
 @dataclass(frozen=True)
@@ -44,8 +54,44 @@ class Edge:
     receiver: str
 
 
-def edges(variant="rc"):
-    """Every driver, wire and receiver of the wire cells and rings of one variant."""
+@dataclass(frozen=True)
+class TreeEdge:
+    """One level of an H-tree: a driver, its H net of six arms and the four receivers at its tips."""
+    tree: str
+    level: int
+    driver: str
+    receiver: str
+    arm_mm: float
+    into_sinks: bool
+    layer: str = TREE_LAYER
+    receivers: int = TREE_RECEIVERS
+
+    @property
+    def net_mm(self):
+        return 6 * self.arm_mm
+
+    @property
+    def tip_mm(self):
+        return 2 * self.arm_mm
+
+
+def tree_arm_mm(level, side_mm=TREE_SIDE_MM):
+    return side_mm / 2 ** (level - 1) / 4
+
+
+def tree_edges(variant):
+    """The levels of the variant's H-trees, root first."""
+    found = []
+    for tree, driver in VARIANT_TREES.get(variant, ()):
+        for level in range(1, TREE_LEVELS + 1):
+            last = level == TREE_LEVELS
+            found.append(TreeEdge(tree, level, driver, TREE_SINK if last else driver, tree_arm_mm(level), last))
+    return found
+
+
+def edges(variant="rc", corner_name=None):
+    """Every driver, wire and receiver of the wire cells and rings of one variant, and at the trees' corner
+    the levels of its H-trees."""
     found = []
     if variant == "rc":
         for layer in LAYERS:
@@ -62,6 +108,8 @@ def edges(variant="rc"):
         # the delay spread bench's conventional stage, and inv_4 into a boosted driver's input
         found.append(Edge(CONV, "met4", 10.0, CONV))
         found.append(Edge("sky130_fd_sc_hd__inv_4", "met4", 0.0, BOOST))
+    if corner_name == TREE_CORNER:
+        found += tree_edges(variant)
     unique = []
     for edge in found:
         if edge not in unique:

@@ -692,8 +692,8 @@ def cell_block(text, cell):
 @pytest.mark.parametrize("cell", [
     BOOST,
     pytest.param(CONV, marks=pytest.mark.xfail(strict=True, reason=(
-        "the falling delay crosses zero inside the slew index of 10 us to 1 ms, and a midpoint misses the bound "
-        "of 5% or 2 ps by 7.86 times in run W4 (signoff/pending, characterize:kurowire__conv_drv/tt_025C_0v40/A-X/fall)"))),
+        "the falling delay crosses zero inside the slew index of 200 ns to 1 ms, and a midpoint misses the bound "
+        "of 5% or 2 ps by 49.99 times in run W12 (signoff/pending, characterize:kurowire__conv_drv/tt_025C_0v40/A-X/fall)"))),
     NAND,
     INV,
 ])

@@ -50,6 +50,14 @@ def test_session_reads_each_point_to_its_marker(fake):
     assert points[1].values == {"delay": 1e-10, "slew": 1e-10, "charge": 1e-10, "npts": 200.0}
 
 
+def test_batch_longer_than_the_pipe_is_read_while_it_is_written(fake):
+    # an H-tree sample sends about 1,500 measures; 20,000 commands echo about 1 MB, far over a pipe's 64 kB
+    session = fake()
+    lines, _ = session.send([f"echo line {k}" for k in range(20000)])
+    session.close()
+    assert sum(1 for line in lines if line.startswith("line ")) == 20000
+
+
 def test_cached_point_is_never_sent(fake):
     session = fake()
     session.run("arc.cmd.j2", CONTEXT, [point("p1")])
