@@ -606,11 +606,9 @@ def study(build, names, jobs=None, samples=SAMPLES, level_samples=SAMPLES, kit=N
                 found["timed"] = dict(passed=False, error=str(error))
 
         progress = Progress("htree", len(names) * (len(range(0, samples, SESSION_SAMPLES)) + 4), "sessions")
-        tasks = []
-        for name in names:
-            clock = nominals[name][0]
-            tasks += [("samples", name, start) for start in range(0, samples, SESSION_SAMPLES)]
-            tasks += [("level", name, level) for level in range(1, setups[name].tree.levels + 1)]
+        # the Monte Carlo sessions of the trees in turn, then the level benches
+        tasks = [("samples", name, start) for start in range(0, samples, SESSION_SAMPLES) for name in names]
+        tasks += [("level", name, level) for name in names for level in range(1, setups[name].tree.levels + 1)]
 
         def run(task):
             kind, name, which = task
@@ -679,3 +677,34 @@ def study_table(outcome):
                          f"sigma {100 * second['pair_error']:+.1f}%")
     lines.append(figures_table({name: found["figures"] for name, found in outcome["trees"].items()}).rstrip("\n"))
     return "\n".join(lines) + "\n"
+
+
+def hold_effect(tree_setup, tree_clock, nominal_values, level, holds, build, cache, kit):
+    """{hold: falling delay} of one level's bench, from its input to its first tip, with the input held high
+    for each hold before it falls, at the tree's own input slews."""
+    stage = stage_setup(tree_setup, level, build, kit)
+    slews = input_slews(nominal_values, tree_setup)[level]
+    found = {}
+    folder = tree_setup.folder(build) / f"hold_level{level}"
+    with open_session(stage, folder, cache, kit, f"{stage.name} hold") as session:
+        for hold in holds:
+            base = stage_clock(tree_clock, slews)
+            clock = Clock(max(hold, tree_clock.half), base.tmax, base.ramp, base.fall_ramp)
+            # the fall follows the rise by the hold, and the run still stops a whole half period after it
+            clock = HeldClock(clock.half, clock.tmax, clock.ramp, clock.fall_ramp, hold)
+            point = stage_point(stage, f"hold_{hold:.6g}".replace(".", "p").replace("-", "m"), clock)
+            session.run("htree_stage.cmd.j2", stage_context(stage), [point], f"{stage.name} hold {hold:.4g} s")
+            if point.error:
+                raise HtreeRunError(f"{stage.name}: the run with a hold of {hold:.4g} s failed: {point.error}")
+            found[hold] = stage_delays(point.values, stage, clock)["fall"]["tip"]
+    return found
+
+
+@dataclass(frozen=True)
+class HeldClock(Clock):
+    """A clock whose falling edge follows the rising one by hold rather than by the half period."""
+    hold: float = 0.0
+
+    @property
+    def fall(self):
+        return self.rise + self.hold

@@ -163,3 +163,20 @@ def test_sample_with_every_z_at_zero_reproduces_the_nominal_tree(ci_tree, kit, t
     for sink in ci_tree.sinks:
         for edge in ("rise", "fall"):
             assert sample[sink][edge] == approx(nominal[sink][edge], rel=1e-6)
+
+
+def test_held_clock_falls_after_its_hold_and_stops_a_half_period_later():
+    clock = htree_runs.HeldClock(10e-6, 1e-8, 1e-6, 1e-6, 3e-6)
+    assert (clock.rise, clock.fall, clock.stop) == (approx(12e-6), approx(15e-6), approx(25e-6))
+    assert clock.params()["fall"] == approx(15e-6)
+
+
+def test_hold_before_the_fall_moves_the_falling_delay(ci_tree, kit, tmp_path):
+    """A boosted node decays while the input holds high, so a longer hold gives another falling delay; the
+    two holds must both run and give delays within a few percent, not the same number."""
+    cache = spice.Cache(tmp_path / "cache")
+    with htree_runs.open_session(ci_tree, tmp_path / "run", cache, kit, "hold") as session:
+        clock, values, _ = htree_runs.nominal(ci_tree, session)
+    found = htree_runs.hold_effect(ci_tree, clock, values, 2, (3e-6, 12e-6), tmp_path, cache, kit)
+    short, long = found[3e-6], found[12e-6]
+    assert short > 0 and long > 0 and short != long and abs(long / short - 1) < 0.2

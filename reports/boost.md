@@ -30,6 +30,9 @@
 | W9b | W9 again from its cache, with boost_drv's falling edge at tt_025C_0v38 listed again after W10: 45 s |
 | W11 | `signoff run signoff/boost.toml` on W9b's libraries: SIGNOFF PASS |
 | EN3 | EN2 on W9b's libraries |
+| W12 | W9b again on 73c4115's work tree, with the index bounds of run HB1 of `reports/htree.md` (boost_drv's and conv_drv's slew floors at tt_025C_0v40 lowered to 200 ns for the H-trees), from W9b's cache: 2 min 21 s on 2 workers; only the two own cells at tt_025C_0v40 were simulated afresh |
+| W13 | `signoff run signoff/boost.toml` on W12's libraries: SIGNOFF PASS |
+| EN4 | `kurowire energy --corners tt_025C_0v40` on W12's library: -0.76% |
 | K3 | `kurowire --build /tmp/s2 --jobs 3 characterize --variant boost --cells all --corners tt_025C_0v40,tt_025C_0v38` on 44320dc, and again from its cache on 5d8ee2c so that the missed edge stayed out alone (first switch ten times faster, short waits, trapezoidal integration), into a build with the wires and extracted netlists copied; its libraries are not kept: conv_drv's pin capacitance read 8.32 fF falling and 5.77 fF rising at tt_025C_0v40 |
 | S6 | `signoff run signoff/sample_boost.toml` on K3's library at tt_025C_0v40: SIGNOFF FAIL on conv_drv's falling pin capacitance, 8.319 fF against charge over swing of 5.989 to 5.993 fF, and on its Verilog fall delay of 1.1 ms outside its tables; both mended before W4 |
 | SP1 | `kurowire --jobs 1 spread --plot` on 3b8902c: 12 min 39 s on one worker while W2 ran |
@@ -98,7 +101,7 @@ With N4 at minimum width (D1), V_BOOST_P was still 0.165 V above 0 after a 4 us 
 
 In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started from the preset state with a first rise of 50 ns, 1 us and 8.79 us the cell gives 305, 300 and 340 ns, with V_BOOST_P at -0.300, -0.303 and -0.285 V before the measured fall. The characteriser had made its first switch at the measured edge's slew and its table read 339 ns there; it now makes it at the fastest slew of the index, and S3's arcs check passes all 46 items.
 
-## Window libraries (W9, W9b)
+## Window libraries (W9, W9b, W12)
 
 `kurowire library --variants boost` measures the range at the nine window corners first (all inside in every run, as in E1), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W10 disagreed with it is "listed". nand2_1 and inv_4 come from W7's cache.
 
@@ -108,7 +111,7 @@ In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started f
 | tt_000C_0v40 | 906, 0.48 | 1412, fall left out (miss, 27.87) | 954, 0.49 | 326, 0.45 |
 | tt_000C_0v42 | 901, 0.48 | 1375, fall left out (miss, 21.36) | 1067, 0.50 | 304, 0.36 |
 | tt_025C_0v38 | 839, fall left out (listed) | 1448, fall left out (miss, 2.96) | 724, 0.47 | 348, 0.40 |
-| tt_025C_0v40 | 783, 0.46 | 1440, fall left out (miss, 7.86) | 836, 0.49 | 326, 0.43 |
+| tt_025C_0v40 | 761, 0.50 (W12) | 1710, fall left out (miss, 49.99, W12) | 836, 0.49 | 326, 0.43 |
 | tt_025C_0v42 | 702, 0.48 | 1485, fall left out (miss, 2.45) | 718, 0.41 | 326, 0.39 |
 | tt_040C_0v38 | 887, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
 | tt_040C_0v40 | 722, 0.43 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
@@ -151,8 +154,9 @@ In EN2 the library's leakage lies within 0.5% of the run's own held power at eve
 | W8 (W7's libraries) | SIGNOFF OPEN | pass | 146 of 146 | 54 of 54 | 6 of 6 | open, 477 of 478 |
 | W10 (W9's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 6 of 6 | fail, 487 of 489 |
 | W11 (W9b's libraries) | SIGNOFF PASS | pass | 146 of 146 | 54 of 54 | 6 of 6 | 483 of 483 |
+| W13 (W12's libraries) | SIGNOFF PASS | pass | 146 of 146 | 54 of 54 | 6 of 6 | 483 of 483 |
 
-W8 was open only on the energy item. In W10 the energy item passed, and the list's row was no longer needed; boost_drv's falling slew at tt_025C_0v38 read -10.4% between grid points again, as in W5, so that edge is listed again, while its falling edge at tt_040C_0v42 passed. W11 passes every check. The kit ships no table in the window, so no kit median is compared.
+W12 rebuilt tt_025C_0v40 on the index that the H-trees widened (`reports/htree.md`): boost_drv is written after 761 transients, conv_drv's falling edge still misses, now by 49.99 times, and the energy check reads -0.76% (EN4). W8 was open only on the energy item. In W10 the energy item passed, and the list's row was no longer needed; boost_drv's falling slew at tt_025C_0v38 read -10.4% between grid points again, as in W5, so that edge is listed again, while its falling edge at tt_040C_0v42 passed. W11 passes every check. The kit ships no table in the window, so no kit median is compared.
 
 ## Delay spread (SP1, SP2)
 

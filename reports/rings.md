@@ -13,6 +13,7 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 | M1 | `kurowire map` on 103c795 in the same build: every one of R11's 58 libraries mapped and proved in 17 s |
 | G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R11's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA with every library R11 wrote, in 14 min 40 s on 8 cores |
 | G4 | `kurowire --jobs 7 rings --report` on a1105b0 in the same build: as G3, with the libraries, cells and edges on `signoff/pending` left out, in 16 min 44 s on 7 cores, 96 min of CPU |
+| G5 | `kurowire --jobs 1 rings` on the work tree of 73c4115 in the same build, with R12's `rc` libraries (clkbuf_4 at tt_025C_0v40 on the index that the H-trees widened, inv_4 left out at the five tt 125 C corners of the list) and W12's boost libraries, for three subsets: r_clkbuf4_m2 and r_clkbuf4_m4 at tt_025C_0v40, r_inv4_m2 and r_inv4_m4 at tt_125C_0v40, 0v50, 0v60, 0v80 and 1v20, and r_boost_m4_10mm at tt_025C_0v40 and tt_040C_0v42 with `--report`: 74 s, 140 s and 210 s on one core; every ngspice period from the cache |
 
 ## Coupling (L1)
 
@@ -199,6 +200,8 @@ The path bound is an accuracy gate, so no ring row stands on `signoff/pending` f
 The index range check names 39 timed corners with at least one pin outside the index of the arc that OpenSTA took, 164 points in all. All but eight are input slews below the lowest slew index, because the ring's edges are faster than the edges the index bounds were drawn from. For buf_8 that holds at most tt corners at 1.2 V and below and at ss_n40C_1v40. For buf_2 and inv_4 it holds at the cold and low corners, and for inv_4 also at 1.8 V and 100 or 125 C. The other eight are the NAND's output load in the two inv_4 rings, just above the top of its load index (0.0100 to 0.0102 pF against 0.01 pF), because inv_4's input is the largest of the kit cells'. Each point is named in the ring's row of `build/rings/rings.json`.
 
 Every timed ring and corner wrote SDF from the settled pass, a second OpenSTA process read it back with no warning, and the first stage's IOPATH equalled `report_dcalc` of the same arc in the same run within 1e-5 (r_buf2_m2 at tt_025C_1v80: 0.370973 ns rising and 0.267480 ns falling, both ways). The full-RC SPEF moves a period by at most 0.58% from the 5-pi form's.
+
+G5 reran three subsets after R12 and W12. R12 leaves inv_4 out at the five listed tt 125 C corners, so both inv_4 rings are not timed there, and each row names the library that leaves the cell out. With clkbuf_4 at tt_025C_0v40 on the index that the H-trees widened, r_clkbuf4_m2 and r_clkbuf4_m4 time at -7.85% and -7.86% (-7.85% in G4). W12 writes boost_drv's falling edge at tt_040C_0v42 again, so r_boost_m4_10mm is timed there, at -1.06%, and at tt_025C_0v40 it reads +0.01% (-0.21% in G4). The other rows and the tables above are G4's.
 
 ## Mapping (M1)
 
