@@ -386,7 +386,7 @@ def command_energy(arguments):
 
 
 def command_htree(arguments):
-    from . import htree_runs
+    from . import htree_runs, htree_stats
 
     if arguments.ci:
         outcome = htree_runs.ci(arguments.build, arguments.jobs)
@@ -402,6 +402,9 @@ def command_htree(arguments):
     if arguments.merge:
         figures = htree_runs.merged_figures(arguments.build, names)
         print(htree_runs.figures_table(figures), end="")
+        if set(names) == set(htree_runs.TREES):
+            print(htree_stats.report(figures, "the merged slices"), end="")
+            print(f"histograms in {htree_stats.histogram(figures, Path(arguments.build) / 'report')}")
         return 0
     outcome = htree_runs.study(arguments.build, names, arguments.jobs)
     print(htree_runs.study_table(outcome), end="")

@@ -106,27 +106,17 @@ def cycle_deck(netlist, corner, kit, cycle, load, cell=owncells.BOOST):
 
 def run_deck(deck, folder, name, cache, kit):
     """The kw_ values of one deck, from the cache or from ngspice; any error line or failed measure fails."""
+    from .boost import BoostError, _run, _values
+
     key = cache.key(deck, [], kit.model_lib)
     stored = cache.get(key)
     if stored is not None:
         return stored
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    code, text = spice.run_ngspice(path, folder / f"{name}.log")
-    fatal = spice.fatal_lines(text) + [line for line in text.splitlines() if line.lower().startswith("error")]
-    if fatal:
-        raise EnergyError(f"{path}: {fatal[0].strip()}")
-    if code != 0:
-        raise EnergyError(f"{path}: ngspice exited {code}; see {folder / (name + '.log')}")
-    values = {}
-    for line in text.splitlines():
-        match = spice.VALUE.match(line)
-        if match:
-            values[match.group(1)[3:]] = float(match.group(3))
-        elif spice.FAILED.search(line):
-            raise EnergyError(f"{path}: {line.strip()}; X or in_bar did not settle within the hold")
+    path = Path(folder) / name
+    try:
+        values = _values(_run(deck, folder, name), path)
+    except BoostError as error:
+        raise EnergyError(f"{error}; a failed measure means X or in_bar did not settle within the hold") from None
     needed = ("charge_first", "charge", "current_high", "current_low", "npts") + \
         tuple(f"{node}_{k}" for k in range(4) for node in ("x", "inbar"))
     missing = [name for name in needed if name not in values]

@@ -641,6 +641,10 @@ def study(build, names, jobs=None, samples=SAMPLES, level_samples=SAMPLES, kit=N
                            for edge in ("rise", "fall")}
     Path(build, "htree").mkdir(parents=True, exist_ok=True)
     Path(build, "htree", "study.json").write_text(json.dumps(outcome, indent=1, default=str))
+    if set(names) == set(TREES):
+        figures = {name: outcome["trees"][name]["figures"] for name in names}
+        outcome["report"] = htree_stats.report(figures, "the study")
+        outcome["histogram"] = str(htree_stats.histogram(figures, Path(build) / "report"))
     return outcome
 
 
@@ -676,6 +680,8 @@ def study_table(outcome):
             lines.append(f"  second computation {edge}: delay sigma {100 * second['delay_error']:+.1f}%, pair-skew "
                          f"sigma {100 * second['pair_error']:+.1f}%")
     lines.append(figures_table({name: found["figures"] for name, found in outcome["trees"].items()}).rstrip("\n"))
+    if "report" in outcome:
+        lines += [outcome["report"].rstrip("\n"), f"histograms in {outcome['histogram']}"]
     return "\n".join(lines) + "\n"
 
 

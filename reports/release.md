@@ -16,6 +16,8 @@ Every ngspice run of the build reads the kit's compatibility mode (`set ngbehavi
 | R10 | `signoff run signoff/chains.toml` on R8's libraries with the configuration that `kurowire configs` writes from the pending list of this commit |
 | R1 to R6 | the same build and sign-off in ngspice's default mode on 69976b6 to 911a701 |
 | R11 | `kurowire --jobs 6 library` on c403d3a, in the build of the ring runs (`reports/rings.md`): 58 libraries in 25 min 0 s on 6 cores |
+| R12 | `kurowire --jobs 1 library --variants rc` on the work tree of 73c4115, from R11's cache, with the index bounds of run HB1 of `reports/htree.md` and this commit's list: 5 min 22 s on one core; clkbuf_4 at tt_025C_0v40 was characterised afresh on its widened index (200 ns to 5 ms, up to 2 pF) in 939 transients, and inv_4 is left out at the five tt 125 C corners that the list holds |
+| R13 | `signoff run signoff/chains.toml` on R12's libraries: SIGNOFF OPEN, open only on the listed rows (liberty 346 of 365), logic 90 of 90, reference 3 of 3, arcs 1349 of 1349, in 30 s |
 | MS1 | `kurowire --build build/study_ngspice --models ngspice --jobs 6 characterize --variant rc --cells all --corners` (the 16 shipped corners) on 6158d5b: the five extracted cells on the kit's `libs.tech/ngspice` set, 80 cells written, none left out |
 | MS2 | `signoff run signoff/study_models_combined.toml --only reference` on 6158d5b with R11's `rc` libraries at the 16 shipped corners |
 | MS3 | `signoff run signoff/study_models_ngspice.toml --only reference` on 6158d5b with MS1's libraries |
