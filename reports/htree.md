@@ -11,7 +11,7 @@ Three four-level H-trees of 85 drivers and 256 sinks on an 8 mm square (`doc/htr
 | R12 | `kurowire --jobs 1 library --variants rc` on HB1's bounds, from R11's cache: 5 min 22 s; clkbuf_4 at tt_025C_0v40 written after 939 transients (`reports/release.md`) |
 | HT1 | the nominal run of each full tree, on the work tree of 73c4115 |
 | HT2 | the ramp comparison of each full tree on HT1's nominal runs |
-| HT3 | `kurowire --jobs 7 htree` on the work tree of 73c4115 and the hold runs of HT5: the Monte Carlo of 200 samples a tree and the level benches of 200 samples a level, with HT1's and HT2's runs read back from the cache; restarted once on 7 workers from the cache of a first start on 5 |
+| HT3 | `kurowire --jobs 7 htree` on the work tree of 73c4115: the Monte Carlo of 200 samples a tree and the level benches of 200 samples a level, with HT1's and HT2's runs read back from the cache; restarted once on 7 workers from the cache of a first start on 5 workers. Beside it a second process on the same code ran the level benches of the clkbuf tree (levels 4 to 1) and of the conv tree (levels 4 and 3), which HT3 read back from the cache |
 | HT4 | the timed path of each full tree with W12's and R12's libraries, after HT1 |
 | HT5 | the level benches of the boost tree with the input held high for 6.56 us and for the tree's own hold before the falling edge |
 
@@ -71,3 +71,87 @@ The boosted driver's falling edge depends on how long it held before it (design 
 | 2 | 25.29 us | 1.613 us | 1.623 us | +0.63% |
 | 3 | 24.81 us | 1.359 us | 1.366 us | +0.54% |
 | 4 | 24.39 us | 1.173 us | 1.178 us | +0.42% |
+
+## Threshold voltages (HT3)
+
+|V_T| at tt and 25 C, W/L 1/0.15, is the gate voltage at which |I_D| is 100 nA times W/L at |V_DS| of 50 mV, with the model's own loaded `delvto` in place.
+
+| Model | \|V_T\| |
+|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.6941 V |
+| sky130_fd_pr__pfet_01v8 | 0.7663 V |
+| sky130_fd_pr__pfet_01v8_hvt | 0.8971 V |
+
+## Monte Carlo figures (HT3)
+
+Insertion delay runs from the root input's 50% to the sink's 50%, over every sink and sample. Pair skew is the arrival of the sink first by name less the other's, over every pair of sinks that share only the root, and global skew is each sample's latest sink less its earliest. Every σ is taken with ddof=1.
+
+| Tree | Edge | Run | Samples | Rerun samples | Sinks | Delay mean | Delay σ | Pair-skew σ | Global skew mean | Global skew σ | Global skew mean + 3σ | Largest global skew |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| boost | rise | HT3 | 200 | 0 | 256 | 8.017 us | 976.2 ns | 1.052 us | 2.906 us | 643.9 ns | 4.837 us | 5.16 us |
+| boost | fall | HT3 | 200 | 0 | 256 | 6.18 us | 572.8 ns | 573.4 ns | 1.558 us | 331.9 ns | 2.554 us | 2.919 us |
+| conv | rise | HT3 | 200 | 0 | 256 | 60.12 us | 6.521 us | 5.004 us | 11.91 us | 2.863 us | 20.5 us | 20.95 us |
+| conv | fall | HT3 | 200 | 0 | 256 | 313.8 us | 67.86 us | 50.33 us | 121.4 us | 33.86 us | 223 us | 248.2 us |
+| clkbuf | rise | HT3 | 200 | 0 | 256 | 1.579 ms | 255.6 us | 188.5 us | 433 us | 119 us | 790 us | 885.3 us |
+| clkbuf | fall | HT3 | 200 | 0 | 256 | 759.7 us | 112.3 us | 96.93 us | 240.3 us | 56.46 us | 409.7 us | 403.1 us |
+
+## Ratios between trees (HT3)
+
+| Ratio | Edge | Runs | Delay mean | Delay σ | Pair-skew σ | Global skew mean | Global skew σ | Global skew mean + 3σ | Largest global skew |
+|---|---|---|---|---|---|---|---|---|---|
+| conv over boost | rise | HT3 | 7.5 | 6.68 | 4.75 | 4.1 | 4.45 | 4.24 | 4.06 |
+| conv over boost | fall | HT3 | 50.8 | 118 | 87.8 | 77.9 | 102 | 87.3 | 85 |
+| clkbuf over boost | rise | HT3 | 197 | 262 | 179 | 149 | 185 | 163 | 172 |
+| clkbuf over boost | fall | HT3 | 123 | 196 | 169 | 154 | 170 | 160 | 138 |
+
+## The paper's figures, compared only (HT3)
+
+These are the figures of the capacitive boosting paper, section 3. They come from the paper's own process and design, not from these runs, and stand beside ours for comparison only. No check is held to them. The paper gives one 3σ skew ratio, which is set beside both of our skews.
+
+| Figure | Paper | This study, rise | This study, fall | Run |
+|---|---|---|---|---|
+| Mean delay, conv | 251 ns | 60.12 us | 313.8 us | HT3 |
+| Mean delay, boost | 51 ns | 8.017 us | 6.18 us | HT3 |
+| Mean delay, conv over boost | 4.92 | 7.5 | 50.8 | HT3 |
+| Delay σ, conv | 30.7 ns | 6.521 us | 67.86 us | HT3 |
+| Delay σ, boost | 5.1 ns | 976.2 ns | 572.8 ns | HT3 |
+| Delay σ, conv over boost | 6.02 | 6.68 | 118 | HT3 |
+| 3σ skew, conv over boost, beside our pair-skew 3σ | 9 | 4.75 | 87.8 | HT3 |
+| 3σ skew, conv over boost, beside our global skew mean + 3σ | 9 | 4.24 | 87.3 | HT3 |
+
+No sample was rerun with doubled edge times, and no sample failed. The global-skew histograms of the three trees are drawn into `build/report/htree_skew.png` by `kurowire htree --merge`.
+
+The boosted tree's insertion delay and its spread are 7.5 and 6.7 times smaller than the conventional tree's rising, and 51 and 118 times smaller falling, because conv_drv's falling edge near threshold is its weak one. The paper's conventional-over-boosted ratios (4.9 in mean delay, 6.0 in σ, 9 in 3σ skew) lie between our two edges. Against the kit's clkbuf_4 the boosted tree is 197 and 123 times faster and its σ 262 and 196 times smaller. The absolute figures are not comparable with the paper's: its tree, drivers and process are its own, and our nets are 7.5 mm of met4 from root to sink at 0.40 V.
+
+## Second computation (HT3)
+
+Each level's bench holds its driver, its H net and the next level's four drivers with their nets at nominal, and varies only its own driver over 200 samples (seeds of their own). Its σ is that of the delay from the driver's input to the next drivers' outputs, or to the sinks at the last level. The sink-delay σ is the root-sum-square over the four levels, and the pair-skew σ is sqrt(2) times that over levels 2 to 4. Each is held within 20% of the tree Monte Carlo's.
+
+| Tree | Edge | Level 1 σ | Level 2 σ | Level 3 σ | Level 4 σ | Sink-delay σ, levels | Monte Carlo | Error | Pair-skew σ, levels | Monte Carlo | Error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| boost | rise | 584.1 ns | 452.1 ns | 422.9 ns | 302.6 ns | 903.3 ns | 976.2 ns | -7.5% | 974.5 ns | 1.052 us | -7.4% |
+| boost | fall | 393.4 ns | 277.4 ns | 244.9 ns | 180.2 ns | 569.3 ns | 572.8 ns | -0.6% | 582.0 ns | 573.4 ns | +1.5% |
+| conv | rise | 5.500 us | 3.021 us | 1.893 us | 609.7 ns | 6.583 us | 6.521 us | +0.9% | 5.115 us | 5.004 us | +2.2% |
+| conv | fall | 58.17 us | 30.77 us | 16.96 us | 10.28 us | 68.73 us | 67.86 us | +1.3% | 51.78 us | 50.33 us | +2.9% |
+| clkbuf | rise | 188.4 us | 124.8 us | 61.25 us | 21.25 us | 235.1 us | 255.6 us | -8.0% | 198.9 us | 188.5 us | +5.5% |
+| clkbuf | fall | 82.34 us | 43.20 us | 30.56 us | 19.57 us | 99.81 us | 112.3 us | -11.1% | 79.78 us | 96.93 us | -17.7% |
+
+Every figure lies within 20%. The global skew is reported only; it is a maximum over 256 sinks, not a sum of level variances.
+
+## Magic's H (test run)
+
+`magic_h_check` draws one level-1 H (arms of 2 mm, met4 at the wire cells' width) with Magic and extracts it; `tests/test_htree.py` runs it on every `make test`. At 25 C Magic's H gives 1847.69 ohm and 910.68 fF against the generated net's 1847.76 ohm and 911.18 fF (-0.004% and -0.056%, bound 2%), and 615.90 against 615.92 ohm to each tip.
+
+## Cost (HT3)
+
+| Tree | Transient of the nominal run | CPU a sample, while seven sessions ran | 200 samples |
+|---|---|---|---|
+| boost | 2524 points, step 31.8 ns | about 80 s | about 4.4 h |
+| conv | 8727 points, step 443 ns | about 32 s | about 1.8 h |
+| clkbuf | 4066 points, step 3.78 us | about 65 s | about 3.6 h |
+
+A session loads its tree in 5 to 9 s of CPU, so loading is a small share of a session of 40. The figures a sample are each session's wall time over its samples simulated afresh, with seven sessions on eight cores. HT3 took 92 min 42 s on 7 workers and 482 min of CPU, after a first start on 5 workers of about 22 minutes whose samples it read back from the cache, so `make htree` misses its budget of 45 minutes on 8 cores; the miss stands on the list as `htree:budget`. A level bench costs from about 1.5 s a sample (clkbuf, level 4) to about 7 s (boost, level 1).
+
+## CI tree
+
+`make test` runs `kurowire htree --ci`: the last two levels of the boost tree (5 drivers, 16 sinks, on a 2 mm square) at tt_025C_0v40, its nominal run, 8 samples and OpenSTA's timed path. With W12's library it gives 3.318 us rising and 2.592 us falling, and OpenSTA +1.05% at worst.
