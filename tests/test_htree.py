@@ -5,6 +5,7 @@ import pytest
 from kurowire import htree, ring_sta
 from kurowire.htree import HtreeError, WireRC
 from kurowire.thermal import Coefficients
+from test_ring_sta import spef_nets
 
 ROOT = htree.ROOT
 LIBERTY = ROOT / "build" / "lib" / "boost" / "tt_025C_0v40" / "kurowire_boost__tt_025C_0v40.lib"
@@ -210,12 +211,6 @@ def test_spice_lines_fail_on_a_port_or_net_they_cannot_connect(ci, ci_nets, case
 
 
 # VERILOG AND SPEF
-def spef_nets(text):
-    found = {}
-    for block in text.split("*D_NET ")[1:]:
-        lines = block.split("*END")[0].splitlines()
-        found[lines[0].split()[0]] = lines
-    return found
 
 
 def test_verilog_of_the_ci_tree(tmp_path, ci):
