@@ -58,7 +58,7 @@ period starts at 5 us and doubles until every driver output reaches 98% of
 its swing, and is then set to three times the latest 98% settling after a
 root edge. The largest step is a tenth of the tree's fastest 20 to 80% driver
 edge. A tenth against a twentieth moved the two-level boost tree's delays by
-under 0.1%. The conv and clkbuf trees' edges are about a hundred times slower
+under 0.1% (run HT0 of ``reports/htree.md``). The conv and clkbuf trees' edges are about a hundred times slower
 than the boost tree's, so each tree takes its own step.
 
 Each Monte Carlo sample sets every driver's supply to V_DD (1 + 0.05/3 z) and

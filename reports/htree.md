@@ -9,6 +9,7 @@ Three four-level H-trees of 85 drivers and 256 sinks on an 8 mm square (`doc/htr
 | HB1 | `kurowire --jobs 2 bounds --corners tt_025C_0v40` and `kurowire --jobs 2 bounds --variant boost --corners tt_025C_0v40` with the trees among the structures: clkbuf_4's index at tt_025C_0v40 becomes 200 ns to 5 ms and 1 fF to 2 pF (from 5 us to 0.5 ms and to 0.2 pF), boost_drv's and conv_drv's slew floors 200 ns (from 500 ns and 10 us) |
 | W12 | `kurowire --jobs 2 library --variants boost` on HB1's bounds, from W9b's cache (`reports/boost.md`) |
 | R12 | `kurowire --jobs 1 library --variants rc` on HB1's bounds, from R11's cache: 5 min 22 s; clkbuf_4 at tt_025C_0v40 written after 939 transients (`reports/release.md`) |
+| HT0 | the two-level boost tree's nominal run with its largest step at a twentieth, a tenth and a fifth of its fastest 20 to 80% edge, on the work tree of 73c4115: 3.3202, 3.3177 and 3.3131 us rising, 2.5913, 2.5924 and 2.5939 us falling, in 2546, 1292 and 663 time points |
 | HT1 | the nominal run of each full tree, on the work tree of 73c4115 |
 | HT2 | the ramp comparison of each full tree on HT1's nominal runs |
 | HT3 | `kurowire --jobs 7 htree` on the work tree of 73c4115: the Monte Carlo of 200 samples a tree and the level benches of 200 samples a level, with HT1's and HT2's runs read back from the cache; restarted once on 7 workers from the cache of a first start on 5 workers. Beside it a second process on the same code ran the level benches of the clkbuf tree (levels 4 to 1) and of the conv tree (levels 4 and 3), which HT3 read back from the cache |
