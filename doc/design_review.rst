@@ -703,8 +703,10 @@ until it lands with its test.
      - medium
      - The class of clkbuf paths falling at tt_025C_0v40 takes the
        specification's widest bound of 20% (the path bound on top of the ramp
-       error), set in ``kurowire/htree_runs.py`` before OpenSTA was compared
-       with any full tree. Every other class keeps 10%.
+       error), set in ``kurowire/htree_runs.py`` before the timed-path gate ran
+       on any full tree. One hand OpenSTA timing of the full clkbuf tree, at
+       a 2 us input slew while the OpenSTA script was written, was on hand
+       then (676.9 us falling). Every other class keeps 10%.
      - The ramp comparison of run HT2 and the timed paths of run HT4
        (``reports/htree.md``).
    * - 50

@@ -43,7 +43,7 @@ Each level's bench, its driver with its H net and the next level's drivers with 
 | clkbuf | rise | 1522 us | 1573 us | -3.26% |
 | clkbuf | fall | 675.4 us | 751.5 us | -10.13% |
 
-The clkbuf tree's falling path misses half the path bound on the ramp alone, because a clkbuf_4 edge at 0.40 V has a long tail that a ramp lacks. That class (clkbuf, fall, tt_025C_0v40) takes the specification's widest bound of 20%, which was written into `kurowire/htree_runs.py` and design review row 49 before any full tree was timed. Every other class keeps 10%.
+The clkbuf tree's falling path misses half the path bound on the ramp alone, because a clkbuf_4 edge at 0.40 V has a long tail that a ramp lacks. That class (clkbuf, fall, tt_025C_0v40) takes the specification's widest bound of 20%, which was written into `kurowire/htree_runs.py` and design review row 49 before the timed-path gate ran on any full tree; one hand OpenSTA timing of the full clkbuf tree at a 2 us input slew (676.9 us falling), made while the OpenSTA script was written, was on hand then. Every other class keeps 10%.
 
 ## Timed path (HT4)
 
