@@ -8,7 +8,7 @@ from kurowire.thermal import Coefficients
 from test_ring_sta import spef_nets
 
 ROOT = htree.ROOT
-LIBERTY = ROOT / "build" / "lib" / "boost" / "tt_025C_0v40" / "kurowire_boost__tt_025C_0v40.lib"
+LIBERTY = ROOT / "lib" / "boost" / "tt_025C_0v40" / "kurowire_boost__tt_025C_0v40.lib"
 BOOST = "kurowire__boost_drv"
 CLKBUF = "sky130_fd_sc_hd__clkbuf_4"
 SIGNS = {0: (-1, 1), 1: (1, 1), 2: (-1, -1), 3: (1, -1)}
@@ -196,7 +196,9 @@ def test_spice_lines_of_the_ci_tree(ci, ci_nets):
     assert sum(name.startswith("v") for name in elements) == 5
     assert sum(name.startswith("r") for name in elements) == 12 + 4 * 6
 
-    clkbuf = htree.spice_lines(ci, ci_nets, CLKBUF, 2e-15, vdd=0.5, build=ROOT / "build")
+    # the extracted clkbuf_4 as committed for the tests, since the tests run before any build
+    clkbuf = htree.spice_lines(ci, ci_nets, CLKBUF, 2e-15, vdd=0.5,
+                               netlist=ROOT / "tests" / "cases" / "variation_clkbuf_4.spice")
     assert "xd a_d 0 0 vdd_d vdd_d y_d sky130_fd_sc_hd__clkbuf_4" in clkbuf and "vd vdd_d 0 0.5" in clkbuf
 
 

@@ -6,7 +6,9 @@ from pytest import approx as _approx
 from kurowire import htree, htree_runs, spice, variation
 from kurowire.htree_runs import Clock, HtreeRunError, TreePoint
 
-BUILD = "build"
+# the repository root, whose lib/ holds the committed boost sample at tt_025C_0v40, so that the tests run
+# before any build
+BUILD = htree.ROOT
 
 
 def approx(value, rel=1e-9):
