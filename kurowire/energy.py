@@ -35,6 +35,7 @@ class CellTables:
     leak_low: float       # W, with A low
     leak_high: float      # W, with A high
     tables: dict          # cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power
+    ramp_fraction: float  # share of a rising input ramp between the library's slew thresholds
 
     def at(self, name, slew, load):
         table = self.tables[name]
@@ -75,7 +76,8 @@ def read_cell(liberty, cell=owncells.BOOST):
     if missing:
         raise EnergyError(f"{liberty}: {cell} has no {', '.join(missing)} table, so its cycle energy is not "
                           f"checked")
-    return CellTables(leak["!A"], leak["A"], tables)
+    fraction = header.threshold("slew_upper_threshold_pct_rise") - header.threshold("slew_lower_threshold_pct_rise")
+    return CellTables(leak["!A"], leak["A"], tables, fraction)
 
 
 # RUNS
@@ -171,7 +173,7 @@ def check(liberty, corner, folder, cache, kit=None, netlist=None, slew=SLEW, loa
     except LibertyError as error:
         raise EnergyError(str(error)) from None
     vdd = corner.vdd
-    ramp = slew / model_ramp_fraction(liberty)
+    ramp = slew / model.ramp_fraction
     slowest = max(model.at("cell_rise", slew, load) + model.at("rise_transition", slew, load),
                   model.at("cell_fall", slew, load) + model.at("fall_transition", slew, load))
     fastest = min(model.at("rise_transition", slew, load), model.at("fall_transition", slew, load))
@@ -200,12 +202,6 @@ def check(liberty, corner, folder, cache, kit=None, netlist=None, slew=SLEW, loa
     raise EnergyError(f"{corner.name}: a boosted node moved {100 * found['drift']:.2f}% of VDD over the last quarter "
                       f"of a hold of {cycle.hold:.4g} s, more than {100 * BOOSTED_DRIFT:.1f}%, so the cycle had not "
                       f"settled after {HOLD_DOUBLINGS} doublings")
-
-
-def model_ramp_fraction(liberty):
-    """The share of the input ramp between the library's slew thresholds of a rising input."""
-    header = read_header(liberty)
-    return header.threshold("slew_upper_threshold_pct_rise") - header.threshold("slew_lower_threshold_pct_rise")
 
 
 def line(corner_name, found):

@@ -22,6 +22,13 @@ LAYER = "met4"
 WIRE_TABLE = ROOT / "reports" / "wire_table.csv"
 WIRE_ROW = "w_met4_10mm"
 CORNER = "tt_025C_0v40"
+# tree: (driver cell, variant of its netlist and Liberty)
+TREES = {
+    "boost": (owncells.BOOST, "boost"),
+    "conv": (owncells.CONV, "boost"),
+    "clkbuf": ("sky130_fd_sc_hd__clkbuf_4", "rc"),
+}
+SINK_CELL = "sky130_fd_sc_hd__inv_4"   # each sink is a capacitor of this cell's A pin
 DESIGN = "htree"
 CLOCK = "clk"
 OUTPUT = "X"

@@ -12,13 +12,9 @@ from .progress import Progress
 from .ring_sta import pin_capacitance
 from .spice import Point
 
-TREES = {
-    "boost": (owncells.BOOST, "boost"),
-    "conv": (owncells.CONV, "boost"),
-    "clkbuf": ("sky130_fd_sc_hd__clkbuf_4", "rc"),
-}
-CORNER = "tt_025C_0v40"
-SINK_CELL = "sky130_fd_sc_hd__inv_4"
+TREES = htree.TREES
+CORNER = htree.CORNER
+SINK_CELL = htree.SINK_CELL
 SAMPLES = 200
 SESSION_SAMPLES = 40
 CI_SAMPLES = 8
@@ -695,9 +691,8 @@ def hold_effect(tree_setup, tree_clock, nominal_values, level, holds, build, cac
     with open_session(stage, folder, cache, kit, f"{stage.name} hold") as session:
         for hold in holds:
             base = stage_clock(tree_clock, slews)
-            clock = Clock(max(hold, tree_clock.half), base.tmax, base.ramp, base.fall_ramp)
             # the fall follows the rise by the hold, and the run still stops a whole half period after it
-            clock = HeldClock(clock.half, clock.tmax, clock.ramp, clock.fall_ramp, hold)
+            clock = HeldClock(max(hold, tree_clock.half), base.tmax, base.ramp, base.fall_ramp, hold)
             point = stage_point(stage, f"hold_{hold:.6g}".replace(".", "p").replace("-", "m"), clock)
             session.run("htree_stage.cmd.j2", stage_context(stage), [point], f"{stage.name} hold {hold:.4g} s")
             if point.error:

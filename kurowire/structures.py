@@ -1,21 +1,24 @@
 from dataclasses import dataclass
 
+from . import htree
+
 LAYERS = {"met2": 0.14, "met4": 0.30}   # drawn width, um
 FIT_LENGTHS_MM = (0.5, 1.0, 2.0, 5.0, 10.0)
 HELD_OUT_LENGTHS_MM = (3.0, 7.0)
 ENABLE = "sky130_fd_sc_hd__nand2_1"
 CONV = "kurowire__conv_drv"
 BOOST = "kurowire__boost_drv"
-CLKBUF = "sky130_fd_sc_hd__clkbuf_4"
+CLKBUF = htree.TREES["clkbuf"][0]
 
-# H-trees
-TREE_CORNER = "tt_025C_0v40"
-TREE_LEVELS = 4
-TREE_SIDE_MM = 8.0
-TREE_LAYER = "met4"
-TREE_SINK = "sky130_fd_sc_hd__inv_4"   # each sink is a capacitor of this cell's A pin
+# H-trees, as kurowire/htree.py builds them
+TREE_CORNER = htree.CORNER
+TREE_LEVELS = htree.LEVELS
+TREE_SIDE_MM = htree.SIDE * 1e3
+TREE_LAYER = htree.LAYER
+TREE_SINK = htree.SINK_CELL
 TREE_RECEIVERS = 4
-VARIANT_TREES = {"boost": (("boost", BOOST), ("conv", CONV)), "rc": (("clkbuf", CLKBUF),)}
+VARIANT_TREES = {variant: tuple((tree, cell) for tree, (cell, own) in htree.TREES.items() if own == variant)
+                 for variant in ("boost", "rc")}
 
 
 @dataclass(frozen=True)
@@ -76,7 +79,7 @@ class TreeEdge:
 
 
 def tree_arm_mm(level, side_mm=TREE_SIDE_MM):
-    return side_mm / 2 ** (level - 1) / 4
+    return htree.arm(level, side_mm * 1e-3) * 1e3
 
 
 def tree_edges(variant):

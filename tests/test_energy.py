@@ -162,3 +162,8 @@ def test_cycle_at_tt_025C_0v40_settles_and_measures(kit, tmp_path, cases):
     assert found["drift"] <= energy.BOOSTED_DRIFT
     assert found["settling_s"] <= found["hold_s"] / energy.HOLD_MARGIN * 1.01
     assert found["supplied_j"] > 0 and found["held_low_w"] > found["held_high_w"] > 0
+
+
+def test_library_gives_its_ramp_fraction(model):
+    # the made-up library's slew thresholds are 20% and 80%
+    assert model.ramp_fraction == approx(0.6)
