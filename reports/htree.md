@@ -15,6 +15,8 @@ Three four-level H-trees of 85 drivers and 256 sinks on an 8 mm square (`doc/htr
 | HT3 | `kurowire --jobs 7 htree` on the work tree of 73c4115: the Monte Carlo of 200 samples a tree and the level benches of 200 samples a level, with HT1's and HT2's runs read back from the cache; restarted once on 7 workers from the cache of a first start on 5 workers. Beside it a second process on the same code ran the level benches of the clkbuf tree (levels 4 to 1) and of the conv tree (levels 4 and 3), which HT3 read back from the cache |
 | HT4 | the timed path of each full tree with W12's and R12's libraries, after HT1 |
 | HT5 | the level benches of the boost tree with the input held high for 6.56 us and for the tree's own hold before the falling edge |
+| HT6 | `kurowire --jobs 1 htree --ci` on the work tree of 73c4115 with W12's library, and again in every `make test` since |
+| HM1 | `tests/test_htree.py`'s run of `magic_h_check` on the work tree of 73c4115: one level-1 H drawn and extracted with Magic at 25 C |
 
 Every run is in the kit's ngspice mode, each ngspice process on one thread.
 
@@ -139,7 +141,7 @@ Each level's bench holds its driver, its H net and the next level's four drivers
 
 Every figure lies within 20%. The global skew is reported only; it is a maximum over 256 sinks, not a sum of level variances.
 
-## Magic's H (test run)
+## Magic's H (HM1)
 
 `magic_h_check` draws one level-1 H (arms of 2 mm, met4 at the wire cells' width) with Magic and extracts it; `tests/test_htree.py` runs it on every `make test`. At 25 C Magic's H gives 1847.69 ohm and 910.68 fF against the generated net's 1847.76 ohm and 911.18 fF (-0.004% and -0.056%, bound 2%), and 615.90 against 615.92 ohm to each tip.
 
@@ -153,6 +155,6 @@ Every figure lies within 20%. The global skew is reported only; it is a maximum 
 
 A session loads its tree in 5 to 9 s of CPU, so loading is a small share of a session of 40. The figures a sample are each session's wall time over its samples simulated afresh, with seven sessions on eight cores. HT3 took 92 min 42 s on 7 workers and 482 min of CPU, after a first start on 5 workers of about 22 minutes whose samples it read back from the cache, so `make htree` misses its budget of 45 minutes on 8 cores; the miss stands on the list as `htree:budget`. A level bench costs from about 1.5 s a sample (clkbuf, level 4) to about 7 s (boost, level 1).
 
-## CI tree
+## CI tree (HT6)
 
 `make test` runs `kurowire htree --ci`: the last two levels of the boost tree (5 drivers, 16 sinks, on a 2 mm square) at tt_025C_0v40, its nominal run, 8 samples and OpenSTA's timed path. With W12's library it gives 3.318 us rising and 2.592 us falling, and OpenSTA +1.05% at worst.
