@@ -630,8 +630,9 @@ def cox_check(netlist, kit, folder, cache):
 
 
 # ONE CORNER
-def corner_figures(netlist, build, corner, kit, coefficients, folder, cache):
-    """Range at the corner, and the efficiency two ways where the corner lies inside the range."""
+def corner_figures(netlist, build, corner, kit, coefficients, folder, cache, held=False):
+    """Range at the corner, and the efficiency two ways where the corner lies inside the range; with held, the
+    held input levels and the ring's start as well."""
     folder = Path(folder)
     wire = wire_subckt(build, corner, folder, coefficients)
     figures = probe(netlist, wire, corner, kit, folder, cache)
@@ -641,10 +642,16 @@ def corner_figures(netlist, build, corner, kit, coefficients, folder, cache):
     figures["outside"] = failed
     if not failed:
         figures.update(efficiency(netlist, wire, corner, kit, figures, folder, cache))
+    if held:
+        from . import startup
+
+        figures.update(startup.corner_figures(netlist, build, corner, kit, wire, figures, folder, cache))
+        figures["held_failed"] = startup.failures(figures)
     return figures
 
 
-def run(build="build", corner_list=None, jobs=None, netlist=None):
+def run(build="build", corner_list=None, jobs=None, netlist=None, held=()):
+    """Range and efficiency at each corner, and the held levels and the ring's start at the corners named in held."""
     kit = Kit.open()
     coefficients = thermal.kit_coefficients(kit)
     netlist = Path(netlist or owncells.netlist_path(owncells.BOOST)).resolve()
@@ -655,7 +662,8 @@ def run(build="build", corner_list=None, jobs=None, netlist=None):
     counter = Progress("boost", len(corner_list), "corners")
 
     def one(corner):
-        return corner_figures(netlist, build, corner, kit, coefficients, (folder / corner.name).resolve(), cache)
+        return corner_figures(netlist, build, corner, kit, coefficients, (folder / corner.name).resolve(), cache,
+                              held=corner.name in held)
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         rows = list(pool.map(counter.each(one, lambda corner: corner.name), corner_list))
@@ -671,7 +679,8 @@ def run(build="build", corner_list=None, jobs=None, netlist=None):
 CSV_FIELDS = ("corner", "vdd", "temp", "extrapolated", "boost_n_high_v", "boost_p_low_v", "forward_bias_v",
               "forward_junction", "device_v", "device_pair", "x_low_v", "x_high_v", "delay_fall_s", "delay_rise_s",
               "eta_probe_n", "eta_probe_p", "eta_cap_n", "eta_cap_p", "c_boost_n_f", "c_node_n_f", "c_boost_p_f",
-              "c_node_p_f", "outside")
+              "c_node_p_f", "outside", "hold_low_off_rail", "hold_high_off_rail", "ring_start_dc_rises",
+              "ring_start_ramp_rises", "ring_start_dc_period_s", "ring_start_ramp_period_s", "held_failed")
 
 
 def write_csv(rows, path):
@@ -679,7 +688,7 @@ def write_csv(rows, path):
         writer = csv.DictWriter(handle, fieldnames=CSV_FIELDS, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         for row in rows:
-            writer.writerow(dict(row, outside="; ".join(row["outside"])))
+            writer.writerow(dict(row, outside="; ".join(row["outside"]), held_failed="; ".join(row.get("held_failed", ()))))
 
 
 # REPORT
@@ -729,7 +738,8 @@ def cox_table(cox):
 
 # SIGN-OFF BENCH
 BENCH_FIGURES = ("eta_probe_n", "eta_probe_p", "eta_cap_n", "eta_cap_p", "eta_gap_n", "eta_gap_p",
-                 "forward_bias_v", "device_v", "x_low_v", "x_high_v", "boost_n_high_v", "boost_p_low_v")
+                 "forward_bias_v", "device_v", "x_low_v", "x_high_v", "boost_n_high_v", "boost_p_low_v",
+                 "hold_low_off_rail", "hold_high_off_rail", "ring_start_dc_rises", "ring_start_ramp_rises")
 
 
 def bench(build="build", environment=None):
@@ -746,7 +756,7 @@ def bench(build="build", environment=None):
     kit = Kit.open()
     netlist = defining_file(netlist)
     figures = corner_figures(netlist, build, corner, kit, thermal.kit_coefficients(kit), folder,
-                             spice.Cache(Path(build) / "cache"))
+                             spice.Cache(Path(build) / "cache"), held=True)
     lines = [f"{name} = {figures[name]:.6g}" for name in BENCH_FIGURES if name in figures]
     lines += [f"outside_range = {len(figures['outside'])}"]
     return lines, figures

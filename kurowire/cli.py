@@ -342,7 +342,7 @@ def command_reduce(arguments):
 
 
 def command_boost(arguments):
-    from . import boost
+    from . import boost, startup
 
     if arguments.bench:
         lines, _ = boost.bench(arguments.build)
@@ -355,9 +355,11 @@ def command_boost(arguments):
         corner_list = list(groups[arguments.corners]())
     else:
         corner_list = [corners.parse(name) for name in arguments.corners.split(",")]
-    rows, cox = boost.run(arguments.build, corner_list, arguments.jobs)
+    rows, cox = boost.run(arguments.build, corner_list, arguments.jobs,
+                          held={corner.name for corner in boost.window_corners()})
     print(boost.table(rows))
-    print(boost.cox_table(cox), end="")
+    print(boost.cox_table(cox))
+    print(startup.table(rows), end="")
     outside = [row["corner"] for row in rows if row["outside"]]
     print(f"\n{len(rows) - len(outside)} of {len(rows)} corners inside the range; "
           f"wrote {arguments.build}/boost/figures.json and {arguments.build}/boost/range_efficiency.csv")

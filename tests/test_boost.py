@@ -279,20 +279,24 @@ def test_table_marks_an_outside_corner_with_its_figure():
 
 
 # COMMAND
-def stand_in_figures(corner, outside=()):
+def stand_in_figures(corner, outside=(), held=False):
     figures = dict(range_figures(), corner=corner.name, vdd=corner.vdd, temp=corner.temp,
                    extrapolated=corner.extrapolated, boost_n_high_v=0.69, boost_p_low_v=-0.28, eta_probe_n=0.72,
                    eta_probe_p=0.75, delay_fall_s=1.4e-6, delay_rise_s=1.7e-6, outside=list(outside))
     if not outside:
         figures.update(eta_cap_n=0.71, eta_cap_p=0.75, eta_gap_n=0.01, eta_gap_p=0.0, c_boost_n_f=2.8e-14,
                        c_boost_p_f=2.8e-14, c_node_n_f=1.1e-14, c_node_p_f=9e-15)
+    if held:
+        figures.update(hold_low_off_rail=0.987, hold_high_off_rail=0.031, ring_start_dc_rises=0,
+                       ring_start_ramp_rises=19, ring_start_dc_period_s=math.nan, ring_start_ramp_period_s=8.6e-5,
+                       held_failed=["X held 98.7% of VDD from its rail with A low"])
     return figures
 
 
 @pytest.fixture
 def stand_ins(monkeypatch):
-    monkeypatch.setattr(boost, "corner_figures", lambda netlist, build, corner, *rest: stand_in_figures(
-        corner, ["idle low output at 11.7% of VDD"] if corner.temp == 125.0 else ()))
+    monkeypatch.setattr(boost, "corner_figures", lambda netlist, build, corner, *rest, held=False: stand_in_figures(
+        corner, ["idle low output at 11.7% of VDD"] if corner.temp == 125.0 else (), held))
     monkeypatch.setattr(boost, "cox_check", lambda *args: {"c_boost_n_cox_f": 3.6e-14, "wlcox_n_f": 3.4e-14,
                                                            "cox_ratio_n": 1.05, "c_boost_p_cox_f": 6.8e-14,
                                                            "wlcox_p_f": 7.0e-14, "cox_ratio_p": 0.98})
@@ -305,6 +309,11 @@ def test_boost_command_writes_the_table(stand_ins, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "1 of 2 corners inside the range" in printed
     assert (tmp_path / "boost" / "range_efficiency.csv").read_text().count("\n") == 3
+    # only the window corner holds its levels and starts the ring
+    held = [line for line in printed.splitlines() if line.startswith("| tt_") and "Ring swings" not in line
+            and "98.7, 3.1" in line]
+    assert len(held) == 1 and held[0].startswith("| tt_025C_0v40 |")
+    assert "| 0, 19 | , 86000 | no: X held 98.7% of VDD from its rail with A low |" in held[0]
 
 
 def test_boost_bench_prints_each_figure(stand_ins, tmp_path, monkeypatch, capsys):
@@ -316,3 +325,4 @@ def test_boost_bench_prints_each_figure(stand_ins, tmp_path, monkeypatch, capsys
     assert cli.main(["--build", str(tmp_path), "boost", "--bench"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "eta_probe_n = 0.72" in printed and "eta_gap_n = 0.01" in printed and "outside_range = 0" in printed
+    assert "hold_low_off_rail = 0.987" in printed and "ring_start_dc_rises = 0" in printed
