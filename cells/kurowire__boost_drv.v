@@ -28,9 +28,9 @@ module kurowire__boost_drv (
 
     buf buf0 (X, A);
 
-    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns (run SP1 of reports/boost.md); SDF from the Liberty overrides it
+    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns (run SP4 of reports/boost.md); SDF from the Liberty overrides it
     specify
-        (A +=> X) = (2051, 1529);
+        (A +=> X) = (2156, 1526);
     endspecify
 
 endmodule
@@ -56,9 +56,9 @@ module kurowire__boost_drv (
 
     buf buf0 (X, A);
 
-    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns (run SP1 of reports/boost.md); SDF from the Liberty overrides it
+    // one stage into 10 mm of met4 at tt_025C_0v40, rise and fall, ns (run SP4 of reports/boost.md); SDF from the Liberty overrides it
     specify
-        (A +=> X) = (2051, 1529);
+        (A +=> X) = (2156, 1526);
     endspecify
 
 endmodule

@@ -12,10 +12,4 @@ VIN {{ input }} 0 pwl(0 0 1 0)
 {% for instance in instances %}X{{ instance.name }} {{ instance.ports | join(" ") }} {{ instance.cell }}
 {% endfor %}{% for wire in wires %}XW{{ wire.name }} {{ wire.driver }} {{ wire.receiver }} {{ wire.subckt }}
 {% endfor %}{% for cap in caps %}C{{ cap.name }} {{ cap.node }} 0 {{ cap.farads | exact }}
-{% endfor %}{% if preset %}
-* each boosted node starts at its power-up level, held by a switch that every run releases before its
-* first edge; roff keeps the released switch's current under a femtoampere
-VPRESET preset 0 pwl(0 1 1 1)
-{% for name, node, rail in preset %}SPRESET_{{ name }} {{ rail }} {{ node }} preset 0 kw_preset
-{% endfor %}.model kw_preset sw vt=0.5 ron=1 roff=1e15
-{% endif %}.end
+{% endfor %}.end

@@ -1,7 +1,6 @@
 {% set p = points[0] %}alter @vpwr[dc]={{ vdd | exact }}
 alter @vin[pwl]=[ 0 {{ p.params.level | exact }} 1 {{ p.params.level | exact }} ]
-{% if preset %}alter @vpreset[pwl]=[ 0 1 1 1 ]
-{% endif %}op
+op
 {% for node in nodes %}let kw_{{ node }}__{{ p.tag }} = v({{ node }})
 print kw_{{ node }}__{{ p.tag }}
 {% endfor %}destroy all

@@ -1,8 +1,7 @@
 {% set p = points[0] %}{% set t0 = p.params.tstart %}{% set h = p.params.half %}{% set r = p.params.ramp %}alter @vpwr[dc]={{ vdd | exact }}
-{% if preset %}* a boosted driver starts from its power-up state with its input high, and the edge that leaves that state
-* is not measured: the input falls, rises and falls again, and the measures start with the second edge
+{% if lead %}* a boosted driver's operating point holds no boost, so the edge that leaves it is not the ring's and is
+* not measured: the input falls, rises and falls again, and the measures start with the second edge
 alter @vin[pwl]=[ 0 {{ vdd | exact }} {{ t0 | exact }} {{ vdd | exact }} {{ (t0 + r) | exact }} 0 {{ (t0 + h) | exact }} 0 {{ (t0 + h + r) | exact }} {{ vdd | exact }} {{ (t0 + 2 * h) | exact }} {{ vdd | exact }} {{ (t0 + 2 * h + r) | exact }} 0 ]
-alter @vpreset[pwl]=[ 0 1 {{ (t0 / 2) | exact }} 1 {{ (t0 * 0.75) | exact }} 0 ]
 {% set after = " td=" ~ ((t0 + h) | exact) %}{% else %}alter @vin[pwl]=[ 0 0 {{ t0 | exact }} 0 {{ (t0 + r) | exact }} {{ vdd | exact }} {{ (t0 + h) | exact }} {{ vdd | exact }} {{ (t0 + h + r) | exact }} 0 ]
 {% set after = "" %}{% endif %}tran {{ (p.tmax / 4) | si }} {{ p.stop | si }} 0 {{ p.tmax | si }}
 {% for stage in stages %}meas tran kw_{{ stage.name }}rise__{{ p.tag }} trig v({{ stage.input }}) val={{ mid | exact }} rise=1{{ after }} targ v({{ stage.output }}) val={{ mid | exact }} {{ stage.after_rise }}=1{{ after }}

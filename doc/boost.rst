@@ -8,9 +8,11 @@ sky130_fd_pr 1.8 V devices. An input inverter makes V_IN_BAR. Its edge is
 coupled by C1 onto V_BOOST_N, the gate of the output pull-down N5, and by C2
 onto V_BOOST_P, the gate of the output pull-up P5, so each output device
 switches with a gate drive of about 1.7 VDD where the conventional repeater
-has VDD. ``kurowire__conv_drv`` is that conventional repeater: the same input
-inverter and the same N5 and P5, with both gates on V_IN_BAR. Both cells have
-the kit's pins (A, X, VPWR, VGND, VPB, VNB) and X = A.
+has VDD. A small static inverter from V_IN_BAR, NH and PH, holds X at A's
+level once a boosted node has decayed. ``kurowire__conv_drv`` is the
+conventional repeater: the same input inverter and the same N5 and P5, with
+both gates on V_IN_BAR. Both cells have the kit's pins (A, X, VPWR, VGND,
+VPB, VNB) and X = A.
 
 Devices
 -------
@@ -27,6 +29,8 @@ Device Role                                     Drain, gate, source, body    W x
 N1, P1 input inverter                           in_bar, A, rail, rail        4 x 0.15, 2 x 0.15
 N5     output pull-down                         X, boost_n, VGND, VNB        1 x 0.15
 P5     output pull-up                           X, boost_p, VPWR, VPB        2 x 0.15
+NH     holds X low, nfet_01v8_lvt               X, in_bar, VGND, VNB         4 x 0.15
+PH     holds X high                             X, in_bar, VPWR, VPB         1 x 0.15
 C1     N-side boost capacitor, pfet             in_bar, boost_n, in_bar      4.2 x 1
 P4     presets V_BOOST_N to VDD                 boost_n, preset_n, VPWR      0.42 x 0.15
 P3     joins V_PRESET_N to V_BOOST_N in boost   preset_n, A, boost_n         0.42 x 0.15
@@ -64,8 +68,24 @@ is in depletion over much of its swing, so C2 has three times the area of C1.
 N5 and P5 are small, as in the paper. N4 is five times the minimum width: at
 0.4 V a minimum N4 took 20 to 50 us to preset V_BOOST_P after an edge, longer
 than a ring's half period, and the slew of the next rising edge moved by 20%
-with the time since the last one. The wider N4 presets within 4 us and holds
-that slew within 2% for holds of 4 to 50 us.
+with the time since the last one. The wider N4 brings V_BOOST_P within 36 mV
+of 0 in 4 us and holds that slew within 2.2% for holds of 4 to 50 us (hand
+run D10 of ``reports/boost.md``).
+
+NH and PH must outdraw the output device that sits at its preset level,
+because a boosted node decays within milliseconds and N5 and P5 then both
+conduct with a gate drive of VDD. At 0.40 V and 25 C the preset P5 carries
+13.2 nA there and N5 1.49 nA, so a regular nfet would have to be about 17 um
+wide to draw twice P5's current with N5. NH is therefore an lvt nfet of 4 um,
+which carries 44 nA, and PH, which faces only N5, is a minimum pfet.
+
+NH's gate loads V_IN_BAR, and a slower V_IN_BAR makes the falling edge at slow
+input slews depend more on how long the cell held before it (design review
+row 38). C3 and C4, which also hang on V_IN_BAR, are 0.75 um wide for that
+reason. On signoff's deck at tt_040C_0v38, a 25.9 us input slew and 3 fF, the
+falling slew reads 3.7% slower after a 27 us hold than after 6 us; with 1 um
+capacitors and a 1 um PH it read 5.3%, and without the holder 3.1% (hand run
+D9 of ``reports/boost.md``).
 
 The widths of C1 and C2 are at least ten times the minimum width of their
 device, so the ``boost_width`` fault, which divides both by ten, still gives a
@@ -76,7 +96,7 @@ No layout exists, so the area is estimated. Each well is the footprint of the
 devices it holds (the diffusion 0.29 um beyond the gate and 0.18 um of well
 enclosure, devices 0.27 um apart), the deep n-well adds 1.5 um around its
 p-wells, and the other devices add their footprints. By that estimate the
-capacitors take 30% of the cell's 131 um2, against the paper's 40%; the deep
+capacitors take 28% of the cell's 135 um2, against the paper's 40%; the deep
 n-well is most of the rest.
 
 Wells and their junctions
@@ -98,11 +118,17 @@ Preset state and start-up
 -------------------------
 
 A boosted node has no DC level. With A low, V_BOOST_N is held only by the
-charge on C1 once P4 is off, and with A high the same holds for V_BOOST_P. In
-the preset state, V_BOOST_N at VDD and V_BOOST_P at 0, both output devices
-conduct and fight; at 0.4 V the pfet wins, so X is undefined after power-up
-until the first input edge. Every bench of the project therefore starts the
-cell from the preset state and switches the input once before it measures.
+charge on C1 once P4 is off, and it leaks back to VDD through P4 within 1 to
+20 ms over the window. With A high, V_BOOST_P leaks up to about +0.1 V, where
+N4 balances it. In that preset state N5 and P5 both conduct, and the holder
+sets X: whichever of NH and PH V_IN_BAR turns on outdraws the preset output
+device, so X stays at A's level for a hold of any length, and an operating
+point is a state of the cell. An input edge too slow to finish a boost is
+held the same way.
+
+The characterisation benches still start the cell from the preset state and
+switch the input once before they measure, because a table is of the cell
+right after a fast edge, whose boosted node has not decayed.
 The characteriser makes that first switch ten times faster than the fastest
 slew of the table's index. A slower first switch boosts the idle node less
 (V_BOOST_P at -0.285 V after a 5 us edge, -0.300 V after a 50 ns one at
@@ -113,10 +139,11 @@ its ramp and three times its delay and slew, or 1.5 times the time that
 in_bar takes to come within 2% of VDD of its rail in the corner probes,
 whichever is longer. Near threshold in_bar charges C1 to C4 through P1 and
 settles long after X: after a 167 ns first edge at tt_000C_0v42, X settles
-in 3.4 us and in_bar in 12.6 us. An edge measured while in_bar still
-charges starts from another state, and at tt_000C_0v42 it gave a rising
-energy of 12.85 fJ against 19.5 fJ from a settled cell (hand run D8 of
-``reports/boost.md``, design review row 45). A point at whose edge in_bar is
+in 3.4 us and in_bar in 13.1 us (hand run D12 of ``reports/boost.md``). An
+edge measured while in_bar still charges starts from another state, and on
+the cell before the holder at tt_000C_0v42 it gave a rising energy of
+12.85 fJ against 19.5 fJ from a settled cell (hand run D8, design review row
+45). A point at whose edge in_bar is
 more than 2% of VDD from its rail fails and is rerun with a longer wait.
 A boosted node decays while it
 holds, so a longer wait gives another cell: on signoff's own deck at
@@ -132,7 +159,7 @@ Energy check
 
 Signoff compares energy only within a factor of 1.35, so ``kurowire energy``
 holds the boosted driver's rise plus fall energy at 1 us and 1 fF to 5%. Its
-ngspice run starts the cell as signoff does, A low with V_BOOST_N at 1.72 VDD,
+ngspice run starts the cell as signoff does, A low with V_BOOST_N at 1.75 VDD,
 and makes two cycles of A at that slew into that load. Each level is held
 twice as long as X and in_bar take to settle after either edge in a first
 run with long holds, and the hold is doubled while a boosted node still moves
@@ -141,16 +168,15 @@ cycle times VDD, less the library's leakage of each state over its time and
 the load's CV2, is compared with the table. The second cycle starts from the
 state that the cell's own edges leave, as every table point's edge does. The
 first cycle, from signoff's start, is printed beside it, and at 0 C it reads
-about 1 fJ less because V_BOOST_N starts at 1.72 VDD where the cell's own
-fall leaves 1.73 VDD. A corner whose library leaves an edge out has no rise
-plus fall to check, and the check fails there.
+about 1 fJ less (run EN6 of ``reports/boost.md``). A corner whose library
+leaves an edge out has no rise plus fall to check, and the check fails there.
 
 Signoff begins each run with A low, so ``signoff/boost_cells.toml``, which
 ``signoff/sample_boost.toml`` and the release configuration
-``signoff/boost.toml`` include, starts the cell in the state it holds with A
-low: V_BOOST_N at 1.72 VDD (the probe run's boosted level at tt_025C_0v40; the
-window's corners hold 1.717 to 1.730 VDD) and V_BOOST_P at 0. From the preset
-levels themselves its logic check read X at 0.393 V with A low.
+``signoff/boost.toml`` include, starts the cell in the state that a fast fall
+of A leaves, which is the state the tables are of: V_BOOST_N at 1.75 VDD (the
+probe run's boosted level at tt_025C_0v40; the window's corners hold 1.739 to
+1.755 VDD in run E4) and V_BOOST_P at 0.
 
 Working range and efficiency
 ----------------------------
@@ -189,6 +215,30 @@ the sample's corner in CI and at every window corner in ``make signoff``. As a
 second computation, C1 and C2 at 1.8 V across them and 25 C are held within
 25% of the design table's W x L x Cox, with Cox from the kit's ``toxe`` and
 ``epsrox`` of each device (``tests/test_boost.py``).
+
+Held input and ring start
+-------------------------
+
+``kurowire boost`` holds each input level and starts a ring of the cell at
+the nine window corners, and signoff's bench does the same at each corner it
+runs. Four ``[[spec]]`` rows of ``signoff/boost_cells.toml`` hold the
+figures.
+
+* Held input. The probe run's circuit starts from the preset state with A
+  high. A falls in 1 us and is held low for 20 ms; in a second run it rises
+  again in 1 us after 20 probe edge times and is held high for 20 ms. X must
+  stay within 10% of VDD of its rail from 400 us after the edge to the end of
+  the hold.
+* Ring start. The enable NAND and eight boosted drivers, each into the
+  wire-only RC of ``w_met4_10mm`` at the corner temperature, with no boosted
+  node forced. One run starts from the DC state with the enable low, the
+  other from a 1 us supply ramp with every node at 0 and the enable raised
+  20 ms later. Each runs for 64 loop delays of eight probe stages after the
+  enable, and the loop input must swing from below 20% to above 80% of VDD
+  at least six times in that window.
+
+The ``no_holder`` fault of ``signoff/sample_boost.toml`` takes NH and PH out
+of a copy of the netlist, and ``hold_low`` must then fail.
 
 Delay spread
 ------------

@@ -18,7 +18,7 @@ simulation named in ``doc/boost.rst`` or ``reports/boost.md``. Row 40 is row
 24 of the plan's design review, and row 41 was found while the rings were
 drawn. Rows 42 and 43 are rows 22 and 23 of the plan's design review, and row 44 is its row 32. Row 45 was
 found while the boosted driver's energy item was traced, and rows 46 to 50 are rows 27 to 31 of the plan's
-design review, for the H-tree study. The figures of
+design review, for the H-tree study. Row 51 was found by holding the boosted driver's input. The figures of
 rows 1 to 27 are hand estimates, not simulations, and each case holds for the
 plan as it was written.
 
@@ -457,7 +457,7 @@ until it lands with its test.
      - medium
      - Every bench starts the cell from its preset state and switches once
        before it measures. ``signoff/sample_boost.toml`` starts the cell in
-       the state it holds with A low (V_BOOST_N at 1.72 VDD, V_BOOST_P at 0),
+       the state it holds with A low (V_BOOST_N at 1.75 VDD, V_BOOST_P at 0),
        because signoff begins each run with A low.
      - ``tests/test_boost_variant.py`` (the preset start and single switch);
        ``sample_boost``'s logic and arcs checks pass in CI, and run W6 passes
@@ -534,11 +534,11 @@ until it lands with its test.
        ``tests/test_boost_variant.py`` (held-state wait, corner probe wait).
    * - 37
      - Signoff's ``start`` key takes one expression for every corner, so
-       ``signoff/boost.toml`` starts the cell with V_BOOST_N at 1.72 VDD at
-       all nine window corners, where the A-low state holds 1.717 to 1.730
-       VDD (run E1).
+       ``signoff/boost.toml`` starts the cell with V_BOOST_N at 1.75 VDD at
+       all nine window corners, where the A-low state holds 1.739 to 1.755
+       VDD (run E4).
      - low
-     - Kept: the start level is at most 0.01 VDD from the state the cell
+     - Kept: the start level is at most 0.011 VDD from the state the cell
        holds, and the first edge of every run boosts the node afresh.
      - Run W2 (``reports/boost.md``), the logic and arcs checks at each
        corner.
@@ -717,3 +717,9 @@ until it lands with its test.
        take 40 samples. ``reports/htree.md`` gives each tree's cost, and a
        missed budget stands on the list.
      - The cost table of run HT3.
+   * - 51
+     - Held, a boosted node decays, N5 and P5 both conduct and X leaves
+       A's rail; the ring stalls at 0 C.
+     - high
+     - NH and PH, an inverter from V_IN_BAR, hold X.
+     - Spec rows hold_low to ring_start_ramp; run E4.

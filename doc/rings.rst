@@ -107,8 +107,10 @@ period is the mean of the next six. The rise share is the mean time from a
 rising crossing to the next falling one over the period, which is the loop
 delay of an edge that rises at the B input. A run that shows fewer than nine
 rising crossings is repeated with twice the stop time, at most three times,
-and then fails by name. A boosted ring releases its preset switches before
-the enable rises, a twentieth of a period after 0.
+and then fails by name. The boosted ring runs the same way, with no boosted
+node forced. Its benches start from their operating point, which holds no
+boost, so the first edge out of it is not measured and the measures start
+at the second.
 
 Corners
 -------

@@ -103,8 +103,8 @@ def read_cell(path, cell=owncells.BOOST):
             continue
         if words[0].lower() == ".ends":
             break
-        if words[0][0] in "Xx" and len(words) >= 6 and words[5] in (owncells.NFET, owncells.PFET):
-            kind = "nfet" if words[5] == owncells.NFET else "pfet"
+        if words[0][0] in "Xx" and len(words) >= 6 and words[5] in owncells.MODELS.values():
+            kind = "pfet" if words[5] == owncells.PFET else "nfet"
             found.append(Element(words[0][1:], kind, tuple(words[1:5]), line))
         elif words[0][0] in "Dd" and len(words) >= 4:
             found.append(Element(words[0][1:], "diode", tuple(words[1:3]), line))

@@ -13,7 +13,7 @@ from .kit import Kit
 from .liberty import LibertyError, bilinear, read_header, read_library, read_table
 
 BOUND = 0.05            # the check's bound on the cycle energy against the table's rise plus fall
-START_BOOST_N = 1.72    # V_BOOST_N at the start over VDD: the probe run's level at tt_025C_0v40 (run E1 of
+START_BOOST_N = 1.75    # V_BOOST_N at the start over VDD: the probe run's level at tt_025C_0v40 (run E4 of
                         # reports/boost.md), the level at which signoff/boost_cells.toml starts the cell
 PROBE_HOLDS = 20        # the first run holds each level this many times the slower edge's delay plus transition
 HOLD_MARGIN = 2.0       # the cycle holds each level this many times the latest settling of X or in_bar

@@ -16,7 +16,9 @@ PRESET = {"boost_n": "vdd", "boost_p": "0"}      # power-up levels of the booste
 # which charges the boost capacitors through a near-threshold pfet and settles long after X does
 INNER = {"in_bar": "A"}
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
+MODELS = {"n": NFET, "n_lvt": NFET_LVT, "p": PFET}
 
 # GEOMETRY ESTIMATES, um
 DIFFUSION = 0.29         # source and drain length beyond the gate
@@ -31,6 +33,11 @@ BOOST_DEVICES = {
     "P1": ("p", "in_bar", "A", "VPWR", "VPB"),
     "N5": ("n", "X", "boost_n", "VGND", "VNB"),
     "P5": ("p", "X", "boost_p", "VPWR", "VPB"),
+    # At the preset levels N5 and P5 both conduct, and a boosted node decays to its preset level within
+    # milliseconds, after which X would follow their ratio. NH and PH hold X at A's level from V_IN_BAR. NH is an
+    # lvt device because the preset P5 carries nine times N5's current at 0.40 V and 25 C.
+    "NH": ("n_lvt", "X", "in_bar", "VGND", "VNB"),
+    "PH": ("p", "X", "in_bar", "VPWR", "VPB"),
     "C1": ("p", "in_bar", "boost_n", "in_bar", "in_bar"),
     "P4": ("p", "boost_n", "preset_n", "VPWR", "boost_n"),
     "P3": ("p", "preset_n", "A", "boost_n", "boost_n"),
@@ -184,7 +191,7 @@ def diode_card(short, path=None):
 # NETLISTS
 def device_line(name, connection, device):
     kind, drain, gate, source, body = connection
-    model = NFET if kind == "n" else PFET
+    model = MODELS[kind]
     junction = device.w * DIFFUSION
     perimeter = 2 * (device.w + DIFFUSION)
     return (f"X{name} {drain} {gate} {source} {body} {model} w={device.w:g} l={device.l:g} nf={device.fingers} "

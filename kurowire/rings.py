@@ -3,7 +3,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import corners, owncells, ring_sta, spice, thermal, wires
+from . import corners, ring_sta, spice, thermal, wires
 from .cells import cell_def, is_own
 from .characterize import library_path, netlist_for
 from .kit import Kit, subckt_ports
@@ -79,17 +79,6 @@ def inverting(cell):
     return cell == ENABLE or cell_def(cell).arcs[0].timing_sense == "negative_unate"
 
 
-def preset_switches(instances):
-    """A switch for each boosted node of each instance of an own cell."""
-    found = []
-    for instance in instances:
-        if instance["cell"] != owncells.BOOST:
-            continue
-        for net, level in owncells.PRESET.items():
-            found.append((f"{instance['name']}_{net}", f"x{instance['name']}.{net}", "vpwr" if level == "vdd" else "0"))
-    return found
-
-
 # WIRES AT A TEMPERATURE
 def write_wires(ring, networks, temp, coefficients, folder):
     """Each stage wire with every R at temp, as a subcircuit file of its own."""
@@ -114,7 +103,7 @@ def ring_circuit(ring, netlists, record):
     wire_list = [dict(name=f"s{k}", driver=f"x{k}", receiver=node(k + 1), subckt=f"{ring.name}_s{k}")
                  for k in range(1, n + 1)]
     caps = [dict(name="strap", node="y", farads=record["strap"]["farads"])]
-    return dict(input="en", instances=instances, wires=wire_list, caps=caps, preset=preset_switches(instances))
+    return dict(input="en", instances=instances, wires=wire_list, caps=caps)
 
 
 def stage_circuit(ring, netlists, record):
@@ -151,8 +140,7 @@ def stage_circuit(ring, netlists, record):
         stages.append(dict(name=f"st{k}", cell=cell, input=names["input"], output=names["output"],
                            input_inverted=inverting(shaper), inverting=flips,
                            after_rise="fall" if flips else "rise", after_fall="rise" if flips else "fall"))
-    return dict(input="in", instances=instances, wires=wire_list, caps=caps, preset=preset_switches(instances),
-                stages=stages)
+    return dict(input="in", instances=instances, wires=wire_list, caps=caps, lead=is_own(ring.chain), stages=stages)
 
 
 def deck_context(title, ring, circuit, corner_temp, process, includes, kit):
@@ -173,7 +161,7 @@ def stage_levels(session, circuit, vdd, tag):
     failed = []
     for name, level in (("low", 0.0), ("high", vdd)):
         point = Point(f"{tag}_{name}", dict(level=level), 0, 0, tuple(nodes))
-        session.run("ring_levels.cmd.j2", dict(vdd=vdd, nodes=nodes, preset=bool(circuit["preset"])), [point],
+        session.run("ring_levels.cmd.j2", dict(vdd=vdd, nodes=nodes), [point],
                     f"at {vdd:.3f} V")
         if point.error:
             raise PointFailed(f"{session.label} at {vdd:.3f} V: stage levels with the input {name}: {point.error}")
@@ -191,7 +179,7 @@ def _stage_point(tag, circuit, half, ramp):
     tstart = half / 20
     expects = tuple(f"{stage['name']}{kind}" for stage in circuit["stages"]
                     for kind in ("rise", "fall", "slewrise", "slewfall")) + ("npts",)
-    edges = 3 if circuit["preset"] else 2
+    edges = 3 if circuit["lead"] else 2
     return Point(tag, dict(tstart=tstart, ramp=ramp, half=half), tstart + edges * half, half / STAGE_STEPS, expects)
 
 
@@ -199,7 +187,7 @@ def stage_delays(session, circuit, vdd, tag):
     """Every stage's rising and falling delay and output slew at one supply: half-windows grow by four until
     every edge is measured, then one run sized by the slowest stage gives the figures."""
     context = dict(vdd=vdd, mid=0.5 * vdd, low=0.2 * vdd, high=0.8 * vdd, stages=circuit["stages"],
-                   preset=bool(circuit["preset"]))
+                   lead=circuit["lead"])
     where = f"at {vdd:.3f} V"
     half = FIRST_HALF
     for k in range(STAGE_WINDOWS):
@@ -257,15 +245,13 @@ def period_figures(values):
                 periods=[b - a for a, b in zip(rises, rises[1:])])
 
 
-def ring_period(session, circuit, vdd, timing, tag, where):
+def ring_period(session, vdd, timing, tag, where):
     """The ring from the enable edge; a run short of periods is repeated with twice the stop time."""
-    context = dict(vdd=vdd, mid=0.5 * vdd, node="b", crossings=CROSSINGS, preset=bool(circuit["preset"]))
+    context = dict(vdd=vdd, mid=0.5 * vdd, node="b", crossings=CROSSINGS)
     expects = tuple(f"{edge}{k}" for k in range(1, CROSSINGS + 1) for edge in ("rise", "fall")) + ("npts",)
     stop = timing["stop_s"]
-    enable = timing["period_s"] / 20 if circuit["preset"] else 0.0
     for doubling in range(STOP_DOUBLINGS + 1):
-        point = Point(f"{tag}_p{doubling}", dict(enable=enable, ramp=timing["step_s"]), stop + enable, timing["step_s"],
-                      expects)
+        point = Point(f"{tag}_p{doubling}", dict(ramp=timing["step_s"]), stop, timing["step_s"], expects)
         session.run("ring_period.cmd.j2", context, [point], where)
         if not point.error:
             figures = period_figures(point.values)
@@ -303,9 +289,7 @@ def run_group(ring, process, temp, supplies, build, folder, cache, kit, coeffici
             row = dict(ring=ring.name, corner=corner.name, process=process, vdd=vdd, temp=temp,
                        extrapolated=corner.extrapolated, record_checked=has_record)
             tag = f"v{round(vdd * 1000)}"
-            # a boosted node has no DC level, so a static output is no test of a boosted ring; its working range
-            # is the boost stage's, which chose its corners
-            failed = [] if stage["preset"] else stage_levels(benches, stage, vdd, tag)
+            failed = stage_levels(benches, stage, vdd, tag)
             if failed:
                 rows.append(dict(row, status="outside the working range: " + "; ".join(failed)))
                 continue
@@ -314,7 +298,7 @@ def run_group(ring, process, temp, supplies, build, folder, cache, kit, coeffici
     with open_session(ring_context, folder / "ring", cache, kit, label, ["v(b)", "v(y)"]) as session:
         for vdd, (row, stages) in found.items():
             timing = timing_from_stages(stages)
-            figures = ring_period(session, loop, vdd, timing, f"v{round(vdd * 1000)}", f"at {vdd:.3f} V")
+            figures = ring_period(session, vdd, timing, f"v{round(vdd * 1000)}", f"at {vdd:.3f} V")
             estimate = timing["period_s"]
             rows.append(dict(row, status="measured", period_s=figures["period_s"], rise_share=figures["rise_share"],
                              fall_share=figures["fall_share"], stop_s=figures["stop_s"], step_s=figures["step_s"],

@@ -135,7 +135,7 @@ def test_a_failed_corner_fails_the_check():
 def test_cycle_deck_starts_from_a_low_with_the_boosted_node_and_saves_the_inner_nodes(kit, tmp_path):
     cycle = Cycle(10e-6, 1e-6 / 0.6, 1e-8)
     deck = energy.cycle_deck("cells/kurowire__boost_drv.sp", CORNER, kit, cycle, 1e-15)
-    assert f".ic v(xdut.boost_n)={1.72 * VDD:.10g} v(xdut.boost_p)=0" in deck
+    assert f".ic v(xdut.boost_n)={1.75 * VDD:.10g} v(xdut.boost_p)=0" in deck
     assert ("VA a 0 pwl(0 0 1e-05 0 1.166666667e-05 0.4 2e-05 0.4 2.166666667e-05 0 3e-05 0 3.166666667e-05 0.4 "
             "4e-05 0.4 4.166666667e-05 0)") in deck
     assert "kw_charge_first__cycle integ vpwr#branch from=1e-05 to=3e-05" in deck

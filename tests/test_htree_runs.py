@@ -158,6 +158,7 @@ def test_sample_with_every_z_at_zero_reproduces_the_nominal_tree(ci_tree, kit, t
                  for driver in ci_tree.drivers}
         monkeypatch.setattr(variation, "draws", lambda drivers, devices, seed, sample: zeros)
         found, reruns = htree_runs.run_sample(ci_tree, session, clock, 0, loaded, {"sky130_fd_pr__nfet_01v8": 0.694,
+                                              "sky130_fd_pr__nfet_01v8_lvt": 0.611,
                                               "sky130_fd_pr__pfet_01v8": 0.766}, 100)
     nominal = htree_runs.arrivals(values, ci_tree, clock)
     sample = htree_runs.arrivals(found.values, ci_tree, found.clock)

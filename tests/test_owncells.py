@@ -123,27 +123,28 @@ def test_preset_well_by_hand(devices):
 
 
 def test_deep_nwell_by_hand(devices):
-    # DW3 holds C2 and C3, 12.6 + 0.36 and 1.0 + 0.36 wide, 1.0 + 0.58 + 0.36 high; DW4 holds N4 and N3,
+    # DW3 holds C2 and C3, 12.6 + 0.36 and 0.75 + 0.36 wide, 1.0 + 0.58 + 0.36 high; DW4 holds N4 and N3,
     # 2.1 + 0.36 and 0.42 + 0.36 wide, 0.27 apart, and as high as DW2
-    capacitor_well = (12.96 + 0.27 + 1.36, 1.94)
+    capacitor_well = (12.96 + 0.27 + 1.11, 1.94)
     preset_well = (2.46 + 0.27 + 0.78, 1.09)
     width = capacitor_well[0] + preset_well[0] + 2 * 1.5
     height = max(capacitor_well[1], preset_well[1]) + 2 * 1.5
-    assert (width, height) == pytest.approx((21.1, 4.94))
+    assert (width, height) == pytest.approx((20.85, 4.94))
     assert owncells.well_boxes(devices)["DW5"] == pytest.approx((width, height))
-    assert wells()["DW5"] == pytest.approx((104.234, 52.08), rel=1e-3)
+    assert wells()["DW5"] == pytest.approx((102.999, 51.58), rel=1e-3)
 
 
 # AREAS
 def test_capacitor_share_by_hand(devices):
-    capacitors = (4.56 + 1.36 + 12.96 + 1.36) * 1.94                    # C1, C4, C2 and C3, all 1.0 long
-    wells_drawn = 6.19 * 1.94 + 1.83 * 1.09 + 21.1 * 4.94               # DW1, DW2 and DW5
-    others = (4.36 + 2.36 + 1.36 + 2.36 + 0.78 + 0.78) * 1.09           # N1, P1, N5, P5, N2 and P2, all 0.15 long
+    capacitors = (4.56 + 1.11 + 12.96 + 1.11) * 1.94                    # C1, C4, C2 and C3, all 1.0 long
+    wells_drawn = 5.94 * 1.94 + 1.83 * 1.09 + 20.85 * 4.94              # DW1, DW2 and DW5
+    # N1, P1, N5, P5, NH, PH, N2 and P2, all 0.15 long
+    others = (4.36 + 2.36 + 1.36 + 2.36 + 4.36 + 0.78 + 0.78 + 0.78) * 1.09
     found = owncells.areas(devices)
-    assert found["capacitors_um2"] == pytest.approx(39.2656)
+    assert found["capacitors_um2"] == pytest.approx(38.2956)
     assert found["boost_um2"] == pytest.approx(wells_drawn + others)
     assert found["capacitor_share"] == pytest.approx(capacitors / (wells_drawn + others))
-    assert found["capacitor_share"] == pytest.approx(0.29901, abs=1e-5)
+    assert found["capacitor_share"] == pytest.approx(0.28325, abs=1e-5)
 
 
 # NETLIST DEVICES
@@ -156,6 +157,19 @@ def test_boosted_netlist_has_each_device_once_at_its_table_size():
         assert float(parameters["w"]) == float(row["w"]), name
         assert float(parameters["l"]) == float(row["l"]), name
         assert int(parameters["nf"]) == int(row["fingers"]), name
+
+
+def test_holder_drives_x_from_in_bar_with_an_lvt_pull_down():
+    found = {name: (nodes, line) for name, nodes, line in holder_lines()}
+    assert found["NH"][0] == ["X", "in_bar", "VGND", "VNB"] and " sky130_fd_pr__nfet_01v8_lvt " in found["NH"][1]
+    assert found["PH"][0] == ["X", "in_bar", "VPWR", "VPB"] and " sky130_fd_pr__pfet_01v8 " in found["PH"][1]
+
+
+def holder_lines():
+    for line in owncells.netlist_path(owncells.BOOST).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XNH", "XPH"):
+            yield words[0][1:], words[1:5], line
 
 
 def test_conventional_netlist_has_the_output_stage_on_in_bar():

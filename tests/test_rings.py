@@ -135,8 +135,7 @@ class FakeSession:
 
 def test_short_run_doubles_its_stop_time():
     session = FakeSession(1e-9)
-    circuit = dict(preset=[])
-    figures = rings.ring_period(session, circuit, 1.8, dict(stop_s=3e-9, step_s=1e-12, period_s=1e-9), "t", "here")
+    figures = rings.ring_period(session, 1.8, dict(stop_s=3e-9, step_s=1e-12, period_s=1e-9), "t", "here")
     assert figures["doublings"] == 2
     assert session.stops == [3e-9, 6e-9, 12e-9]
     assert figures["period_s"] == near(1e-9, 1e-9)
@@ -145,7 +144,7 @@ def test_short_run_doubles_its_stop_time():
 def test_run_still_short_after_three_doublings_fails_by_name():
     session = FakeSession(1e-9)
     with pytest.raises(RingError, match="fake ring here: fewer than 8 periods after 3 doublings"):
-        rings.ring_period(session, dict(preset=[]), 1.8, dict(stop_s=1e-9, step_s=1e-12, period_s=1e-9), "t", "here")
+        rings.ring_period(session, 1.8, dict(stop_s=1e-9, step_s=1e-12, period_s=1e-9), "t", "here")
     assert len(session.stops) == rings.STOP_DOUBLINGS + 1
 
 
@@ -157,7 +156,7 @@ def test_failed_transient_is_not_taken_for_a_short_run():
             return points, len(points)
 
     with pytest.raises(PointFailed, match="timestep too small"):
-        rings.ring_period(Failing(1e-9), dict(preset=[]), 1.8, dict(stop_s=1e-8, step_s=1e-12, period_s=1e-9), "t", "")
+        rings.ring_period(Failing(1e-9), 1.8, dict(stop_s=1e-8, step_s=1e-12, period_s=1e-9), "t", "")
 
 
 # WORKING RANGE
@@ -174,7 +173,7 @@ class LevelSession:
 
 
 def level_circuit():
-    return dict(preset=[], stages=[
+    return dict(lead=False, stages=[
         dict(name="st0", cell=ENABLE, output="o0", input_inverted=False, inverting=True),
         dict(name="st1", cell="sky130_fd_sc_hd__buf_2", output="o1", input_inverted=True, inverting=False)])
 
@@ -290,7 +289,8 @@ def test_one_stage_benches_follow_the_ring(tmp_path, ring):
     assert wires[f"after{ring.stages}"] == f"{ring.name}_s{ring.stages}"
     assert all(wires[f"after{k}"] == loop["wires"][k - 1]["subckt"] for k in range(1, ring.stages + 1))
     assert {cap["node"] for cap in stage["caps"]} == {"i1", "o0"}
-    assert bool(stage["preset"]) == (ring.chain == "kurowire__boost_drv")
+    assert stage["lead"] == (ring.chain == "kurowire__boost_drv")
+    assert "preset" not in stage and "preset" not in loop
 
 
 def test_cell_port_without_a_connection_fails(tmp_path):
@@ -345,7 +345,7 @@ def test_negative_slew_fails_by_stage():
 
         run_with_retry = run
 
-    circuit = dict(preset=[], stages=[dict(name="st0")])
+    circuit = dict(lead=False, stages=[dict(name="st0")])
     with pytest.raises(RingError, match="stage 0 measured a slew"):
         rings.stage_delays(Session(), circuit, 1.8, "t")
 

@@ -16,9 +16,10 @@ CONV = (ROOT / "cells" / "kurowire__conv_drv.sp", "kurowire__conv_drv")
 # a copy of build/extracted/sky130_fd_sc_hd__clkbuf_4.spice, because the unit tests run before any extraction
 CLKBUF = (CASES / "variation_clkbuf_4.spice", "sky130_fd_sc_hd__clkbuf_4")
 NFET = "sky130_fd_pr__nfet_01v8"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
-REVIEW_VT = {NFET: 0.694, PFET: 0.766, HVT: 0.897}
+REVIEW_VT = {NFET: 0.694, LVT: 0.611, PFET: 0.766, HVT: 0.897}
 VDD = 0.4
 
 
@@ -38,11 +39,12 @@ def names_of(drivers, device_list):
 # DEVICES
 def test_boost_driver_devices_in_netlist_order():
     found = cell_devices(BOOST)
-    assert [device.name for device in found] == ["xn1", "xp1", "xn5", "xp5", "xc1", "xp4", "xp3", "xn2", "xc4",
-                                                 "xc2", "xn4", "xn3", "xp2", "xc3"]
+    assert [device.name for device in found] == ["xn1", "xp1", "xn5", "xp5", "xnh", "xph", "xc1", "xp4", "xp3", "xn2",
+                                                 "xc4", "xc2", "xn4", "xn3", "xp2", "xc3"]
     assert found[0] == Device("xn1", NFET, 4.0, 0.15)
-    assert found[4] == Device("xc1", PFET, 4.2, 1.0)
-    assert found[-1] == Device("xc3", NFET, 1.0, 1.0)
+    assert found[4] == Device("xnh", LVT, 4.0, 0.15)
+    assert found[6] == Device("xc1", PFET, 4.2, 1.0)
+    assert found[-1] == Device("xc3", NFET, 0.75, 1.0)
 
 
 def test_conv_driver_and_clkbuf_devices():
@@ -138,7 +140,8 @@ def test_draws_follow_the_fixed_order():
     found = variation.draws(["d3", "d", "d1", "d0", "d2"], lists, 100, 7)
     assert list(found) == ["d", "d0", "d1", "d2", "d3"]
     assert list(found["d2"]) == ["supply"] + [device.name for device in lists["d2"]]
-    sequence = numpy.random.Generator(numpy.random.PCG64(107)).standard_normal(5 * 15)
+    # five drivers, each a supply and 16 devices
+    sequence = numpy.random.Generator(numpy.random.PCG64(107)).standard_normal(5 * 17)
     flat = [value for driver in found.values() for value in driver.values()]
     assert flat == list(sequence)
 

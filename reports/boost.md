@@ -1,6 +1,6 @@
-# Boosted driver: working range, efficiency, window libraries and delay spread
+# Boosted driver: working range, efficiency, held input, window libraries and delay spread
 
-`kurowire__boost_drv` is the capacitively boosted wire driver of `doc/boost.rst`. This report gives its working range and its boosting efficiency at the 17 tt ladder corners (0.40 to 1.80 V at 25 and 125 C, from 0.50 V at -40 C) and the nine boost window corners (0.38, 0.40 and 0.42 V at 0, 25 and 40 C), 25 corners in all because tt_025C_0v40 is in both sets; the Liberty of the boost variant at the nine window corners and its sign-off; and the delay spread of one stage over the window beside the conventional driver `kurowire__conv_drv`.
+`kurowire__boost_drv` is the capacitively boosted wire driver of `doc/boost.rst`. This report gives its working range and its boosting efficiency at the 17 tt ladder corners (0.40 to 1.80 V at 25 and 125 C, from 0.50 V at -40 C) and the nine boost window corners (0.38, 0.40 and 0.42 V at 0, 25 and 40 C), 25 corners in all because tt_025C_0v40 is in both sets; its output under a held input and the start of a ring of it at the window corners; the Liberty of the boost variant at the nine window corners and its sign-off; and the delay spread of one stage over the window beside the conventional driver `kurowire__conv_drv`.
 
 ## Runs
 
@@ -11,7 +11,7 @@
 | S4 | `signoff run signoff/sample_boost.toml` on cfa754f with W4's library at tt_025C_0v40 (the committed sample): SIGNOFF PASS; liberty 18 of 18 with conv_drv's falling edge left out and noted, logic 6 of 6, arcs 54 of 54, spec 6 of 6 (probe efficiency 0.727 and 0.750), the `boost_width` fault caught in 101 s |
 | S5 | S4 on 0692dbb with W7's library at tt_025C_0v40 (the committed sample): SIGNOFF PASS; liberty 18 of 18, logic 6 of 6, arcs 54 of 54, spec 6 of 6, the `boost_width` fault caught in 89 s |
 | D1 | a hand run with the design table of 466d788 (N4 0.42 um, C2 8.4 um wide), at tt_025C_0v40: the cell alone into 26 fF, started from the preset state with A high, A falling at 1 us in 50 ns and rising after a hold T with a 7.39 us ramp |
-| D2 | D1 with the committed table (N4 2.1 um, C2 12.6 um), and its mirror for the falling edge |
+| D2 | D1 with N4 2.1 um and C2 12.6 um wide, before the holder, and its mirror for the falling edge |
 | D3 | signoff's own deck for `kurowire__boost_drv/tt_025C_0v40/slew/A-X/fall` (input slew 5.273 us, 51.48 fF), run again at a 10 ns step, and with the cell started from the preset state and its first rise made in 50 ns, 1 us and 8.79 us |
 | W1 | `kurowire --build /work/relb --jobs 5 library --variants boost` on 92f49ee (the work tree also held the spread stage, not yet committed, which this command does not run), into a build folder with the wires and extracted netlists copied and an empty cache: 14 min 23 s on 5 workers, 3486 s of CPU, 31,066 transients in 12 sessions |
 | W2 | `signoff run signoff/boost.toml` on W1's libraries: SIGNOFF FAIL, arcs 373 of 376 |
@@ -41,44 +41,56 @@
 | D5 | signoff's own deck of W2's item `kurowire__boost_drv/tt_025C_0v38/slew/A-X/fall/between`, with A rising at 19 us in 77 ns and falling after holds of 92 us, 300 us, 1 ms and 3 ms |
 | D6 | signoff's own deck of a `sample_boost` item at tt_025C_0v40 (falling slew at 16.53 us and 841 fF), with holds of 8 to 50 us and first rises of 48 ns to 0.83 us |
 | D7 | conv_drv alone at tt_025C_0v40 into 63 fF, A rising in 1.67 us and falling 3 ms later in 16.7 to 333 us, the input's charge integrated at steps of a twelfth and a hundredth of the ramp, by the trapezoidal rule and by Gear |
+| IB2 | `kurowire --jobs 8 bounds --variant boost --corners all` on the work tree of the holder (the cell with NH and PH, C3 and C4 0.75 um wide): boost_drv's and nand2_1's slew floors fall to half or less at tt_000C_0v40, tt_000C_0v42, tt_025C_0v38 and tt_025C_0v42, and nand2_1's to 100 ns at tt_040C_0v42; no upper bound moves; 88 s on 8 workers |
+| E4 | `kurowire --jobs 8 boost` on the same work tree after IB2, with the held-input and ring-start benches at the window corners, every bench simulated afresh: 7 min 4 s on 8 workers |
+| W16 | `kurowire --jobs 8 library --variants boost` on the same work tree after E4, in E4's build, whose cache held the points of conv_drv, nand2_1 and inv_4 from a run on a draft of the holder (their netlists did not change) and none of boost_drv's: 8 min 46 s on 8 workers, 1337 s of CPU |
+| W17 | `signoff run signoff/boost.toml` on W16's libraries |
+| W16b | W16 again from its cache, with boost_drv's falling edge at tt_025C_0v38 listed after W17: 1 min 10 s on 6 workers |
+| W18 | `signoff run signoff/boost.toml` on W16b's libraries |
+| EN6 | `kurowire --jobs 2 energy` on W16's libraries: 2 min 59 s |
+| SP4 | `kurowire --jobs 2 spread --plot` on the same work tree with W16's library at tt_025C_0v40 |
+| D9 | signoff's own deck of the item `kurowire__boost_drv/tt_040C_0v38/slew/A-X/fall` (input slew 25.9 us, 2.962 fF) from a signoff run on a draft's libraries, with A held high for 6.2 us (the characteriser's wait there) and for 27.2 us (signoff's) before the fall, on the netlist of 115f9b7, on a draft with PH 1 um wide and C3 and C4 1 um wide, and on the committed netlist |
+| D10 | D2 on the committed netlist |
+| D11 | the held-input and ring-start benches of E4 at ss_000C_0v38 on the committed netlist |
+| D12 | the committed netlist alone into 1 fF at tt_000C_0v42, from the preset state with A high, A falling at 1 us in 167 ns: X within 2% of VDD of 0 after 3.45 us and in_bar within 2% of VDD of its rail after 13.1 us, both from the start of the edge |
 
-The decks of D1 to D8 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D8 with the committed netlists.
+The decks of D1 to D13 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D8 with the netlists committed then, and D9 to D13 with the netlists named. Runs E1 to W13, EN1 to EN4 and SP1 to SP2 ran on the cell before NH and PH were added and C3 and C4 narrowed.
 
-## Range and efficiency (E1)
+## Range and efficiency (E4)
 
 The edge time is the probe window in which the far end of the 10 mm met4 wire crossed mid-rail after both later input edges. The forward bias is the greatest over the whole run, the first edge after power-up included; the device voltage is the greatest between two terminals of any device. The idle output is X at the end of each 20-edge hold. The efficiency from capacitance is given only inside the range.
 
 | Corner | Set | Extrapolated | V_BOOST_N high (V) | V_BOOST_P low (V) | Worst forward bias (V) | Greatest device voltage (V) | Idle X low, high (% of VDD) | η probe N, P | η capacitance N, P | C1, C2 in operation (fF) | Fall, rise delay (ns) | Inside the range |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_0v40 | both | no | 0.691 | -0.300 | 0.102 (N4 source) | 0.711 (P2 preset_p-VPWR) | 0.2, 100.0 | 0.727, 0.750 | 0.721, 0.750 | 27.6, 42.3 | 1467, 1859 | yes |
-| tt_125C_0v40 | ladder | no | 0.658 | -0.280 | 0.180 (N4 source) | 0.680 (P5 boost_p-VPWR) | 11.9, 99.9 | 0.650, 0.705 |  |  | 126, 90.18 | no: idle low output at 11.9% of VDD |
-| tt_n40C_0v50 | ladder | no | 0.861 | -0.399 | 0.099 (N4 source) | 0.914 (P5 boost_p-VPWR) | 0.0, 100.0 | 0.723, 0.797 | 0.715, 0.798 | 30.9, 50.0 | 4821, 2093 | yes |
-| tt_025C_0v50 | ladder | no | 0.861 | -0.379 | 0.124 (N4 source) | 0.906 (P2 preset_p-VPWR) | 0.1, 99.9 | 0.729, 0.771 | 0.725, 0.772 | 29.7, 46.1 | 252.8, 180.6 | yes |
-| tt_125C_0v50 | ladder | no | 0.848 | -0.369 | 0.177 (N4 source) | 0.881 (P2 preset_p-VPWR) | 2.7, 99.8 | 0.697, 0.739 | 0.696, 0.740 | 23.6, 42.5 | 22.92, 23.16 | yes |
-| tt_n40C_0v60 | ladder | no | 0.898 | -0.341 | 0.122 (N4 source) | 0.972 (P2 preset_p-VPWR) | 0.0, 99.7 | 0.672, 0.770 | 0.675, 0.787 | 31.7, 46.6 | 836.6, 152.8 | yes |
-| tt_025C_0v60 | ladder | no | 1.030 | -0.464 | 0.152 (N4 source) | 1.099 (P2 preset_p-VPWR) | 0.1, 99.8 | 0.728, 0.790 | 0.725, 0.791 | 30.8, 51.5 | 55.28, 23.34 | yes |
-| tt_125C_0v60 | ladder | no | 1.033 | -0.456 | 0.205 (N4 source) | 1.086 (P2 preset_p-VPWR) | 3.0, 99.3 | 0.722, 0.761 | 0.719, 0.761 | 27.3, 46.7 | 8.249, 7.499 | yes |
-| tt_n40C_0v80 | ladder | no | 1.361 | -0.655 | 0.188 (N4 source) | 1.493 (P2 preset_p-VPWR) | 0.1, 97.9 | 0.722, 0.841 | 0.715, 0.843 | 33.0, 74.6 | 25.79, 4.218 | yes |
-| tt_025C_0v80 | ladder | no | 1.384 | -0.670 | 0.224 (N4 source) | 1.509 (P2 preset_p-VPWR) | 1.1, 96.8 | 0.730, 0.836 | 0.722, 0.837 | 32.2, 70.3 | 5.306, 3.049 | yes |
-| tt_125C_0v80 | ladder | no | 1.387 | -0.644 | 0.249 (N4 source) | 1.491 (P2 preset_p-VPWR) | 5.6, 95.3 | 0.734, 0.805 | 0.730, 0.808 | 30.8, 60.3 | 3.024, 2.601 | yes |
-| tt_n40C_1v20 | ladder | no | 2.069 | -1.017 | 0.297 (N4 source) | 2.274 (P2 preset_p-VPWR) | 3.4, 79.3 | 0.724, 0.843 |  |  | 1.197, 1.858 | no: P2 preset_p-VPWR sees 2.274 V; idle high output at 79.3% of VDD |
-| tt_025C_1v20 | ladder | no | 2.074 | -1.011 | 0.293 (N4 source) | 2.264 (P2 preset_p-VPWR) | 6.0, 79.8 | 0.728, 0.841 |  |  | 1.244, 1.947 | no: P2 preset_p-VPWR sees 2.264 V; idle high output at 79.8% of VDD |
-| tt_125C_1v20 | ladder | no | 2.083 | -1.002 | 0.301 (N4 source) | 2.245 (P2 preset_p-VPWR) | 11.3, 80.6 | 0.736, 0.835 |  |  | 1.503, 1.985 | no: N4 source forward biased by 0.301 V; P2 preset_p-VPWR sees 2.245 V; idle low output at 11.3% of VDD; idle high output at 80.6% of VDD |
-| tt_n40C_1v80 | ladder | no | 3.097 | -1.461 | 0.363 (N4 source) | 3.285 (P2 preset_p-VPWR) | 9.7, 54.6 | 0.720, 0.809 |  |  | 0.3669, 4.153 | no: N4 source forward biased by 0.363 V; P2 preset_p-VPWR sees 3.285 V; idle high output at 54.6% of VDD |
-| tt_025C_1v80 | ladder | no | 3.104 | -1.462 | 0.359 (N4 source) | 3.285 (P2 preset_p-VPWR) | 12.9, 57.3 | 0.724, 0.812 |  |  | 0.5069, 3.586 | no: N4 source forward biased by 0.359 V; P2 preset_p-VPWR sees 3.285 V; idle low output at 12.9% of VDD; idle high output at 57.3% of VDD |
-| tt_125C_1v80 | ladder | no | 3.116 | -1.461 | 0.367 (N4 source) | 3.286 (P2 preset_p-VPWR) | 18.7, 61.5 | 0.731, 0.812 |  |  | 0.8181, 2.953 | no: N4 source forward biased by 0.367 V; P2 preset_p-VPWR sees 3.286 V; idle low output at 18.7% of VDD; idle high output at 61.5% of VDD |
-| tt_000C_0v38 | window | no | 0.656 | -0.286 | 0.089 (N4 source) | 0.675 (P2 preset_p-VPWR) | 0.1, 100.0 | 0.727, 0.753 | 0.721, 0.756 | 28.5, 42.4 | 6728, 8774 | yes |
-| tt_000C_0v40 | window | no | 0.692 | -0.304 | 0.093 (N4 source) | 0.712 (P2 preset_p-VPWR) | 0.1, 100.0 | 0.730, 0.760 | 0.725, 0.762 | 28.9, 43.1 | 4432, 5328 | yes |
-| tt_000C_0v42 | window | no | 0.726 | -0.320 | 0.097 (N4 source) | 0.756 (P2 preset_p-VPWR) | 0.0, 100.0 | 0.729, 0.763 | 0.722, 0.765 | 29.3, 43.9 | 2887, 3144 | yes |
-| tt_025C_0v38 | window | no | 0.654 | -0.283 | 0.100 (N4 source) | 0.674 (P2 preset_p-VPWR) | 0.2, 100.0 | 0.723, 0.744 | 0.716, 0.743 | 27.0, 41.5 | 2136, 2930 | yes |
-| tt_025C_0v42 | window | no | 0.725 | -0.315 | 0.105 (N4 source) | 0.754 (P2 preset_p-VPWR) | 0.1, 100.0 | 0.727, 0.754 | 0.722, 0.752 | 28.2, 42.9 | 1004, 1157 | yes |
-| tt_040C_0v38 | window | no | 0.652 | -0.281 | 0.110 (N4 source) | 0.667 (P2 preset_p-VPWR) | 0.4, 100.0 | 0.717, 0.740 | 0.715, 0.742 | 25.8, 41.1 | 1208, 1653 | yes |
-| tt_040C_0v40 | window | no | 0.688 | -0.297 | 0.108 (N4 source) | 0.713 (P2 preset_p-VPWR) | 0.3, 100.0 | 0.720, 0.744 | 0.714, 0.743 | 26.6, 41.8 | 825.8, 1059 | yes |
-| tt_040C_0v42 | window | no | 0.724 | -0.315 | 0.111 (N4 source) | 0.750 (P2 preset_p-VPWR) | 0.2, 100.0 | 0.724, 0.749 | 0.718, 0.747 | 27.3, 42.5 | 581.9, 684.3 | yes |
+| tt_025C_0v40 | both | no | 0.701 | -0.304 | 0.092 (N4 source) | 0.717 (N2 preset_n-VGND) | 0.1, 100.0 | 0.752, 0.761 | 0.746, 0.760 | 27.8, 42.3 | 1451, 1942 | yes |
+| tt_125C_0v40 | ladder | no | 0.665 | -0.284 | 0.176 (N4 source) | 0.684 (P5 boost_p-VPWR) | 5.9, 99.9 | 0.668, 0.714 | 0.680, 0.717 | 19.5, 39.6 | 99.8, 98.57 | yes |
+| tt_n40C_0v50 | ladder | no | 0.875 | -0.404 | 0.087 (N4 source) | 0.918 (P5 boost_p-VPWR) | 0.0, 100.0 | 0.751, 0.807 | 0.743, 0.807 | 31.0, 50.2 | 4398, 2190 | yes |
+| tt_025C_0v50 | ladder | no | 0.872 | -0.381 | 0.111 (N4 source) | 0.908 (P2 preset_p-VPWR) | 0.1, 99.9 | 0.754, 0.781 | 0.750, 0.775 | 29.8, 46.1 | 245.6, 190.4 | yes |
+| tt_125C_0v50 | ladder | no | 0.858 | -0.374 | 0.164 (N4 source) | 0.885 (P2 preset_p-VPWR) | 1.9, 99.8 | 0.718, 0.749 | 0.717, 0.749 | 23.9, 42.6 | 21.68, 24.22 | yes |
+| tt_n40C_0v60 | ladder | no | 0.908 | -0.338 | 0.108 (N4 source) | 0.968 (P2 preset_p-VPWR) | 0.0, 99.7 | 0.710, 0.781 | 0.710, 0.794 | 31.8, 46.2 | 777.3, 161.4 | yes |
+| tt_025C_0v60 | ladder | no | 1.040 | -0.464 | 0.137 (N4 source) | 1.099 (P2 preset_p-VPWR) | 0.1, 99.8 | 0.753, 0.798 | 0.750, 0.781 | 30.9, 51.3 | 52.59, 24.6 | yes |
+| tt_125C_0v60 | ladder | no | 1.045 | -0.462 | 0.189 (N4 source) | 1.091 (P2 preset_p-VPWR) | 1.9, 99.3 | 0.743, 0.770 | 0.740, 0.771 | 27.5, 46.8 | 7.831, 7.792 | yes |
+| tt_n40C_0v80 | ladder | no | 1.378 | -0.656 | 0.170 (N4 source) | 1.493 (P2 preset_p-VPWR) | 0.0, 97.9 | 0.751, 0.851 | 0.744, 0.852 | 33.0, 74.3 | 23.41, 4.3 | yes |
+| tt_025C_0v80 | ladder | no | 1.405 | -0.675 | 0.205 (N4 source) | 1.515 (P2 preset_p-VPWR) | 0.5, 96.9 | 0.756, 0.844 | 0.748, 0.847 | 32.3, 70.7 | 5.076, 3.094 | yes |
+| tt_125C_0v80 | ladder | no | 1.404 | -0.652 | 0.227 (N4 source) | 1.497 (P2 preset_p-VPWR) | 2.3, 95.6 | 0.755, 0.815 | 0.751, 0.818 | 30.9, 60.6 | 2.509, 2.685 | yes |
+| tt_n40C_1v20 | ladder | no | 2.104 | -1.025 | 0.270 (N4 source) | 2.286 (P2 preset_p-VPWR) | 1.0, 80.5 | 0.753, 0.854 |  |  | 1.002, 1.903 | no: P2 preset_p-VPWR sees 2.286 V; idle high output at 80.5% of VDD |
+| tt_025C_1v20 | ladder | no | 2.106 | -1.022 | 0.266 (N4 source) | 2.276 (P2 preset_p-VPWR) | 1.7, 81.3 | 0.755, 0.852 |  |  | 0.9562, 2.002 | no: P2 preset_p-VPWR sees 2.276 V; idle high output at 81.3% of VDD |
+| tt_125C_1v20 | ladder | no | 2.110 | -1.017 | 0.272 (N4 source) | 2.258 (P2 preset_p-VPWR) | 3.1, 82.4 | 0.759, 0.848 |  |  | 1.028, 2.113 | no: P2 preset_p-VPWR sees 2.258 V; idle high output at 82.4% of VDD |
+| tt_n40C_1v80 | ladder | no | 3.150 | -1.478 | 0.329 (N4 source) | 3.315 (P2 preset_p-VPWR) | 2.2, 59.8 | 0.750, 0.821 |  |  | 0.3665, 3.152 | no: N4 source forward biased by 0.329 V; P2 preset_p-VPWR sees 3.315 V; idle high output at 59.8% of VDD |
+| tt_025C_1v80 | ladder | no | 3.153 | -1.482 | 0.324 (N4 source) | 3.315 (P2 preset_p-VPWR) | 2.9, 62.6 | 0.752, 0.823 |  |  | 0.4503, 3 | no: N4 source forward biased by 0.324 V; P2 preset_p-VPWR sees 3.315 V; idle high output at 62.6% of VDD |
+| tt_125C_1v80 | ladder | no | 3.160 | -1.486 | 0.329 (N4 source) | 3.315 (P2 preset_p-VPWR) | 4.1, 66.8 | 0.756, 0.826 |  |  | 0.6029, 2.859 | no: N4 source forward biased by 0.329 V; P2 preset_p-VPWR sees 3.315 V; idle high output at 66.8% of VDD |
+| tt_000C_0v38 | window | no | 0.666 | -0.289 | 0.080 (N4 source) | 0.680 (N2 preset_n-VGND) | 0.1, 100.0 | 0.753, 0.761 | 0.747, 0.765 | 28.7, 42.4 | 6631, 9157 | yes |
+| tt_000C_0v40 | window | no | 0.702 | -0.307 | 0.083 (N4 source) | 0.716 (P2 preset_p-VPWR) | 0.0, 100.0 | 0.756, 0.769 | 0.751, 0.770 | 29.1, 43.2 | 4351, 5563 | yes |
+| tt_000C_0v42 | window | no | 0.737 | -0.324 | 0.086 (N4 source) | 0.760 (P2 preset_p-VPWR) | 0.0, 100.0 | 0.755, 0.772 | 0.749, 0.768 | 29.4, 44.0 | 2817, 3288 | yes |
+| tt_025C_0v38 | window | no | 0.664 | -0.287 | 0.094 (N4 source) | 0.681 (N2 preset_n-VGND) | 0.2, 100.0 | 0.747, 0.754 | 0.741, 0.753 | 27.2, 41.6 | 2112, 3058 | yes |
+| tt_025C_0v42 | window | no | 0.735 | -0.319 | 0.095 (N4 source) | 0.759 (N2 preset_n-VGND) | 0.1, 100.0 | 0.752, 0.765 | 0.747, 0.762 | 28.3, 43.0 | 990.7, 1211 | yes |
+| tt_040C_0v38 | window | no | 0.661 | -0.285 | 0.105 (N4 source) | 0.674 (N2 preset_n-VGND) | 0.3, 100.0 | 0.741, 0.750 | 0.739, 0.752 | 26.1, 41.2 | 1190, 1724 | yes |
+| tt_040C_0v40 | window | no | 0.697 | -0.301 | 0.099 (N4 source) | 0.720 (N2 preset_n-VGND) | 0.2, 100.0 | 0.744, 0.754 | 0.738, 0.753 | 26.8, 41.8 | 816.9, 1106 | yes |
+| tt_040C_0v42 | window | no | 0.734 | -0.319 | 0.100 (N4 source) | 0.756 (N2 preset_n-VGND) | 0.2, 100.0 | 0.748, 0.760 | 0.742, 0.758 | 27.5, 42.5 | 575.7, 715.3 | yes |
 
-The working range ends between 0.80 and 1.20 V at every temperature. At 1.20 V P2 sees 2.25 to 2.27 V between its drain and source, because V_PRESET_P follows V_BOOST_P down to -1.0 V while P2's source stays at VPWR, and the idle high output stops at 79 to 81% of VDD, because the preset N5 then carries enough current to fight the boosted P5. tt_125C_0v40 is outside the range by its idle low output, 11.9% of VDD after 20 edge times: at 125 C the boosted V_BOOST_N leaks back towards VDD within the hold, and the preset P5 pulls X up. Every window corner lies inside the range, with at most 0.4% of VDD on the idle output and at most 0.111 V of forward bias, both at 40 C.
+The working range ends between 0.80 and 1.20 V at every temperature. At 1.20 V P2 sees 2.26 to 2.29 V between its drain and source, because V_PRESET_P follows V_BOOST_P down to -1.0 V while P2's source stays at VPWR, and the idle high output stops at 80 to 82% of VDD, because the preset N5 then carries enough current to fight the boosted P5 and PH together. At 125 C and 0.40 V the boosted V_BOOST_N leaks back towards VDD within the hold, and NH keeps the idle low output at 5.9% of VDD, inside the range. Every window corner lies inside the range, with at most 0.3% of VDD on the idle output and at most 0.105 V of forward bias, at tt_040C_0v38.
 
-The two methods agree within 0.017 everywhere inside the range (tt_n40C_0v60, P side), and within 0.008 at the window corners. Over the window the probe efficiency lies between 0.717 and 0.730 on the N side and 0.740 and 0.763 on the P side.
+The two methods agree within 0.017 everywhere inside the range (tt_025C_0v60, P side), and within 0.006 at the window corners. Over the window the probe efficiency lies between 0.741 and 0.756 on the N side and 0.750 and 0.772 on the P side. The holder's devices hang on X and V_IN_BAR, not on a boosted node, and the narrower C3 and C4 take less from each boosted node in its boost phase, so both sides gain about 0.02 over the cell without the holder.
 
 ## Beside the paper
 
@@ -95,31 +107,51 @@ C_boost from its own bench at 1.8 V across the capacitor and 25 C, in the sense 
 
 In operation at tt_025C_0v40 C1 gives 27.6 fF, 0.80 of its W x L x Cox, and C2 42.3 fF, 0.40 of its own, because the nfet over its p-well is depleted over much of the swing.
 
+## Held input and ring start (E4, D11)
+
+Each level of A is held for 20 ms after a clean 1 us edge in the probe run's circuit, and X is judged from 400 us after the edge. The ring is the enable NAND and eight boosted drivers, each into the wire-only RC of `w_met4_10mm` at the corner temperature, started with no boosted node forced, once from its DC state with the enable low and once after a 1 us supply ramp with the enable raised 20 ms later (`doc/boost.rst`). A swing is a rise of the loop input from below 20% to above 80% of VDD within 64 loop delays of eight probe stages after the enable; the rows ask for six.
+
+| Corner | X from its rail after 20 ms, A low, A high (% of VDD) | Ring swings from DC, after the ramp | Ring period from DC, after the ramp (ns) | Holds and starts |
+|---|---|---|---|---|
+| tt_025C_0v40 | 3.1, 2.6 | 19, 19 | 87286, 87286 | yes |
+| tt_000C_0v38 | 2.5, 2.7 | 9, 9 | 8.0764e+05, 8.0763e+05 | yes |
+| tt_000C_0v40 | 1.9, 3.6 | 10, 10 | 4.6213e+05, 4.6245e+05 | yes |
+| tt_000C_0v42 | 1.5, 5.0 | 11, 11 | 2.6705e+05, 2.6705e+05 | yes |
+| tt_025C_0v38 | 4.0, 2.0 | 18, 18 | 1.4088e+05, 1.4088e+05 | yes |
+| tt_025C_0v42 | 2.5, 3.4 | 20, 20 | 54597, 54597 | yes |
+| tt_040C_0v38 | 5.3, 1.8 | 23, 23 | 62946, 62947 | yes |
+| tt_040C_0v40 | 4.1, 2.3 | 24, 24 | 40422, 40422 | yes |
+| tt_040C_0v42 | 3.3, 2.9 | 25, 25 | 26214, 26214 | yes |
+
+X stays within 5.3% of VDD of its rail at every window corner, worst with A low at tt_040C_0v38, where the preset P5 is strongest against NH. Both starts give the same period to within 0.07%, and the periods lie within @@G7RING of the lab CSV's, whose ring has the drawn wires and the strap. The 0 C corners show the fewest swings, 9 to 11 against the six asked for, because there the ring's period is the largest multiple of the eight drivers' loop delay (6.4 times at tt_000C_0v38 against 3.2 at tt_025C_0v40).
+
+At ss_000C_0v38, outside the window and the ring's corner set, the same benches (D11) hold X within 2.6% of VDD of its rail with A low and 1.9% with A high, and the ring runs from both starts at 4.26 ms, with six swings in its window, the least the rows accept.
+
 ## Preset time and edge history (D1 to D3)
 
-With N4 at minimum width (D1), V_BOOST_P was still 0.165 V above 0 after a 4 us hold and 0.072 V after 10 us, and the following rising slew read 331, 298, 272 and 314 ns after holds of 4, 10, 50 and 300 us; after 300 us V_BOOST_N had leaked from 0.689 to 0.659 V. With the committed table (D2) V_BOOST_P is within 0.033 V of 0 after 4 us, the rising slew reads 304, 300 and 302 ns after 4, 10 and 50 us, and the falling slew after a rise 221, 215 and 221 ns.
+With N4 at minimum width (D1), V_BOOST_P was still 0.165 V above 0 after a 4 us hold and 0.072 V after 10 us, and the following rising slew read 331, 298, 272 and 314 ns after holds of 4, 10, 50 and 300 us; after 300 us V_BOOST_N had leaked from 0.689 to 0.659 V. With N4 at 2.1 um and C2 at 12.6 um, before the holder (D2), V_BOOST_P was within 0.033 V of 0 after 4 us, the rising slew read 304, 300 and 302 ns after 4, 10 and 50 us, and the falling slew after a rise 221, 215 and 221 ns. On the committed netlist (D10) V_BOOST_P is within 0.036 V of 0 after 4 us, and the rising slew reads 331, 324 and 329 ns after 4, 10 and 50 us.
 
 In D3 signoff's deck gives 309 ns at its own step and 307 ns at 10 ns. Started from the preset state with a first rise of 50 ns, 1 us and 8.79 us the cell gives 305, 300 and 340 ns, with V_BOOST_P at -0.300, -0.303 and -0.285 V before the measured fall. The characteriser had made its first switch at the measured edge's slew and its table read 339 ns there; it now makes it at the fastest slew of the index, and S3's arcs check passes all 46 items.
 
-## Window libraries (W9, W9b, W12)
+## Window libraries (W16, W16b)
 
-`kurowire library --variants boost` measures the range at the nine window corners first (all inside in every run, as in E1), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W10 disagreed with it is "listed". nand2_1 and inv_4 come from W7's cache.
+`kurowire library --variants boost` measures the range at the nine window corners first (all inside, as in E4), then characterises the four cells of the variant at each, with the own cells on their schematic netlists and nand2_1 and inv_4 extracted. Each entry is the transients spent on the cell and the worst midpoint over the bound of 5% or 2 ps, or the edge left out; a falling edge left out by its own miss is "miss", one left out because signoff's run W17 disagreed with it is "listed". W16b is W16 again from its cache with that edge on the list, and its libraries are the ones released.
 
 | Corner | boost_drv | conv_drv | nand2_1 | inv_4 |
 |---|---|---|---|---|
-| tt_000C_0v38 | 1522, fall left out (miss, 275.54) | 1427, fall left out (miss, 4.68) | 1149, 0.49 | 370, 0.49 |
-| tt_000C_0v40 | 906, 0.48 | 1412, fall left out (miss, 27.87) | 954, 0.49 | 326, 0.45 |
-| tt_000C_0v42 | 901, 0.48 | 1375, fall left out (miss, 21.36) | 1067, 0.50 | 304, 0.36 |
-| tt_025C_0v38 | 839, fall left out (listed) | 1448, fall left out (miss, 2.96) | 724, 0.47 | 348, 0.40 |
-| tt_025C_0v40 | 761, 0.50 (W12) | 1710, fall left out (miss, 49.99, W12) | 836, 0.49 | 326, 0.43 |
-| tt_025C_0v42 | 702, 0.48 | 1485, fall left out (miss, 2.45) | 718, 0.41 | 326, 0.39 |
-| tt_040C_0v38 | 887, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
-| tt_040C_0v40 | 722, 0.43 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
-| tt_040C_0v42 | 719, 0.44 | 1467, fall left out (miss, 4.49) | 762, 0.45 | 304, 0.41 |
+| tt_000C_0v38 | 1344, fall left out (miss, 2.81) | 1427, fall left out (miss, 4.68) | 1149, 0.49 | 370, 0.49 |
+| tt_000C_0v40 | 960, 0.48 | 1412, fall left out (miss, 27.87) | 1004, 0.46 | 326, 0.45 |
+| tt_000C_0v42 | 1019, 0.49 | 1375, fall left out (miss, 21.36) | 1045, 0.48 | 304, 0.36 |
+| tt_025C_0v38 | 889, fall left out (listed) | 1448, fall left out (miss, 2.96) | 740, 0.50 | 348, 0.40 |
+| tt_025C_0v40 | 767, 0.49 | 1710, fall left out (miss, 49.99) | 836, 0.49 | 326, 0.43 |
+| tt_025C_0v42 | 778, 0.49 | 1485, fall left out (miss, 2.45) | 740, 0.49 | 326, 0.39 |
+| tt_040C_0v38 | 850, 0.47 | 1480, fall left out (miss, 2.77) | 762, 0.48 | 326, 0.43 |
+| tt_040C_0v40 | 697, 0.45 | 1470, fall left out (miss, 27.23) | 696, 0.39 | 326, 0.42 |
+| tt_040C_0v42 | 672, 0.49 | 1467, fall left out (miss, 4.49) | 762, 0.48 | 304, 0.41 |
 
-Every cell is written at every corner, and each edge left out stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/fall` with its figure. conv_drv's falling delay crosses zero inside its index, whose slews reach 0.5 to 5 ms (design review row 35). boost_drv's falling edge at tt_040C_0v42, left out after W5, is written again, and signoff passes it in W11. At tt_000C_0v38 its falling table misses by more than in W4 (8.82 times); the edge was left out there before as well. In W1, with the characteriser's former waits, boost_drv was left out whole at tt_000C_0v38, 0v40, 0v42 and tt_040C_0v38, because its held state decays within four times the largest slew index (X at 0.397 V of 0.40 V after 8 ms at tt_000C_0v40), and conv_drv was left out whole at all nine; D4 shows the decay: V_BOOST_N falls from 0.656 V at 100 us to 0.472 V at 4 ms with A low, and X rises from 0.3 mV to 88 mV (design review row 36).
+Every cell is written at every corner, and each edge left out stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/fall` with its figure. conv_drv's falling delay crosses zero inside its index, whose slews reach 0.5 to 5 ms (design review row 35). boost_drv's falling table at tt_000C_0v38 misses by 2.81 times, against 275.54 times in W9 on the cell before the holder. At tt_025C_0v38 the falling table fits, but signoff's own run between grid points reads its falling slew 6.2% slower than the table after a longer hold (design review row 38). In W1, with the characteriser's former waits, boost_drv was left out whole at tt_000C_0v38, 0v40, 0v42 and tt_040C_0v38, because its held state decays within four times the largest slew index (X at 0.397 V of 0.40 V after 8 ms at tt_000C_0v40), and conv_drv was left out whole at all nine; D4 shows the decay on that cell: V_BOOST_N falls from 0.656 V at 100 us to 0.472 V at 4 ms with A low, and X rises from 0.3 mV to 88 mV (design review row 36).
 
-## Energy (D8, EN1 to EN3)
+## Energy (D8, EN6)
 
 W5 to W8 left an energy item open at tt_000C_0v42: 14.37 fJ of rise plus fall in the table at 1 us and 1 fF, against 19.44 fJ from the supplies in signoff's run. D8 ruled the three candidate causes in or out.
 
@@ -131,21 +163,21 @@ W5 to W8 left an energy item open at tt_000C_0v42: 14.37 fJ of rise plus fall in
 
 The mend is the in_bar wait of `doc/boost.rst` (design review row 45): every point of an own cell now starts its measured edge, and every held state its hold, with in_bar settled. The own check, `kurowire energy`, holds the table's rise plus fall to 5% of the second of two settled cycles of A in ngspice, less the library's leakage over the cycle.
 
-| Corner | EN1 (W7's library) | EN2 (W9's library) | EN3 (W9b's library) |
-|---|---|---|---|
-| tt_000C_0v38 | | not checked, falling edge left out | not checked |
-| tt_000C_0v40 | | -2.54% | -2.54% |
-| tt_000C_0v42 | +50.43% (table 14.37 fJ, cycle 21.62 fJ) | -2.40% (21.15 and 20.64 fJ) | -2.40% |
-| tt_025C_0v38 | | +0.81% | not checked, falling edge left out |
-| tt_025C_0v40 | +24.94% (16.71 and 20.88 fJ) | -0.28% (18.98 and 18.93 fJ) | -0.28% |
-| tt_025C_0v42 | | -1.37% | -1.37% |
-| tt_040C_0v38 | | -0.94% | -0.94% |
-| tt_040C_0v40 | | -2.46% | -2.46% |
-| tt_040C_0v42 | | -3.42% | -3.42% |
+| Corner | Table, rise plus fall (fJ) | Second cycle (fJ) | Error | Leakage, A low and A high (nW) |
+|---|---|---|---|---|
+| tt_000C_0v38 | not checked: the falling edge is left out | | | |
+| tt_000C_0v40 | 23.249 | 22.922 | -1.41% | 1.382, 0.2149 |
+| tt_000C_0v42 | 25.825 | 26.180 | +1.38% | 2.057, 0.4115 |
+| tt_025C_0v38 | 20.030 (W16; W16b leaves the fall out) | 19.869 | -0.80% | 3.616, 0.331 |
+| tt_025C_0v40 | 23.156 | 22.895 | -1.13% | 5.248, 0.6026 |
+| tt_025C_0v42 | 26.149 | 25.861 | -1.10% | 7.59, 1.093 |
+| tt_040C_0v38 | 19.477 | 19.391 | -0.44% | 7.415, 0.5897 |
+| tt_040C_0v40 | 23.043 | 22.665 | -1.64% | 10.61, 1.04 |
+| tt_040C_0v42 | 27.076 | 26.412 | -2.45% | 15.12, 1.83 |
 
-In EN2 the library's leakage lies within 0.5% of the run's own held power at every corner (at tt_000C_0v42, 2.057 and 0.4111 nW in both). The first cycle, from signoff's start state, reads 0.3 to 1.1 fJ less than the second at 0 and 25 C, because V_BOOST_N starts at 1.72 VDD where the cell's own fall leaves 1.73 VDD. The two corners whose falling edge is left out have no rise plus fall to check and stand on the list.
+Run EN6 on W16's libraries checks eight corners within -2.45% to +1.38%; W16b's libraries are the same but at tt_025C_0v38, whose falling edge they leave out, so the check cannot run there and the corner stands on the list. The library's leakage lies within 0.3% of the run's own held power at every corner. The first cycle, from signoff's start state, reads 0.2 to 1.1 fJ less than the second at 0 and 25 C and up to 0.5 fJ more at 40 C. tt_000C_0v38, whose falling edge is left out in both, has no rise plus fall to check and stands on the list as well.
 
-## Sign-off of the window (W10, W11)
+## Sign-off of the window (W17, W18)
 
 | Run | Verdict | lock | liberty | logic | spec | arcs |
 |---|---|---|---|---|---|---|
@@ -155,31 +187,33 @@ In EN2 the library's leakage lies within 0.5% of the run's own held power at eve
 | W10 (W9's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 6 of 6 | fail, 487 of 489 |
 | W11 (W9b's libraries) | SIGNOFF PASS | pass | 146 of 146 | 54 of 54 | 6 of 6 | 483 of 483 |
 | W13 (W12's libraries) | SIGNOFF PASS | pass | 146 of 146 | 54 of 54 | 6 of 6 | 483 of 483 |
+| W17 (W16's libraries) | SIGNOFF FAIL | pass | 146 of 146 | 54 of 54 | 10 of 10 | fail, 502 of 503 |
+| W18 (W16b's libraries) | SIGNOFF PASS | pass | 146 of 146 | 54 of 54 | 10 of 10 | 498 of 498 |
 
-W12 rebuilt tt_025C_0v40 on the index that the H-trees widened (`reports/htree.md`): boost_drv is written after 761 transients, conv_drv's falling edge still misses, now by 49.99 times, and the energy check reads -0.76% (EN4). W8 was open only on the energy item. In W10 the energy item passed, and the list's row was no longer needed; boost_drv's falling slew at tt_025C_0v38 read -10.4% between grid points again, as in W5, so that edge is listed again, while its falling edge at tt_040C_0v42 passed. W11 passes every check. The kit ships no table in the window, so no kit median is compared.
+W2 to W13 signed off the cell before the holder. W17 runs the four rows of the held input and the ring start at every window corner with the former six, and all ten pass. Its arcs fail once, on boost_drv's falling slew at tt_025C_0v38 between grid points (-6.2%, -10.4% on the former cell in W10), so that edge is listed and W16b leaves it out. W18 passes every check. The kit ships no table in the window, so no kit median is compared.
 
-## Delay spread (SP1, SP2)
+## Delay spread (SP4)
 
 One stage of each driver: a driver of the same kind shapes the input edge, then the driver under test, the wire-only RC of `w_met4_10mm` at the corner temperature and a third driver as the far-end load (`doc/boost.rst`). Delays are 50% at the driver's input to 50% at the far end, in ns.
 
 | Corner | Use | Boosted rise (ns) | Boosted fall (ns) | Conventional rise (ns) | Conventional fall (ns) | Speed-up rise | Speed-up fall |
 |---|---|---|---|---|---|---|---|
-| tt_000C_0v38 | extreme | 9661 | 7031 | 7.696e+04 | 6.196e+05 | 7.97 | 88.13 |
-| tt_000C_0v40 |  | 5767 | 4549 | 5.713e+04 | 3.567e+05 | 9.91 | 78.41 |
-| tt_000C_0v42 | extreme | 3448 | 2976 | 4.241e+04 | 2.055e+05 | 12.30 | 69.03 |
-| tt_025C_0v38 |  | 3273 | 2258 | 1.929e+04 | 2.086e+05 | 5.89 | 92.39 |
-| tt_025C_0v40 | centre | 2051 | 1529 | 1.479e+04 | 1.264e+05 | 7.21 | 82.66 |
-| tt_025C_0v42 |  | 1279 | 1046 | 1.13e+04 | 7.665e+04 | 8.83 | 73.27 |
-| tt_040C_0v38 | extreme | 1841 | 1272 | 9422 | 1.183e+05 | 5.12 | 93.00 |
-| tt_040C_0v40 |  | 1189 | 872.8 | 7249 | 7.355e+04 | 6.10 | 84.27 |
-| tt_040C_0v42 | extreme | 761.8 | 608.8 | 5636 | 4.582e+04 | 7.40 | 75.26 |
+| tt_000C_0v38 | extreme | 1.016e+04 | 7003 | 7.696e+04 | 6.196e+05 | 7.58 | 88.48 |
+| tt_000C_0v40 |  | 6100 | 4505 | 5.713e+04 | 3.567e+05 | 9.37 | 79.17 |
+| tt_000C_0v42 | extreme | 3656 | 2923 | 4.241e+04 | 2.055e+05 | 11.60 | 70.29 |
+| tt_025C_0v38 |  | 3435 | 2254 | 1.929e+04 | 2.086e+05 | 5.61 | 92.55 |
+| tt_025C_0v40 | centre | 2156 | 1526 | 1.479e+04 | 1.264e+05 | 6.86 | 82.81 |
+| tt_025C_0v42 |  | 1353 | 1040 | 1.13e+04 | 7.665e+04 | 8.35 | 73.70 |
+| tt_040C_0v38 | extreme | 1935 | 1264 | 9422 | 1.183e+05 | 4.87 | 93.61 |
+| tt_040C_0v40 |  | 1248 | 871.5 | 7249 | 7.355e+04 | 5.81 | 84.40 |
+| tt_040C_0v42 | extreme | 802.1 | 607.5 | 5636 | 4.582e+04 | 7.03 | 75.41 |
 
 | Spread over 0.38 and 0.42 V at 0 and 40 C | Rise (ns) | Fall (ns) | Paper rise (ns) | Paper fall (ns) |
 |---|---|---|---|---|
-| boosted | 8899 | 6422 | 50.2 | 45.1 |
+| boosted | 9357 | 6395 | 50.2 | 45.1 |
 | conventional | 7.133e+04 | 5.738e+05 | 167.5 | 161.2 |
-| ratio, conventional over boosted | 8.01 | 89.35 | 3.34 | 3.57 |
+| ratio, conventional over boosted | 7.62 | 89.72 | 3.34 | 3.57 |
 
-The paper's figures ("A High-Speed Variation-Tolerant Interconnect Technique for Sub-Threshold Circuits Using Capacitive Boosting", section 2.4 and Figure 7) are compared only. The spreads here are 140 to 3,600 times the paper's, whose process and wire differ, and the boost buys far more than the paper's 2.6 times: 5.1 to 12.3 on the rising edge and 69 to 93 on the falling one. The conventional driver's falling edge is the slow one, pulled down by N5 with its gate at V_IN_BAR, while the boosted driver's N5 sees V_BOOST_N at about 1.72 VDD. The spread shrinks by 8 times on the rising edge and 89 times on the falling edge against the paper's 3.3 and 3.6. `kurowire spread --plot` draws delay against supply at 0 and 40 C into `build/report/boost_spread.png`, which is not committed.
+The paper's figures ("A High-Speed Variation-Tolerant Interconnect Technique for Sub-Threshold Circuits Using Capacitive Boosting", section 2.4 and Figure 7) are compared only. The spreads here are 140 to 3,600 times the paper's, whose process and wire differ, and the boost buys far more than the paper's 2.6 times: 4.9 to 11.6 on the rising edge and 70 to 94 on the falling one. The conventional driver's falling edge is the slow one, pulled down by N5 with its gate at V_IN_BAR, while the boosted driver's N5 sees V_BOOST_N at about 1.75 VDD. The spread shrinks by 7.6 times on the rising edge and 90 times on the falling edge against the paper's 3.3 and 3.6. `kurowire spread --plot` draws delay against supply at 0 and 40 C into `build/report/boost_spread.png`, which is not committed.
 
-Second computation at tt_025C_0v40 (SP2): OpenSTA with the boost Liberty of W4 and the wire in its 5-pi form at 25 C gives the boosted stage 1946 ns rising against ngspice's 2051 ns (-5.1%) and 1462 ns falling against 1529 ns (-4.4%), and the conventional stage 16,220 ns rising against 14,790 ns (+9.7%); the conventional falling edge is not timed, because its tables are left out. All three lie within the path bound of 10%, which gates the rings, not this stage.
+Second computation at tt_025C_0v40 (SP4): OpenSTA with W16's boost Liberty and the wire in its 5-pi form at 25 C gives the boosted stage 2052 ns rising against ngspice's 2156 ns (-4.8%) and 1469 ns falling against 1526 ns (-3.7%), and the conventional stage 14,740 ns rising against 14,790 ns (-0.3%); the conventional falling edge is not timed, because its tables are left out. All three lie within the path bound of 10%, which gates the rings, not this stage.

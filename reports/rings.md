@@ -14,6 +14,7 @@ Each ring is the enable nand2_1 and a chain of one cell kind, drawn in Magic as 
 | G3 | `kurowire --jobs 8 rings --report` on 103c795 in the same build, with R11's libraries and the reduce stage's SPEF: every ngspice period of G1 and G2 again from the cache, and every ring timed in OpenSTA with every library R11 wrote, in 14 min 40 s on 8 cores |
 | G4 | `kurowire --jobs 7 rings --report` on a1105b0 in the same build: as G3, with the libraries, cells and edges on `signoff/pending` left out, in 16 min 44 s on 7 cores, 96 min of CPU |
 | G5 | `kurowire --jobs 1 rings` on the work tree of 73c4115 in the same build, with R12's `rc` libraries (clkbuf_4 at tt_025C_0v40 on the index that the H-trees widened, inv_4 left out at the five tt 125 C corners of the list) and W12's boost libraries, for three subsets: r_clkbuf4_m2 and r_clkbuf4_m4 at tt_025C_0v40, r_inv4_m2 and r_inv4_m4 at tt_125C_0v40, 0v50, 0v60, 0v80 and 1v20, and r_boost_m4_10mm at tt_025C_0v40 and tt_040C_0v42 with `--report`: 74 s, 140 s and 210 s on one core; every ngspice period from the cache |
+| G7 | `kurowire --jobs 3 rings --rings r_boost_m4_10mm` on the work tree of the boosted driver's holder (NH and PH, C3 and C4 0.75 um wide), after `kurowire wires --rings r_boost_m4_10mm` and `kurowire reduce` in the build of E4, with W16b's boost libraries (`reports/boost.md`): the boosted ring from its DC state with the enable low and no boosted node forced, its benches from their operating point; 20 min 41 s on 3 cores, 2612 s of CPU. Its rows replace the boosted ring's in `reports/rings_lab.csv`, whose other rows are G4's and G5's |
 
 ## Coupling (L1)
 
@@ -44,7 +45,7 @@ Second computation, r_buf2_m4, s1 to s2, over the one 402.44 um pair of runs tha
 
 Our reading of Magic's figure agrees with its own law by hand within 3.2% (the rest is the cells' pin coupling that the merge lines add). It is 20 times the image-method estimate, because a line over a ground plane couples as 1/s² at this spacing. The image method misses the factor of 2 that its test asks for, so that test is a listed miss (`tests/test_rings_layout.py::test_magic_pair_against_image_method`, `signoff/pending` row `wires:coupling_image`). The 1% gate stands on Magic's figure, which is the larger.
 
-## Period (G1, G2)
+## Period (G1, G7)
 
 Period in ns, a corner a line and a ring a column. Every kit-cell ring has a period at every one of the 33 locked `rc` corners: no stage failed the rule that its output settles within 10% of each rail. tt_150C_1v80 is the one extrapolated corner, 25 C above the models' range.
 
@@ -84,21 +85,21 @@ Period in ns, a corner a line and a ring a column. Every kit-cell ring has a per
 | tt_125C_1v80 | no | 4.3287 | 2.3523 | 3.5804 | 3.1612 | 4.0346 | 1.9704 | 3.2697 | 2.6899 | 20.287 |
 | tt_150C_1v80 | yes | 4.3232 | 2.3722 | 3.5868 | 3.1774 | 4.0175 | 1.9718 | 3.2624 | 2.6845 | 20.789 |
 
-The boosted ring runs at the nine boost window corners, every one inside the boosted driver's measured range, which G2 measured again with the boost stage before the ring ran. Its stages take their working range from that stage, because a static output level is no test of a boosted node, and its one-stage runs leave the power-up state on a first input edge that is not measured, as the spread stage does (G2).
+The boosted ring runs at the nine boost window corners, every one inside the boosted driver's measured range, which G7 measured again with the boost stage before the ring ran. The ring starts from its DC state with the enable low, and no boosted node is forced. Its one-stage benches hold every stage's output within 10% of its rail with the input held low and high, as the kit rings' do, and leave their operating point on a first input edge that is not measured, because that point holds no boost (G7).
 
 | Corner | Period (us) | Rise share | Twice the loop delay (us) | Against the period | NAND and first stage's share of the loop |
 |---|---|---|---|---|---|
-| tt_000C_0v38 | 802.13 | 0.160 | 767.01 | -4.38% | 82% |
-| tt_000C_0v40 | 458.91 | 0.175 | 446.66 | -2.67% | 81% |
-| tt_000C_0v42 | 265.38 | 0.191 | 259.03 | -2.39% | 80% |
-| tt_025C_0v38 | 139.51 | 0.297 | 134.41 | -3.65% | 67% |
-| tt_025C_0v40 | 86.253 | 0.311 | 83.465 | -3.23% | 66% |
-| tt_025C_0v42 | 53.842 | 0.327 | 52.264 | -2.93% | 65% |
-| tt_040C_0v38 | 62.457 | 0.372 | 60.163 | -3.67% | 59% |
-| tt_040C_0v40 | 39.908 | 0.382 | 38.632 | -3.20% | 58% |
-| tt_040C_0v42 | 25.810 | 0.394 | 25.071 | -2.86% | 57% |
+| tt_000C_0v38 | 812.34 | 0.157 | 778.00 | -4.23% | 82% |
+| tt_000C_0v40 | 464.30 | 0.172 | 451.59 | -2.74% | 81% |
+| tt_000C_0v42 | 268.15 | 0.187 | 262.00 | -2.29% | 80% |
+| tt_025C_0v38 | 140.62 | 0.292 | 135.45 | -3.68% | 67% |
+| tt_025C_0v40 | 87.101 | 0.307 | 84.399 | -3.10% | 66% |
+| tt_025C_0v42 | 54.414 | 0.322 | 52.871 | -2.84% | 64% |
+| tt_040C_0v38 | 62.600 | 0.364 | 60.475 | -3.40% | 59% |
+| tt_040C_0v40 | 40.196 | 0.375 | 38.987 | -3.01% | 57% |
+| tt_040C_0v42 | 26.062 | 0.388 | 25.352 | -2.72% | 56% |
 
-The enable NAND drives the first boosted driver's input, whose devices and boost capacitors are far larger than a kit cell's, and at 0.38 to 0.42 V that one stage and the NAND's own edge carry 57 to 82% of the loop delay. The ring's period therefore says more about nand2_1 near threshold than about the boosted drivers, and its spread over the window follows the NAND's. A ring that measures the drivers needs a stronger enable stage, or the eight boosted stages timed between two taps of the ring.
+The enable NAND drives the first boosted driver's input, whose devices and boost capacitors are far larger than a kit cell's, and at 0.38 to 0.42 V that one stage and the NAND's own edge carry 56 to 82% of the loop delay. The ring's period therefore says more about nand2_1 near threshold than about the boosted drivers, and its spread over the window follows the NAND's. A ring that measures the drivers needs a stronger enable stage, or the eight boosted stages timed between two taps of the ring.
 
 ## Second computation (G1)
 
@@ -120,7 +121,7 @@ The gate holds at tt_025C_1v80 for every ring (worst -2.78%, r_inv4_m4). The one
 
 ## OpenSTA against ngspice (G4)
 
-The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R11 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one, and the path bound is 10%. A corner whose library, cell or edge stands on `signoff/pending` is left out of the release, so the ring is not timed there and keeps its ngspice period. That is 14 of the 33 `rc` corners for every kit-cell ring (the 13 ff and ss corners that miss the kit median, and tt_n40C_0v50), and three boost window corners, where kurowire__boost_drv's falling table is left out. Run G3, on the commit before, timed the rings with those libraries too (294 corners) and found the same nine misses.
+The OpenSTA period is the rising plus the falling path delay round the cut ring, with the corner's library of R11 and the ring's 5-pi SPEF, the input transition at the cut settled to that at `loop_out`. Every ring settled in two passes. The error is OpenSTA's period over ngspice's, less one, and the path bound is 10%. A corner whose library, cell or edge stands on `signoff/pending` is left out of the release, so the ring is not timed there and keeps its ngspice period. That is 14 of the 33 `rc` corners for every kit-cell ring (the 13 ff and ss corners that miss the kit median, and tt_n40C_0v50), and two boost window corners, tt_000C_0v38 and tt_025C_0v38, where kurowire__boost_drv's falling table is left out (G7). Run G3, on the commit before, timed the rings with those libraries too (294 corners) and found the same nine misses.
 
 | Ring | Timed | Worst error, at | Median error | At tt_025C_1v80 | Full RC against 5-pi, worst | Corners with a point outside the index |
 |---|---|---|---|---|---|---|
@@ -133,7 +134,7 @@ The OpenSTA period is the rising plus the falling path delay round the cut ring,
 | r_clkbuf4_m4 | 19 of 33 | -8.91% (tt_125C_0v60) | -5.56% | -3.11% | +0.41% | 1 |
 | r_inv4_m4 | 19 of 33 | -12.96% (tt_125C_0v80) | -7.34% | -4.12% | -0.17% | 4 |
 | r_buf8_m4_10mm | 19 of 33 | -6.12% (tt_n40C_1v20) | -3.75% | -0.48% | -0.58% | 2 |
-| r_boost_m4_10mm | 6 of 9 | -2.48% (tt_040C_0v38) | -0.46% |  | -0.00% | 2 |
+| r_boost_m4_10mm | 7 of 9 | -1.93% (tt_040C_0v38) | -0.32% |  | -0.00% | 1 |
 
 Error in percent, a corner a line and a ring a column. "listed" is a corner left out of the release by a row of `signoff/pending`, and "miss" a corner past the path bound.
 
@@ -158,7 +159,7 @@ Error in percent, a corner a line and a ring a column. "listed" is a corner left
 | tt_n40C_0v80 | -5.24 | -4.76 | -5.64 | -7.15 | -5.22 | -4.72 | -5.56 | -7.20 | -3.42 |  |
 | tt_n40C_1v20 | -4.11 | -4.55 | -5.07 | -5.47 | -3.84 | -3.68 | -4.59 | -4.79 | -6.12 |  |
 | tt_n40C_1v80 | -1.75 | -4.08 | -3.40 | -3.53 | -1.49 | -2.30 | -2.91 | -2.85 | -0.27 |  |
-| tt_025C_0v40 | -6.01 | -5.33 | -7.85 | -7.78 | -6.08 | -5.33 | -7.85 | -7.79 | -3.75 | -0.21 |
+| tt_025C_0v40 | -6.01 | -5.33 | -7.85 | -7.78 | -6.08 | -5.33 | -7.85 | -7.79 | -3.75 | +0.10 |
 | tt_025C_0v50 | -6.89 | -6.67 | -8.53 | -9.87 | -6.96 | -6.67 | -8.53 | -9.87 | -5.11 |  |
 | tt_025C_0v60 | -6.71 | -6.42 | -7.74 | -9.62 | -6.75 | -6.33 | -7.71 | -9.59 | -5.51 |  |
 | tt_025C_0v80 | -6.29 | -6.01 | -6.78 | -8.85 | -5.74 | -5.95 | -6.19 | -8.02 | -5.09 |  |
@@ -173,15 +174,15 @@ Error in percent, a corner a line and a ring a column. "listed" is a corner left
 | tt_125C_1v80 | -1.72 | -5.04 | -3.64 | -6.16 | -1.31 | -3.12 | -2.93 | -5.49 | -1.31 |  |
 | tt_150C_1v80 | -1.70 | -4.97 | -3.60 | -6.23 | -1.23 | -3.10 | -2.86 | -5.71 | -1.58 |  |
 | tt_000C_0v38 |  |  |  |  |  |  |  |  |  | listed |
-| tt_000C_0v40 |  |  |  |  |  |  |  |  |  | +0.58 |
-| tt_000C_0v42 |  |  |  |  |  |  |  |  |  | +0.97 |
+| tt_000C_0v40 |  |  |  |  |  |  |  |  |  | +0.26 |
+| tt_000C_0v42 |  |  |  |  |  |  |  |  |  | +0.75 |
 | tt_025C_0v38 |  |  |  |  |  |  |  |  |  | listed |
-| tt_025C_0v42 |  |  |  |  |  |  |  |  |  | -0.71 |
-| tt_040C_0v38 |  |  |  |  |  |  |  |  |  | -2.48 |
-| tt_040C_0v40 |  |  |  |  |  |  |  |  |  | -1.15 |
-| tt_040C_0v42 |  |  |  |  |  |  |  |  |  | listed |
+| tt_025C_0v42 |  |  |  |  |  |  |  |  |  | -0.32 |
+| tt_040C_0v38 |  |  |  |  |  |  |  |  |  | -1.93 |
+| tt_040C_0v40 |  |  |  |  |  |  |  |  |  | -0.77 |
+| tt_040C_0v42 |  |  |  |  |  |  |  |  |  | -0.87 |
 
-OpenSTA is faster than ngspice at 175 of the 177 timed corners (the two others are boost corners at 0 C, +0.58% and +0.97%), and the error grows at the hot corners below 1.2 V. The two inv_4 rings miss the path bound at nine corners, all at 125 C:
+OpenSTA is faster than ngspice at 175 of the 178 timed corners (the three others are boost corners, +0.26% and +0.75% at 0 C and +0.10% at tt_025C_0v40), and the error grows at the hot corners below 1.2 V. The two inv_4 rings miss the path bound at nine corners, all at 125 C:
 
 | Ring | Corner | ngspice (ns) | OpenSTA (ns) | Error |
 |---|---|---|---|---|
@@ -201,7 +202,7 @@ The index range check names 39 timed corners with at least one pin outside the i
 
 Every timed ring and corner wrote SDF from the settled pass, a second OpenSTA process read it back with no warning, and the first stage's IOPATH equalled `report_dcalc` of the same arc in the same run within 1e-5 (r_buf2_m2 at tt_025C_1v80: 0.370973 ns rising and 0.267480 ns falling, both ways). The full-RC SPEF moves a period by at most 0.58% from the 5-pi form's.
 
-G5 reran three subsets after R12 and W12. R12 leaves inv_4 out at the five listed tt 125 C corners, so both inv_4 rings are not timed there, and each row names the library that leaves the cell out. With clkbuf_4 at tt_025C_0v40 on the index that the H-trees widened, r_clkbuf4_m2 and r_clkbuf4_m4 time at -7.85% and -7.86% (-7.85% in G4). W12 writes boost_drv's falling edge at tt_040C_0v42 again, so r_boost_m4_10mm is timed there, at -1.06%, and at tt_025C_0v40 it reads +0.01% (-0.21% in G4). The other rows and the tables above are G4's.
+G5 reran three subsets after R12 and W12. R12 leaves inv_4 out at the five listed tt 125 C corners, so both inv_4 rings are not timed there, and each row names the library that leaves the cell out. With clkbuf_4 at tt_025C_0v40 on the index that the H-trees widened, r_clkbuf4_m2 and r_clkbuf4_m4 time at -7.85% and -7.86% (-7.85% in G4). The other kit-ring rows and tables above are G4's. The boosted ring's rows and its column are G7's, on the driver with its holder: it is timed at seven corners within -1.93% to +0.75%, and its one corner with a point outside the index is tt_040C_0v38, where the edges at the stage inputs (about 495 ns) lie just below the 500 ns floor.
 
 ## Mapping (M1)
 
@@ -209,4 +210,4 @@ Yosys maps `yosys/parity_mux.v` onto each of R11's 58 libraries and proves the n
 
 ## Lab CSV
 
-`reports/rings_lab.csv` is written by G4 (`kurowire rings --report`), one row per ring and corner, with the ngspice period of G1 and G2 and G4's OpenSTA period wherever the ring is timed.
+`reports/rings_lab.csv` is written by G4 (`kurowire rings --report`), one row per ring and corner, with the ngspice period of G1 and G4's OpenSTA period wherever the ring is timed; the boosted ring's rows are G7's, written by the same command into G7's build and copied in place of G2's.
