@@ -371,21 +371,26 @@ def wire_subckt(build, corner, folder, coefficients):
                        f"R at {corner.temp:g} C by the kit's resistor cards").resolve()
 
 
+def cached_run(session, cache, commands, analyse):
+    """The figures of one set of commands, from the cache or else from the session, which opens only then."""
+    key = session.key(commands)
+    figures = cache.get(key)
+    if figures is None:
+        if session.process is None:
+            session.open()
+        lines, _ = session.send(commands.splitlines())
+        figures = analyse(lines)
+        cache.put(key, figures)
+    return figures
+
+
 def cached_windows(session, cache, commands_of, analyse):
     """Windows whose edge time grows by four from FIRST_EDGE, in one session that opens only for a window the cache
     lacks; yields each window's timing and figures."""
     for k in range(WINDOWS):
         timing = Timing(FIRST_EDGE * 4 ** k)
-        commands = commands_of(k, timing)
-        key = session.key(commands)
-        figures = cache.get(key)
-        if figures is None:
-            if session.process is None:
-                session.open()
-            lines, _ = session.send(commands.splitlines())
-            figures = analyse(k, lines, timing)
-            cache.put(key, figures)
-        yield timing, figures
+        yield timing, cached_run(session, cache, commands_of(k, timing),
+                                 lambda lines: analyse(k, lines, timing))
 
 
 def probe(netlist, wire, corner, kit, folder, cache):

@@ -140,21 +140,19 @@ def ring_start(netlist, nand, wire, corner, kit, loop, folder, cache):
             name = f"ring_{mode}.txt"
             commands = spice.render("ring_start.cmd.j2", dict(vdd=corner.vdd, mode=mode, ramp=RAMP_S, edge=EDGE_S,
                                                               name=name, **timing), [])
-            key = session.key(commands)
-            ends = cache.get(key)
-            if ends is None:
-                if session.process is None:
-                    session.open()
-                lines, _ = session.send(commands.splitlines())
-                waves = boost.window_waves(lines, session.folder / name, ("b",))
-                ends = full_rises(waves["time"], waves["b"], corner.vdd, timing["enable"])
-                cache.put(key, ends)
+            ends = boost.cached_run(session, cache, commands,
+                                    lambda lines: loop_rises(lines, session.folder / name, corner.vdd, timing))
             figures[f"ring_start_{mode}_rises"] = len(ends)
             figures[f"ring_start_{mode}_period_s"] = steady_period(ends)
             figures[f"ring_start_{mode}_window_s"] = timing["stop"] - timing["enable"]
     finally:
         session.close()
     return figures
+
+
+def loop_rises(lines, path, vdd, timing):
+    waves = boost.window_waves(lines, path, ("b",))
+    return full_rises(waves["time"], waves["b"], vdd, timing["enable"])
 
 
 def steady_period(ends):
