@@ -276,6 +276,10 @@ def run_yosys(commands, folder, name):
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
     environment = {**os.environ, "TMPDIR": str(scratch.resolve())}
+    # ABC hangs where TERM is unset or dumb and TMPDIR is long, as in a CI run under env -i with a run's own
+    # TMPDIR, so Yosys is given a terminal type
+    if environment.get("TERM", "dumb") == "dumb":
+        environment["TERM"] = "xterm"
     try:
         result = subprocess.run(["yosys", "-s", script.name], cwd=folder, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT,

@@ -211,6 +211,24 @@ def test_timeout_fails(monkeypatch, tmp_path):
     assert (tmp_path / "slow.yosys.log").read_text() == "partial"
 
 
+@pytest.mark.parametrize("term, given", [(None, "xterm"), ("dumb", "xterm"), ("screen", "screen")])
+def test_yosys_gets_a_terminal_type(monkeypatch, tmp_path, term, given):
+    seen = {}
+
+    def record(*args, **kwargs):
+        seen.update(kwargs["env"])
+        return subprocess.CompletedProcess(args[0], 0, stdout="")
+
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    monkeypatch.setattr(mapping.subprocess, "run", record)
+    mapping.run_yosys(["stat"], tmp_path, "term")
+    assert seen["TERM"] == given
+    assert seen["TMPDIR"] == str((tmp_path / "tmp").resolve())
+
+
 def test_yosys_not_on_path_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MappingError, match="not on PATH"):
