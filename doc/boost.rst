@@ -30,17 +30,17 @@ N1, P1 input inverter                           in_bar, A, rail, rail        4 x
 N5     output pull-down                         X, boost_n, VGND, VNB        1 x 0.15
 P5     output pull-up                           X, boost_p, VPWR, VPB        2 x 0.15
 NH     holds X low, nfet_01v8_lvt               X, in_bar, VGND, VNB         4 x 0.15
-PH     holds X high                             X, in_bar, VPWR, VPB         1 x 0.15
+PH     holds X high                             X, in_bar, VPWR, VPB         0.42 x 0.15
 C1     N-side boost capacitor, pfet             in_bar, boost_n, in_bar      4.2 x 1
 P4     presets V_BOOST_N to VDD                 boost_n, preset_n, VPWR      0.42 x 0.15
 P3     joins V_PRESET_N to V_BOOST_N in boost   preset_n, A, boost_n         0.42 x 0.15
 N2     holds V_PRESET_N low in preset           preset_n, A, VGND            0.42 x 0.15
-C4     N-side preset signal capacitor, pfet     in_bar, preset_n, in_bar     1 x 1
+C4     N-side preset signal capacitor, pfet     in_bar, preset_n, in_bar     0.75 x 1
 C2     P-side boost capacitor, nfet             in_bar, boost_p, in_bar      12.6 x 1
 N4     presets V_BOOST_P to 0                   boost_p, preset_p, VGND      2.1 x 0.15
 N3     joins V_PRESET_P to V_BOOST_P in boost   preset_p, A, boost_p         0.42 x 0.15
 P2     holds V_PRESET_P high in preset          preset_p, A, VPWR            0.42 x 0.15
-C3     P-side preset signal capacitor, nfet     in_bar, preset_p, in_bar     1 x 1
+C3     P-side preset signal capacitor, nfet     in_bar, preset_p, in_bar     0.75 x 1
 ====== ======================================== =========================== ===============
 
 With A high, P4 holds V_BOOST_N at VDD while V_BOOST_P floats at its boosted
@@ -147,8 +147,10 @@ the cell before the holder at tt_000C_0v42 it gave a rising energy of
 more than 2% of VDD from its rail fails and is rerun with a longer wait.
 A boosted node decays while it
 holds, so a longer wait gives another cell: on signoff's own deck at
-tt_025C_0v38 and 563 fF the falling slew reads 6.97, 8.37 and 10.96 us after
-holds of 92 us, 300 us and 1 ms (hand run D5 of ``reports/boost.md``, design review row 38). An NLDM table cannot
+tt_025C_0v38 and 563 fF the cell before the holder gave a falling slew of
+6.97, 8.37 and 10.96 us after holds of 92 us, 300 us and 1 ms (hand run D5
+of ``reports/boost.md``, design review row 38), and on the committed cell at
+tt_040C_0v38 the slew moves 3.7% between holds of 6.2 and 27.2 us (D9). An NLDM table cannot
 hold that history, and the table is of the cell right after a fast edge, which
 is also how signoff's runs start it and how a ring drives it. The held states
 for leakage are taken after the arcs, each over the window of the cell's

@@ -698,8 +698,8 @@ until it lands with its test.
      - At 0.40 V a ramp input misses the slow tail of a real edge. The clkbuf
        tree's path, each level driven by a straight ramp of the nominal tree's
        own slew at its input, sums 10.13% fast falling and 3.26% fast rising
-       (run HT2); the boost tree's sums are +1.37% and +0.10%, the conv tree's
-       -2.79% and -0.26%.
+       (run HT2); the boost tree's sums are +1.06% and +0.11% (run HT7), the
+       conv tree's -2.79% and -0.26%.
      - medium
      - The class of clkbuf paths falling at tt_025C_0v40 takes the
        specification's widest bound of 20% (the path bound on top of the ramp

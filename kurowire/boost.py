@@ -693,7 +693,8 @@ def write_csv(rows, path):
         writer = csv.DictWriter(handle, fieldnames=CSV_FIELDS, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         for row in rows:
-            writer.writerow(dict(row, outside="; ".join(row["outside"]), held_failed="; ".join(row.get("held_failed", ()))))
+            writer.writerow(dict(row, outside="; ".join(row["outside"]),
+                                 held_failed="; ".join(row.get("held_failed", ()))))
 
 
 # REPORT

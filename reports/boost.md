@@ -54,7 +54,7 @@
 | D11 | the held-input and ring-start benches of E4 at ss_000C_0v38 on the committed netlist |
 | D12 | the committed netlist alone into 1 fF at tt_000C_0v42, from the preset state with A high, A falling at 1 us in 167 ns: X within 2% of VDD of 0 after 3.45 us and in_bar within 2% of VDD of its rail after 13.1 us, both from the start of the edge |
 
-The decks of D1 to D13 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D8 with the netlists committed then, and D9 to D13 with the netlists named. Runs E1 to W13, EN1 to EN4 and SP1 to SP2 ran on the cell before NH and PH were added and C3 and C4 narrowed.
+The decks of D1 to D12 are not kept in the project; each was run through ngspice in the kit's mode, D1 to D3 with the netlist generated from the table named, D4 to D8 with the netlists committed then, and D9 to D12 with the netlists named. Runs E1 to W13, EN1 to EN4 and SP1 to SP2 ran on the cell before NH and PH were added and C3 and C4 narrowed.
 
 ## Range and efficiency (E4)
 
