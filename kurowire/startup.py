@@ -5,7 +5,7 @@ import numpy as np
 
 from . import boost, owncells, spice
 from .characterize import netlist_for
-from .kit import subckt_ports
+from .rings import ports
 from .structures import ENABLE
 
 HOLD_S = 20e-3               # each input level is held this long after a clean edge
@@ -42,7 +42,7 @@ def hold_wave(vdd, edge, level):
 def hold_point(level, last_edge):
     stop = last_edge + HOLD_S
     return spice.Point(f"hold_{level}", dict(judged=last_edge + JUDGED_FROM * HOLD_S), stop, HOLD_S / HOLD_STEPS,
-                       ("xmin", "xmax", "xend", "npts"))
+                       ("xmin", "xmax", "npts"))
 
 
 def off_rail(values, rail, vdd):
@@ -69,7 +69,6 @@ def hold(netlist, wire, corner, kit, edge, folder, cache):
             if point.error:
                 raise StartupError(f"{session.label}: the hold with A {level} failed: {point.error}")
             figures[f"hold_{level}_off_rail"] = off_rail(point.values, rail, corner.vdd)
-            figures[f"hold_{level}_x_end_v"] = point.values["xend"]
     return figures
 
 
@@ -77,14 +76,9 @@ def hold(netlist, wire, corner, kit, edge, folder, cache):
 def ring_circuit(netlist, nand):
     """The enable NAND, then eight boosted drivers, each into the wire; the NAND's B input closes the loop."""
     node = lambda k: "y" if k == 1 else ("b" if k == RING_STAGES + 1 else f"a{k}")
-    pins = {"A": "en", "B": "b", "Y": "y", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-    try:
-        nand_ports = [pins[port] for port in subckt_ports(nand, ENABLE)]
-    except KeyError as error:
-        raise StartupError(f"{nand}: {ENABLE} has a port {error} that the ring does not drive") from None
     drivers = [dict(name=f"d{k}", input=node(k), output=f"x{k}", receiver=node(k + 1))
                for k in range(1, RING_STAGES + 1)]
-    return dict(nand_ports=nand_ports, drivers=drivers, loop="b")
+    return dict(nand_ports=ports(nand, ENABLE, {"A": "en", "B": "b", "Y": "y"}), drivers=drivers)
 
 
 def loop_delay(probe_figures):
@@ -144,7 +138,6 @@ def ring_start(netlist, nand, wire, corner, kit, loop, folder, cache):
                                     lambda lines: loop_rises(lines, session.folder / name, corner.vdd, timing))
             figures[f"ring_start_{mode}_rises"] = len(ends)
             figures[f"ring_start_{mode}_period_s"] = steady_period(ends)
-            figures[f"ring_start_{mode}_window_s"] = timing["stop"] - timing["enable"]
     finally:
         session.close()
     return figures
@@ -194,7 +187,7 @@ def table(rows):
             continue
         periods = ", ".join("" if not math.isfinite(row[f"ring_start_{mode}_period_s"])
                             else f"{row[f'ring_start_{mode}_period_s'] * 1e9:.5g}" for mode in MODES)
-        failed = row.get("held_failed") or failures(row)
+        failed = failures(row)
         lines.append(f"| {row['corner']} | {100 * row['hold_low_off_rail']:.1f}, {100 * row['hold_high_off_rail']:.1f} | "
                      f"{row['ring_start_dc_rises']}, {row['ring_start_ramp_rises']} | {periods} | "
                      f"{'yes' if not failed else 'no: ' + '; '.join(failed)} |")

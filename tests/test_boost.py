@@ -313,7 +313,8 @@ def test_boost_command_writes_the_table(stand_ins, tmp_path, capsys):
     held = [line for line in printed.splitlines() if line.startswith("| tt_") and "Ring swings" not in line
             and "98.7, 3.1" in line]
     assert len(held) == 1 and held[0].startswith("| tt_025C_0v40 |")
-    assert "| 0, 19 | , 86000 | no: X held 98.7% of VDD from its rail with A low |" in held[0]
+    assert ("| 0, 19 | , 86000 | no: X held 98.7% of VDD from its rail with A low; the ring swung 0 times from its "
+            "DC state, fewer than 6 |") in held[0]
 
 
 def test_boost_bench_prints_each_figure(stand_ins, tmp_path, monkeypatch, capsys):

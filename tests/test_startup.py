@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from kurowire import boost, corners, owncells, spice, startup
+from kurowire.rings import RingError
 from kurowire.startup import StartupError
 
 VDD = 0.4
@@ -152,7 +153,7 @@ def test_ring_circuit_follows_the_nands_port_order(kit):
 def test_ring_circuit_with_a_port_it_cannot_drive_fails(tmp_path):
     nand = tmp_path / "nand.spice"
     nand.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B C VGND VNB VPB VPWR Y\n.ends\n")
-    with pytest.raises(StartupError, match="port 'C'"):
+    with pytest.raises(RingError, match="port C of"):
         startup.ring_circuit(owncells.netlist_path(owncells.BOOST), nand)
 
 
