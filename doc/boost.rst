@@ -8,8 +8,9 @@ sky130_fd_pr 1.8 V devices. An input inverter makes V_IN_BAR. Its edge is
 coupled by C1 onto V_BOOST_N, the gate of the output pull-down N5, and by C2
 onto V_BOOST_P, the gate of the output pull-up P5, so each output device
 switches with a gate drive of about 1.7 VDD where the conventional repeater
-has VDD. A small static inverter from V_IN_BAR, NH and PH, holds X at A's
-level once a boosted node has decayed. ``kurowire__conv_drv`` is the
+has VDD. At the nine boost window corners a small static inverter from
+V_IN_BAR, NH and PH, holds X at A's level once a boosted node has decayed.
+``kurowire__conv_drv`` is the
 conventional repeater: the same input inverter and the same N5 and P5, with
 both gates on V_IN_BAR. Both cells have the kit's pins (A, X, VPWR, VGND,
 VPB, VNB) and X = A.
@@ -120,11 +121,17 @@ Preset state and start-up
 A boosted node has no DC level. With A low, V_BOOST_N is held only by the
 charge on C1 once P4 is off, and it leaks back to VDD through P4 within 1 to
 20 ms over the window. With A high, V_BOOST_P leaks up to about +0.1 V, where
-N4 balances it. In that preset state N5 and P5 both conduct, and the holder
-sets X: whichever of NH and PH V_IN_BAR turns on outdraws the preset output
-device, so X stays at A's level for a hold of any length, and an operating
-point is a state of the cell. An input edge too slow to finish a boost is
-held the same way.
+N4 balances it. In that preset state N5 and P5 both conduct. At the nine
+boost window corners the holder sets X: whichever of NH and PH V_IN_BAR
+turns on outdraws the preset output device, so X stays at A's level for a
+hold of any length, and an operating point is a state of the cell. An input
+edge too slow to finish a boost is held the same way there.
+
+Outside the window a held level is not kept. With A held high it fails at
+-40 C and 25 C from 0.50 to 0.80 V and at 125 C and 0.80 V: above threshold
+N5 outdraws PH and the weakened P5. With A held low it fails at 125 C and
+0.40 V, where the preset P5 outdraws NH. At the ladder corners the working
+range therefore holds for a switching input only.
 
 The characterisation benches still start the cell from the preset state and
 switch the input once before they measure, because a table is of the cell
@@ -196,7 +203,9 @@ mid-rail after both later edges.
 A corner is inside the working range when, over the whole run, no junction is
 forward biased by more than 0.3 V and no two terminals of a device are more
 than 1.95 V apart, and the idle output at the end of each hold lies within
-10% of VDD from its rail. Every MOS junction (body to drain and to source) and
+10% of VDD from its rail. The range thus holds each level for 20 edge
+times, and a longer hold fails at the ladder corners named in Preset state
+and start-up. Every MOS junction (body to drain and to source) and
 every well diode is watched. The run includes the first edge after power-up,
 in which V_BOOST_P is lifted above 0 before N4 pulls it back, so the forward
 bias includes that start-up.

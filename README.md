@@ -35,7 +35,7 @@ We use sky130A under `$PDK_ROOT`. The device models are loaded through `libs.tec
 
 ## Own cells
 
-The own cells have no layout: their netlists are generated from the design table by `kurowire/owncells.py`, and their Liberty area is the table's estimate. The boosted driver holds two nodes, boost_n and boost_p, only dynamically, so an operating point leaves one of them at a level that leakage sets. A small static inverter from in_bar (NH and PH) holds X = A once that node has decayed, so an operating point is a state of the cell, and the boosted ring starts from it. A table is of the cell right after a fast edge, so every own-cell point starts the cell from its power-up state, boost_n at VDD and boost_p at 0, held by switches from the rails that the point releases before its first input edge. The switches tie the nodes to the supply node itself, so one session still serves every supply of a temperature. The input then switches once, ten times faster than the fastest slew of the index, and the cell settles for the window of the index's fastest edge at the point's load or for 1.5 times the time that in_bar, the input inverter's output, takes to come within 2% of VDD of its rail, whichever is longer. Only then does the point make and measure its edge. Near threshold in_bar charges the boost capacitors through a weak pfet and settles long after X does, and an edge measured before it has settled starts from another state (design review row 45). A boosted node decays while it holds, so a longer wait would measure another cell (design review rows 36 and 38). An own cell's corner probes wait the least that settles, from four times the first switch's slew up by fours. Leakage is the mean supply power over a hold after such a switch into each input state, taken after the arcs over the window of the cell's fastest edge at the smallest load or the in_bar wait, whichever is longer. A point whose output or in_bar has not settled within 2% of VDD of its level fails and is rerun with a longer wait. `kurowire energy` checks the boosted driver's rise plus fall energy at 1 us and 1 fF against the second of two cycles of A in ngspice, each level held twice as long as X and in_bar take to settle, less the library's leakage over the cycle and the load's CV2, within 5%; `make test` runs it at tt_025C_0v40, and then `kurowire htree --ci`, the last two levels of the boosted H-tree (5 drivers, 16 sinks) at tt_025C_0v40: its nominal run, 8 Monte Carlo samples and OpenSTA's timed path against ngspice. The own cells' bench integrates by Gear (design review row 39). A table that misses is left out alone: the cell keeps its other edge, and the edge stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/EDGE`, as does an edge that signoff's run disagrees with.
+The own cells have no layout: their netlists are generated from the design table by `kurowire/owncells.py`, and their Liberty area is the table's estimate. The boosted driver holds two nodes, boost_n and boost_p, only dynamically, so an operating point leaves one of them at a level that leakage sets. At the nine boost window corners a small static inverter from in_bar (NH and PH) holds X = A once that node has decayed, so an operating point is a state of the cell there, and the boosted ring starts from it; outside the window a held level is not kept (`doc/boost.rst`). A table is of the cell right after a fast edge, so every own-cell point starts the cell from its power-up state, boost_n at VDD and boost_p at 0, held by switches from the rails that the point releases before its first input edge. The switches tie the nodes to the supply node itself, so one session still serves every supply of a temperature. The input then switches once, ten times faster than the fastest slew of the index, and the cell settles for the window of the index's fastest edge at the point's load or for 1.5 times the time that in_bar, the input inverter's output, takes to come within 2% of VDD of its rail, whichever is longer. Only then does the point make and measure its edge. Near threshold in_bar charges the boost capacitors through a weak pfet and settles long after X does, and an edge measured before it has settled starts from another state (design review row 45). A boosted node decays while it holds, so a longer wait would measure another cell (design review rows 36 and 38). An own cell's corner probes wait the least that settles, from four times the first switch's slew up by fours. Leakage is the mean supply power over a hold after such a switch into each input state, taken after the arcs over the window of the cell's fastest edge at the smallest load or the in_bar wait, whichever is longer. A point whose output or in_bar has not settled within 2% of VDD of its level fails and is rerun with a longer wait. `kurowire energy` checks the boosted driver's rise plus fall energy at 1 us and 1 fF against the second of two cycles of A in ngspice, each level held twice as long as X and in_bar take to settle, less the library's leakage over the cycle and the load's CV2, within 5%; `make test` runs it at tt_025C_0v40, and then `kurowire htree --ci`, the last two levels of the boosted H-tree (5 drivers, 16 sinks) at tt_025C_0v40: its nominal run, 8 Monte Carlo samples and OpenSTA's timed path against ngspice. The own cells' bench integrates by Gear (design review row 39). A table that misses is left out alone: the cell keeps its other edge, and the edge stands on `signoff/pending` under `characterize:CELL/CORNER/A-X/EDGE`, as does an edge that signoff's run disagrees with.
 
 ## Commands
 

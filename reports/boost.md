@@ -88,7 +88,7 @@ The edge time is the probe window in which the far end of the 10 mm met4 wire cr
 | tt_040C_0v40 | window | no | 0.697 | -0.301 | 0.099 (N4 source) | 0.720 (N2 preset_n-VGND) | 0.2, 100.0 | 0.744, 0.754 | 0.738, 0.753 | 26.8, 41.8 | 816.9, 1106 | yes |
 | tt_040C_0v42 | window | no | 0.734 | -0.319 | 0.100 (N4 source) | 0.756 (N2 preset_n-VGND) | 0.2, 100.0 | 0.748, 0.760 | 0.742, 0.758 | 27.5, 42.5 | 575.7, 715.3 | yes |
 
-The working range ends between 0.80 and 1.20 V at every temperature. At 1.20 V P2 sees 2.26 to 2.29 V between its drain and source, because V_PRESET_P follows V_BOOST_P down to -1.0 V while P2's source stays at VPWR, and the idle high output stops at 80 to 82% of VDD, because the preset N5 then carries enough current to fight the boosted P5 and PH together. At 125 C and 0.40 V the boosted V_BOOST_N leaks back towards VDD within the hold, and NH keeps the idle low output at 5.9% of VDD, inside the range. Every window corner lies inside the range, with at most 0.3% of VDD on the idle output and at most 0.105 V of forward bias, at tt_040C_0v38.
+The working range ends between 0.80 and 1.20 V at every temperature. At 1.20 V P2 sees 2.26 to 2.29 V between its drain and source, because V_PRESET_P follows V_BOOST_P down to -1.0 V while P2's source stays at VPWR, and the idle high output stops at 80 to 82% of VDD, because the preset N5 then carries enough current to fight the boosted P5 and PH together. At 125 C and 0.40 V the boosted V_BOOST_N leaks back towards VDD within the hold, and NH keeps the idle low output at 5.9% of VDD, inside the range; that figure is read at the end of the 20-edge hold, and over a longer hold X does not stay low there. Every window corner lies inside the range, with at most 0.3% of VDD on the idle output and at most 0.105 V of forward bias, at tt_040C_0v38.
 
 The two methods agree within 0.017 everywhere inside the range (tt_025C_0v60, P side), and within 0.006 at the window corners. Over the window the probe efficiency lies between 0.741 and 0.756 on the N side and 0.750 and 0.772 on the P side. The holder's devices hang on X and V_IN_BAR, not on a boosted node, and the narrower C3 and C4 take less from each boosted node in its boost phase, so both sides gain about 0.02 over the cell without the holder.
 
@@ -123,7 +123,7 @@ Each level of A is held for 20 ms after a clean 1 us edge in the probe run's cir
 | tt_040C_0v40 | 4.1, 2.3 | 24, 24 | 40422, 40422 | yes |
 | tt_040C_0v42 | 3.3, 2.9 | 25, 25 | 26214, 26214 | yes |
 
-X stays within 5.3% of VDD of its rail at every window corner, worst with A low at tt_040C_0v38, where the preset P5 is strongest against NH. Both starts give the same period to within 0.07%, and the periods lie within @@G7RING of the lab CSV's, whose ring has the drawn wires and the strap. The 0 C corners show the fewest swings, 9 to 11 against the six asked for, because there the ring's period is the largest multiple of the eight drivers' loop delay (6.4 times at tt_000C_0v38 against 3.2 at tt_025C_0v40).
+X stays within 5.3% of VDD of its rail at every window corner, worst with A low at tt_040C_0v38, where the preset P5 is strongest against NH. Both starts give the same period to within 0.07%, and the periods lie within 0.6% of the lab CSV's, run G7's, whose ring has the drawn wires and the strap. The 0 C corners show the fewest swings, 9 to 11 against the six asked for, because there the ring's period is the largest multiple of the eight drivers' loop delay (6.4 times at tt_000C_0v38 against 3.2 at tt_025C_0v40).
 
 At ss_000C_0v38, outside the window and the ring's corner set, the same benches (D11) hold X within 2.6% of VDD of its rail with A low and 1.9% with A high, and the ring runs from both starts at 4.26 ms, with six swings in its window, the least the rows accept.
 
