@@ -19,10 +19,11 @@ Devices
 -------
 
 The design table ``cells/kurowire__boost_drv.csv`` is the one place where a
-size is written. ``kurowire cells`` generates both netlists in ``cells/`` from
+size is set. ``kurowire cells`` generates both netlists in ``cells/`` from
 it, and ``kurowire cells --check`` and ``tests/test_owncells.py`` hold the
-committed netlists equal to the generator's output. The connections are fixed
-in ``kurowire/owncells.py``.
+committed netlists equal to the generator's output; ``tests/test_owncells.py``
+also holds the sizes below to the table's. The connections are fixed in
+``kurowire/owncells.py``.
 
 ====== ======================================== =========================== ===============
 Device Role                                     Drain, gate, source, body    W x L (um)

@@ -187,7 +187,7 @@ def table(rows):
             continue
         periods = ", ".join("" if not math.isfinite(row[f"ring_start_{mode}_period_s"])
                             else f"{row[f'ring_start_{mode}_period_s'] * 1e9:.5g}" for mode in MODES)
-        failed = failures(row)
+        failed = row["held_failed"]
         lines.append(f"| {row['corner']} | {100 * row['hold_low_off_rail']:.1f}, {100 * row['hold_high_off_rail']:.1f} | "
                      f"{row['ring_start_dc_rises']}, {row['ring_start_ramp_rises']} | {periods} | "
                      f"{'yes' if not failed else 'no: ' + '; '.join(failed)} |")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kurowire import boost, corners, owncells, spice
+from kurowire import boost, corners, owncells, spice, startup
 from kurowire.boost import BoostError, Element, Timing
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -288,8 +288,8 @@ def stand_in_figures(corner, outside=(), held=False):
                        c_boost_p_f=2.8e-14, c_node_n_f=1.1e-14, c_node_p_f=9e-15)
     if held:
         figures.update(hold_low_off_rail=0.987, hold_high_off_rail=0.031, ring_start_dc_rises=0,
-                       ring_start_ramp_rises=19, ring_start_dc_period_s=math.nan, ring_start_ramp_period_s=8.6e-5,
-                       held_failed=["X held 98.7% of VDD from its rail with A low"])
+                       ring_start_ramp_rises=19, ring_start_dc_period_s=math.nan, ring_start_ramp_period_s=8.6e-5)
+        figures["held_failed"] = startup.failures(figures)
     return figures
 
 

@@ -159,6 +159,21 @@ def test_boosted_netlist_has_each_device_once_at_its_table_size():
         assert int(parameters["nf"]) == int(row["fingers"]), name
 
 
+def test_design_document_gives_each_device_its_table_size():
+    """doc/boost.rst's device table repeats the design table's sizes, so it is held to them."""
+    lines = (Path(__file__).resolve().parents[1] / "doc" / "boost.rst").read_text().splitlines()
+    rules = [number for number, line in enumerate(lines) if line.startswith("====== ")][:3]
+    size_column = lines[rules[0]].rindex(" =") + 1
+    found = {}
+    for line in lines[rules[1] + 1:rules[2]]:
+        names = [name.strip() for name in line[:6].split(",")]
+        sizes = [size.split(" x ") for size in line[size_column:].split(", ")]
+        assert len(names) == len(sizes), line
+        for name, (w, l) in zip(names, sizes):
+            found[name] = (float(w), float(l))
+    assert found == {name: (float(row["w"]), float(row["l"])) for name, row in table_rows().items()}
+
+
 def test_holder_drives_x_from_in_bar_with_an_lvt_pull_down():
     found = {name: (nodes, line) for name, nodes, line in holder_lines()}
     assert found["NH"][0] == ["X", "in_bar", "VGND", "VNB"] and " sky130_fd_pr__nfet_01v8_lvt " in found["NH"][1]
